@@ -21,6 +21,10 @@ all: netlists
 # here and the result can be included by plain ngspice decks too.
 netlists: $(NETLISTS)
 
+# The drawn channel is compared with its two leaves and the level above them.
+build/netlist/channel.spice: build/netlist/sampler.spice build/netlist/output_amp.spice spice/channel.spice
+	cat $^ >$@
+
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist -N $*.raw.spice $< >build/netlist/$*.log 2>&1
@@ -41,7 +45,7 @@ build/slice_ctrl.vvp: rtl/slice_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-build: netlists build/slice_ctrl.vvp
+build: netlists build/netlist/channel.spice build/slice_ctrl.vvp
 
 test: build
 	@status=0; \
