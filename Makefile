@@ -57,9 +57,26 @@ test: build
 	exit $$status
 
 # make typ drives CODES on line 1, then the same codes turned by one
-# channel on line 2 and by two on line 3.
+# channel on line 2 and by two on line 3, at CORNER without mismatch.
 code = $(word $(1),$(CODES))
 TYP_AT = $(foreach line,1 2 3,$(foreach ch,0 1 2 3,--at l$(line)c$(ch)=$(call code,$(shell echo $$(( ($(line) + $(ch) - 1) % 4 + 1 ))))))
 
+# Arguments are checked before anything is built or run.
+LOCKED_CORNERS := $(shell sed -n '/^\[\[corner\]\]/,/^name/s/^name *= *"\(.*\)"/\1/p' signoff/slice.limits.toml)
+ifneq ($(filter typ,$(MAKECMDGOALS)),)
+TYP_ERROR := $(shell set -- $(CODES); \
+    [ $$# -eq 4 ] || echo "CODES must hold exactly four codes, not '$(CODES)'"; \
+    for code in "$$@"; do \
+        echo "$$code" | grep -qx '[0-9]\{1,3\}' && [ "$$code" -le 255 ] || \
+            echo "code '$$code' is not a whole number from 0 to 255"; \
+    done)
+ifeq ($(filter $(CORNER),$(LOCKED_CORNERS)),)
+TYP_ERROR += CORNER must be one of $(LOCKED_CORNERS), not '$(CORNER)'
+endif
+ifneq ($(strip $(TYP_ERROR)),)
+$(error make typ: $(strip $(TYP_ERROR)))
+endif
+endif
+
 typ: build
-	signoff sim signoff/slice.toml slice --corner $(CORNER) $(TYP_AT)
+	signoff sim signoff/slice.toml slice --corner $(CORNER) --samples 0 $(TYP_AT)

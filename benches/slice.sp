@@ -49,142 +49,35 @@ vstb  stb 0 pwl(0 0
 vdv   din_valid 0 pwl(0 0 {tw1} 0 {tw1+edge} {vddl} {tw1+4*period} {vddl} {tw1+4*period+edge} 0
 + {tw2} 0 {tw2+edge} {vddl} {tw2+4*period} {vddl} {tw2+4*period+edge} 0
 + {tw3} 0 {tw3+edge} {vddl} {tw3+4*period} {vddl} {tw3+4*period+edge} 0)
-vd0   din0 0 pwl(0 0
-+ {tw1} 0 {tw1+edge} {vddl*bit(l1c0,0)}
-+ {tw1+1*period} {vddl*bit(l1c0,0)} {tw1+1*period+edge} {vddl*bit(l1c1,0)}
-+ {tw1+2*period} {vddl*bit(l1c1,0)} {tw1+2*period+edge} {vddl*bit(l1c2,0)}
-+ {tw1+3*period} {vddl*bit(l1c2,0)} {tw1+3*period+edge} {vddl*bit(l1c3,0)}
-+ {tw1+4*period} {vddl*bit(l1c3,0)} {tw1+4*period+edge} 0
-+ {tw2} 0 {tw2+edge} {vddl*bit(l2c0,0)}
-+ {tw2+1*period} {vddl*bit(l2c0,0)} {tw2+1*period+edge} {vddl*bit(l2c1,0)}
-+ {tw2+2*period} {vddl*bit(l2c1,0)} {tw2+2*period+edge} {vddl*bit(l2c2,0)}
-+ {tw2+3*period} {vddl*bit(l2c2,0)} {tw2+3*period+edge} {vddl*bit(l2c3,0)}
-+ {tw2+4*period} {vddl*bit(l2c3,0)} {tw2+4*period+edge} 0
-+ {tw3} 0 {tw3+edge} {vddl*bit(l3c0,0)}
-+ {tw3+1*period} {vddl*bit(l3c0,0)} {tw3+1*period+edge} {vddl*bit(l3c1,0)}
-+ {tw3+2*period} {vddl*bit(l3c1,0)} {tw3+2*period+edge} {vddl*bit(l3c2,0)}
-+ {tw3+3*period} {vddl*bit(l3c2,0)} {tw3+3*period+edge} {vddl*bit(l3c3,0)}
-+ {tw3+4*period} {vddl*bit(l3c3,0)} {tw3+4*period+edge} 0
+* One source a data bit.  Each line's four bytes are written in four clocks,
+* channel 0 first, from tw1, tw2 and tw3.
+.subckt data_bit out vss j=0
+vbit out vss pwl(0 0
++ {tw1} 0 {tw1+edge} {vddl*bit(l1c0,j)}
++ {tw1+1*period} {vddl*bit(l1c0,j)} {tw1+1*period+edge} {vddl*bit(l1c1,j)}
++ {tw1+2*period} {vddl*bit(l1c1,j)} {tw1+2*period+edge} {vddl*bit(l1c2,j)}
++ {tw1+3*period} {vddl*bit(l1c2,j)} {tw1+3*period+edge} {vddl*bit(l1c3,j)}
++ {tw1+4*period} {vddl*bit(l1c3,j)} {tw1+4*period+edge} 0
++ {tw2} 0 {tw2+edge} {vddl*bit(l2c0,j)}
++ {tw2+1*period} {vddl*bit(l2c0,j)} {tw2+1*period+edge} {vddl*bit(l2c1,j)}
++ {tw2+2*period} {vddl*bit(l2c1,j)} {tw2+2*period+edge} {vddl*bit(l2c2,j)}
++ {tw2+3*period} {vddl*bit(l2c2,j)} {tw2+3*period+edge} {vddl*bit(l2c3,j)}
++ {tw2+4*period} {vddl*bit(l2c3,j)} {tw2+4*period+edge} 0
++ {tw3} 0 {tw3+edge} {vddl*bit(l3c0,j)}
++ {tw3+1*period} {vddl*bit(l3c0,j)} {tw3+1*period+edge} {vddl*bit(l3c1,j)}
++ {tw3+2*period} {vddl*bit(l3c1,j)} {tw3+2*period+edge} {vddl*bit(l3c2,j)}
++ {tw3+3*period} {vddl*bit(l3c2,j)} {tw3+3*period+edge} {vddl*bit(l3c3,j)}
++ {tw3+4*period} {vddl*bit(l3c3,j)} {tw3+4*period+edge} 0
 + )
-vd1   din1 0 pwl(0 0
-+ {tw1} 0 {tw1+edge} {vddl*bit(l1c0,1)}
-+ {tw1+1*period} {vddl*bit(l1c0,1)} {tw1+1*period+edge} {vddl*bit(l1c1,1)}
-+ {tw1+2*period} {vddl*bit(l1c1,1)} {tw1+2*period+edge} {vddl*bit(l1c2,1)}
-+ {tw1+3*period} {vddl*bit(l1c2,1)} {tw1+3*period+edge} {vddl*bit(l1c3,1)}
-+ {tw1+4*period} {vddl*bit(l1c3,1)} {tw1+4*period+edge} 0
-+ {tw2} 0 {tw2+edge} {vddl*bit(l2c0,1)}
-+ {tw2+1*period} {vddl*bit(l2c0,1)} {tw2+1*period+edge} {vddl*bit(l2c1,1)}
-+ {tw2+2*period} {vddl*bit(l2c1,1)} {tw2+2*period+edge} {vddl*bit(l2c2,1)}
-+ {tw2+3*period} {vddl*bit(l2c2,1)} {tw2+3*period+edge} {vddl*bit(l2c3,1)}
-+ {tw2+4*period} {vddl*bit(l2c3,1)} {tw2+4*period+edge} 0
-+ {tw3} 0 {tw3+edge} {vddl*bit(l3c0,1)}
-+ {tw3+1*period} {vddl*bit(l3c0,1)} {tw3+1*period+edge} {vddl*bit(l3c1,1)}
-+ {tw3+2*period} {vddl*bit(l3c1,1)} {tw3+2*period+edge} {vddl*bit(l3c2,1)}
-+ {tw3+3*period} {vddl*bit(l3c2,1)} {tw3+3*period+edge} {vddl*bit(l3c3,1)}
-+ {tw3+4*period} {vddl*bit(l3c3,1)} {tw3+4*period+edge} 0
-+ )
-vd2   din2 0 pwl(0 0
-+ {tw1} 0 {tw1+edge} {vddl*bit(l1c0,2)}
-+ {tw1+1*period} {vddl*bit(l1c0,2)} {tw1+1*period+edge} {vddl*bit(l1c1,2)}
-+ {tw1+2*period} {vddl*bit(l1c1,2)} {tw1+2*period+edge} {vddl*bit(l1c2,2)}
-+ {tw1+3*period} {vddl*bit(l1c2,2)} {tw1+3*period+edge} {vddl*bit(l1c3,2)}
-+ {tw1+4*period} {vddl*bit(l1c3,2)} {tw1+4*period+edge} 0
-+ {tw2} 0 {tw2+edge} {vddl*bit(l2c0,2)}
-+ {tw2+1*period} {vddl*bit(l2c0,2)} {tw2+1*period+edge} {vddl*bit(l2c1,2)}
-+ {tw2+2*period} {vddl*bit(l2c1,2)} {tw2+2*period+edge} {vddl*bit(l2c2,2)}
-+ {tw2+3*period} {vddl*bit(l2c2,2)} {tw2+3*period+edge} {vddl*bit(l2c3,2)}
-+ {tw2+4*period} {vddl*bit(l2c3,2)} {tw2+4*period+edge} 0
-+ {tw3} 0 {tw3+edge} {vddl*bit(l3c0,2)}
-+ {tw3+1*period} {vddl*bit(l3c0,2)} {tw3+1*period+edge} {vddl*bit(l3c1,2)}
-+ {tw3+2*period} {vddl*bit(l3c1,2)} {tw3+2*period+edge} {vddl*bit(l3c2,2)}
-+ {tw3+3*period} {vddl*bit(l3c2,2)} {tw3+3*period+edge} {vddl*bit(l3c3,2)}
-+ {tw3+4*period} {vddl*bit(l3c3,2)} {tw3+4*period+edge} 0
-+ )
-vd3   din3 0 pwl(0 0
-+ {tw1} 0 {tw1+edge} {vddl*bit(l1c0,3)}
-+ {tw1+1*period} {vddl*bit(l1c0,3)} {tw1+1*period+edge} {vddl*bit(l1c1,3)}
-+ {tw1+2*period} {vddl*bit(l1c1,3)} {tw1+2*period+edge} {vddl*bit(l1c2,3)}
-+ {tw1+3*period} {vddl*bit(l1c2,3)} {tw1+3*period+edge} {vddl*bit(l1c3,3)}
-+ {tw1+4*period} {vddl*bit(l1c3,3)} {tw1+4*period+edge} 0
-+ {tw2} 0 {tw2+edge} {vddl*bit(l2c0,3)}
-+ {tw2+1*period} {vddl*bit(l2c0,3)} {tw2+1*period+edge} {vddl*bit(l2c1,3)}
-+ {tw2+2*period} {vddl*bit(l2c1,3)} {tw2+2*period+edge} {vddl*bit(l2c2,3)}
-+ {tw2+3*period} {vddl*bit(l2c2,3)} {tw2+3*period+edge} {vddl*bit(l2c3,3)}
-+ {tw2+4*period} {vddl*bit(l2c3,3)} {tw2+4*period+edge} 0
-+ {tw3} 0 {tw3+edge} {vddl*bit(l3c0,3)}
-+ {tw3+1*period} {vddl*bit(l3c0,3)} {tw3+1*period+edge} {vddl*bit(l3c1,3)}
-+ {tw3+2*period} {vddl*bit(l3c1,3)} {tw3+2*period+edge} {vddl*bit(l3c2,3)}
-+ {tw3+3*period} {vddl*bit(l3c2,3)} {tw3+3*period+edge} {vddl*bit(l3c3,3)}
-+ {tw3+4*period} {vddl*bit(l3c3,3)} {tw3+4*period+edge} 0
-+ )
-vd4   din4 0 pwl(0 0
-+ {tw1} 0 {tw1+edge} {vddl*bit(l1c0,4)}
-+ {tw1+1*period} {vddl*bit(l1c0,4)} {tw1+1*period+edge} {vddl*bit(l1c1,4)}
-+ {tw1+2*period} {vddl*bit(l1c1,4)} {tw1+2*period+edge} {vddl*bit(l1c2,4)}
-+ {tw1+3*period} {vddl*bit(l1c2,4)} {tw1+3*period+edge} {vddl*bit(l1c3,4)}
-+ {tw1+4*period} {vddl*bit(l1c3,4)} {tw1+4*period+edge} 0
-+ {tw2} 0 {tw2+edge} {vddl*bit(l2c0,4)}
-+ {tw2+1*period} {vddl*bit(l2c0,4)} {tw2+1*period+edge} {vddl*bit(l2c1,4)}
-+ {tw2+2*period} {vddl*bit(l2c1,4)} {tw2+2*period+edge} {vddl*bit(l2c2,4)}
-+ {tw2+3*period} {vddl*bit(l2c2,4)} {tw2+3*period+edge} {vddl*bit(l2c3,4)}
-+ {tw2+4*period} {vddl*bit(l2c3,4)} {tw2+4*period+edge} 0
-+ {tw3} 0 {tw3+edge} {vddl*bit(l3c0,4)}
-+ {tw3+1*period} {vddl*bit(l3c0,4)} {tw3+1*period+edge} {vddl*bit(l3c1,4)}
-+ {tw3+2*period} {vddl*bit(l3c1,4)} {tw3+2*period+edge} {vddl*bit(l3c2,4)}
-+ {tw3+3*period} {vddl*bit(l3c2,4)} {tw3+3*period+edge} {vddl*bit(l3c3,4)}
-+ {tw3+4*period} {vddl*bit(l3c3,4)} {tw3+4*period+edge} 0
-+ )
-vd5   din5 0 pwl(0 0
-+ {tw1} 0 {tw1+edge} {vddl*bit(l1c0,5)}
-+ {tw1+1*period} {vddl*bit(l1c0,5)} {tw1+1*period+edge} {vddl*bit(l1c1,5)}
-+ {tw1+2*period} {vddl*bit(l1c1,5)} {tw1+2*period+edge} {vddl*bit(l1c2,5)}
-+ {tw1+3*period} {vddl*bit(l1c2,5)} {tw1+3*period+edge} {vddl*bit(l1c3,5)}
-+ {tw1+4*period} {vddl*bit(l1c3,5)} {tw1+4*period+edge} 0
-+ {tw2} 0 {tw2+edge} {vddl*bit(l2c0,5)}
-+ {tw2+1*period} {vddl*bit(l2c0,5)} {tw2+1*period+edge} {vddl*bit(l2c1,5)}
-+ {tw2+2*period} {vddl*bit(l2c1,5)} {tw2+2*period+edge} {vddl*bit(l2c2,5)}
-+ {tw2+3*period} {vddl*bit(l2c2,5)} {tw2+3*period+edge} {vddl*bit(l2c3,5)}
-+ {tw2+4*period} {vddl*bit(l2c3,5)} {tw2+4*period+edge} 0
-+ {tw3} 0 {tw3+edge} {vddl*bit(l3c0,5)}
-+ {tw3+1*period} {vddl*bit(l3c0,5)} {tw3+1*period+edge} {vddl*bit(l3c1,5)}
-+ {tw3+2*period} {vddl*bit(l3c1,5)} {tw3+2*period+edge} {vddl*bit(l3c2,5)}
-+ {tw3+3*period} {vddl*bit(l3c2,5)} {tw3+3*period+edge} {vddl*bit(l3c3,5)}
-+ {tw3+4*period} {vddl*bit(l3c3,5)} {tw3+4*period+edge} 0
-+ )
-vd6   din6 0 pwl(0 0
-+ {tw1} 0 {tw1+edge} {vddl*bit(l1c0,6)}
-+ {tw1+1*period} {vddl*bit(l1c0,6)} {tw1+1*period+edge} {vddl*bit(l1c1,6)}
-+ {tw1+2*period} {vddl*bit(l1c1,6)} {tw1+2*period+edge} {vddl*bit(l1c2,6)}
-+ {tw1+3*period} {vddl*bit(l1c2,6)} {tw1+3*period+edge} {vddl*bit(l1c3,6)}
-+ {tw1+4*period} {vddl*bit(l1c3,6)} {tw1+4*period+edge} 0
-+ {tw2} 0 {tw2+edge} {vddl*bit(l2c0,6)}
-+ {tw2+1*period} {vddl*bit(l2c0,6)} {tw2+1*period+edge} {vddl*bit(l2c1,6)}
-+ {tw2+2*period} {vddl*bit(l2c1,6)} {tw2+2*period+edge} {vddl*bit(l2c2,6)}
-+ {tw2+3*period} {vddl*bit(l2c2,6)} {tw2+3*period+edge} {vddl*bit(l2c3,6)}
-+ {tw2+4*period} {vddl*bit(l2c3,6)} {tw2+4*period+edge} 0
-+ {tw3} 0 {tw3+edge} {vddl*bit(l3c0,6)}
-+ {tw3+1*period} {vddl*bit(l3c0,6)} {tw3+1*period+edge} {vddl*bit(l3c1,6)}
-+ {tw3+2*period} {vddl*bit(l3c1,6)} {tw3+2*period+edge} {vddl*bit(l3c2,6)}
-+ {tw3+3*period} {vddl*bit(l3c2,6)} {tw3+3*period+edge} {vddl*bit(l3c3,6)}
-+ {tw3+4*period} {vddl*bit(l3c3,6)} {tw3+4*period+edge} 0
-+ )
-vd7   din7 0 pwl(0 0
-+ {tw1} 0 {tw1+edge} {vddl*bit(l1c0,7)}
-+ {tw1+1*period} {vddl*bit(l1c0,7)} {tw1+1*period+edge} {vddl*bit(l1c1,7)}
-+ {tw1+2*period} {vddl*bit(l1c1,7)} {tw1+2*period+edge} {vddl*bit(l1c2,7)}
-+ {tw1+3*period} {vddl*bit(l1c2,7)} {tw1+3*period+edge} {vddl*bit(l1c3,7)}
-+ {tw1+4*period} {vddl*bit(l1c3,7)} {tw1+4*period+edge} 0
-+ {tw2} 0 {tw2+edge} {vddl*bit(l2c0,7)}
-+ {tw2+1*period} {vddl*bit(l2c0,7)} {tw2+1*period+edge} {vddl*bit(l2c1,7)}
-+ {tw2+2*period} {vddl*bit(l2c1,7)} {tw2+2*period+edge} {vddl*bit(l2c2,7)}
-+ {tw2+3*period} {vddl*bit(l2c2,7)} {tw2+3*period+edge} {vddl*bit(l2c3,7)}
-+ {tw2+4*period} {vddl*bit(l2c3,7)} {tw2+4*period+edge} 0
-+ {tw3} 0 {tw3+edge} {vddl*bit(l3c0,7)}
-+ {tw3+1*period} {vddl*bit(l3c0,7)} {tw3+1*period+edge} {vddl*bit(l3c1,7)}
-+ {tw3+2*period} {vddl*bit(l3c1,7)} {tw3+2*period+edge} {vddl*bit(l3c2,7)}
-+ {tw3+3*period} {vddl*bit(l3c2,7)} {tw3+3*period+edge} {vddl*bit(l3c3,7)}
-+ {tw3+4*period} {vddl*bit(l3c3,7)} {tw3+4*period+edge} 0
-+ )
+.ends data_bit
+xd0 din0 0 data_bit j=0
+xd1 din1 0 data_bit j=1
+xd2 din2 0 data_bit j=2
+xd3 din3 0 data_bit j=3
+xd4 din4 0 data_bit j=4
+xd5 din5 0 data_bit j=5
+xd6 din6 0 data_bit j=6
+xd7 din7 0 data_bit j=7
 
 * ---------------------------------------------------------------- logic
 * Every input crosses at half of vddl, so the bridge never reports an
@@ -318,109 +211,44 @@ echo "cal_time_us = $&cal_us"
 meas tran t_settled when v(c31)=$&half fall=1
 let t_read = t_settled - 2e-9
 let offsets = vector(4)
-let diff0 = v(out0) - v(xdut.bus)
-meas tran off0 find diff0 at=$&t_read
-let offsets[0] = 1000*off0
-let diff1 = v(out1) - v(xdut.bus)
-meas tran off1 find diff1 at=$&t_read
-let offsets[1] = 1000*off1
-let diff2 = v(out2) - v(xdut.bus)
-meas tran off2 find diff2 at=$&t_read
-let offsets[2] = 1000*off2
-let diff3 = v(out3) - v(xdut.bus)
-meas tran off3 find diff3 at=$&t_read
-let offsets[3] = 1000*off3
+foreach ch 0 1 2 3
+  let diff$ch = v(out$ch) - v(xdut.bus)
+  meas tran off$ch find diff$ch at=$&t_read
+  let offsets[$ch] = 1000*off$ch
+end
 let offset_worst = vecmax(abs(offsets))
 echo "offsets before trim (mV): $&offsets"
 echo "offset_untrimmed_mv = $&offset_worst"
 
 * final trim codes
+* Channel k's trim bits are c(36+6k) to c(41+6k), LSB first.
 let t_trim = t_done + 100e-9
-meas tran tb00 find v(c36) at=$&t_trim
-meas tran tb01 find v(c37) at=$&t_trim
-meas tran tb02 find v(c38) at=$&t_trim
-meas tran tb03 find v(c39) at=$&t_trim
-meas tran tb04 find v(c40) at=$&t_trim
-meas tran tb05 find v(c41) at=$&t_trim
-let trim0 = 1*(tb00 gt half) + 2*(tb01 gt half) + 4*(tb02 gt half) + 8*(tb03 gt half) + 16*(tb04 gt half) + 32*(tb05 gt half)
-echo "trim0 = $&trim0"
-meas tran tb10 find v(c42) at=$&t_trim
-meas tran tb11 find v(c43) at=$&t_trim
-meas tran tb12 find v(c44) at=$&t_trim
-meas tran tb13 find v(c45) at=$&t_trim
-meas tran tb14 find v(c46) at=$&t_trim
-meas tran tb15 find v(c47) at=$&t_trim
-let trim1 = 1*(tb10 gt half) + 2*(tb11 gt half) + 4*(tb12 gt half) + 8*(tb13 gt half) + 16*(tb14 gt half) + 32*(tb15 gt half)
-echo "trim1 = $&trim1"
-meas tran tb20 find v(c48) at=$&t_trim
-meas tran tb21 find v(c49) at=$&t_trim
-meas tran tb22 find v(c50) at=$&t_trim
-meas tran tb23 find v(c51) at=$&t_trim
-meas tran tb24 find v(c52) at=$&t_trim
-meas tran tb25 find v(c53) at=$&t_trim
-let trim2 = 1*(tb20 gt half) + 2*(tb21 gt half) + 4*(tb22 gt half) + 8*(tb23 gt half) + 16*(tb24 gt half) + 32*(tb25 gt half)
-echo "trim2 = $&trim2"
-meas tran tb30 find v(c54) at=$&t_trim
-meas tran tb31 find v(c55) at=$&t_trim
-meas tran tb32 find v(c56) at=$&t_trim
-meas tran tb33 find v(c57) at=$&t_trim
-meas tran tb34 find v(c58) at=$&t_trim
-meas tran tb35 find v(c59) at=$&t_trim
-let trim3 = 1*(tb30 gt half) + 2*(tb31 gt half) + 4*(tb32 gt half) + 8*(tb33 gt half) + 16*(tb34 gt half) + 32*(tb35 gt half)
-echo "trim3 = $&trim3"
+foreach ch 0 1 2 3
+  let trim$ch = 0
+  foreach b 0 1 2 3 4 5
+    let bit_node = 36 + 6*$ch + $b
+    set node = "$&bit_node"
+    meas tran level$ch$b find v(c$node) at=$&t_trim
+    let trim$ch = trim$ch + 2^$b*(level$ch$b gt half)
+  end
+  let trim_code = trim$ch
+  echo "trim$ch = $&trim_code"
+end
 
 * far-end errors at the end of each driven line
-let errors = vector(12)
+* Line k ends at 28.98 + 5k us; entry 4(k-1)+c is channel c of line k.
 let codes = vector(12)
 let fars = vector(12)
-meas tran far10 find v(far0) at=33.98e-6
-meas tran code10 find v(k10) at=33.98e-6
-let fars[0] = far10
-let codes[0] = code10
-meas tran far11 find v(far1) at=33.98e-6
-meas tran code11 find v(k11) at=33.98e-6
-let fars[1] = far11
-let codes[1] = code11
-meas tran far12 find v(far2) at=33.98e-6
-meas tran code12 find v(k12) at=33.98e-6
-let fars[2] = far12
-let codes[2] = code12
-meas tran far13 find v(far3) at=33.98e-6
-meas tran code13 find v(k13) at=33.98e-6
-let fars[3] = far13
-let codes[3] = code13
-meas tran far20 find v(far0) at=38.98e-6
-meas tran code20 find v(k20) at=38.98e-6
-let fars[4] = far20
-let codes[4] = code20
-meas tran far21 find v(far1) at=38.98e-6
-meas tran code21 find v(k21) at=38.98e-6
-let fars[5] = far21
-let codes[5] = code21
-meas tran far22 find v(far2) at=38.98e-6
-meas tran code22 find v(k22) at=38.98e-6
-let fars[6] = far22
-let codes[6] = code22
-meas tran far23 find v(far3) at=38.98e-6
-meas tran code23 find v(k23) at=38.98e-6
-let fars[7] = far23
-let codes[7] = code23
-meas tran far30 find v(far0) at=43.98e-6
-meas tran code30 find v(k30) at=43.98e-6
-let fars[8] = far30
-let codes[8] = code30
-meas tran far31 find v(far1) at=43.98e-6
-meas tran code31 find v(k31) at=43.98e-6
-let fars[9] = far31
-let codes[9] = code31
-meas tran far32 find v(far2) at=43.98e-6
-meas tran code32 find v(k32) at=43.98e-6
-let fars[10] = far32
-let codes[10] = code32
-meas tran far33 find v(far3) at=43.98e-6
-meas tran code33 find v(k33) at=43.98e-6
-let fars[11] = far33
-let codes[11] = code33
+foreach line 1 2 3
+  let t_end = 28.98e-6 + 5e-6*$line
+  foreach ch 0 1 2 3
+    let index = 4*($line - 1) + $ch
+    meas tran far$line$ch find v(far$ch) at=$&t_end
+    meas tran code$line$ch find v(k$line$ch) at=$&t_end
+    let fars[index] = far$line$ch
+    let codes[index] = code$line$ch
+  end
+end
 let errors = 1000*(fars - (0.5 + 3.125e-3*codes))
 echo "codes:         $&codes"
 echo "errors (mV):   $&errors"
@@ -428,17 +256,28 @@ let error_worst = vecmax(abs(errors))
 echo "output_error_mv = $&error_worst"
 
 * deviation across channels at codes 0, 128 and 255
-let deviation = 0
+* A code counts only where every channel shows it in some line, so that
+* codes that reach fewer channels give no figure rather than a zero.
+let channel_of = vector(12) - 4*floor(vector(12)/4)
+let deviation = -1
 foreach code 0 128 255
   let hit = codes eq $code
-  if vecmax(hit) > 0
+  let reached = 0
+  foreach ch 0 1 2 3
+    let reached = reached + (vecmax(hit*(channel_of eq $ch)) gt 0)
+  end
+  if reached eq 4
     let spread = 1000*(vecmax(fars*hit - 10*(1-hit)) - vecmin(fars*hit + 10*(1-hit)))
     if spread > deviation
       let deviation = spread
     end
   end
 end
-echo "deviation_mv = $&deviation"
+if deviation < 0
+  echo "no code of 0, 128 or 255 reaches all four channels, so there is no deviation figure"
+else
+  echo "deviation_mv = $&deviation"
+end
 
 * supply current over the three driven lines
 meas tran idd_avg avg i(vdda) from=29e-6 to=44e-6
