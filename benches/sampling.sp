@@ -12,15 +12,20 @@
 * and CY driving the amplifier, as two far-end lines would leave them, so the
 * bus, the gate and CX all start a full swing away from the tested code.
 * Both switches open on clk at tl3, CX samples the code in clock 1 of that
-* line, and CX is handed to the amplifier at the next line, tl4.
-.param code=0
-* Far end of the range from the tested code
+* line, and CX is handed to the amplifier at the next line, tl4.  With
+* moved=1, CY then samples the other end of the range in clock 1 of that
+* line, a full-scale move beside the held CX, and the bus steps full scale
+* in clocks 2 to 4.
+.param code=0 moved=0
+* Far end of the range from the tested code, and the other end
 .param far={code < 128 ? 255 : 0}
+.param near={255 - far}
 .param period=200n late=5n edge=1n
 .param tl3=0.4u tl4=1.4u
-.param fa={floor(far/32)}  fb={floor(far/4)-8*floor(far/32)}  fk={far-4*floor(far/4)}
-.param ca={floor(code/32)} cb={floor(code/4)-8*floor(code/32)} ck={code-4*floor(code/4)}
-.param tcode={tl3+period+late}
+.param t1={tl3+period+late} t2={tl4+period+late}
+* Select lines of a code: msb one-hot (kind 0), lsb one-hot (1), interp
+* thermometer (2)
+.func selected(value,kind,index) {kind == 0 ? floor(value/32) == index : kind == 1 ? floor(value/4) - 8*floor(value/32) == index : value - 4*floor(value/4) >= index}
 
 * ---------------------------------------------------------------- supplies
 vdda  vdda 0 {vdd}
@@ -38,38 +43,45 @@ rspare3 spare3 vdda 1k
 
 * ---------------------------------------------------------------- dac controls
 * One level shifter per control, driven at vddl through 500 ohm.
-.subckt dacbit out outb vddl vdda vss value_far=0 value_code=0 tcode=0
-vin  drive vss pwl(0 {vddl*value_far} {tcode} {vddl*value_far} {tcode+1n} {vddl*value_code})
+.subckt dacbit out outb vddl vdda vss kind=0 index=0
+.param v0={vddl*selected(far,kind,index)}
+.param v1={vddl*selected(code,kind,index)}
+.param v2={vddl*selected(moved ? near : code,kind,index)}
+.param v3={vddl*selected(moved ? far : code,kind,index)}
+vin  drive vss pwl(0 {v0} {t1} {v0} {t1+1n} {v1} {t2} {v1} {t2+1n} {v2}
++ {t2+period} {v2} {t2+period+1n} {v3} {t2+2*period} {v3} {t2+2*period+1n} {v2}
++ {t2+3*period} {v2} {t2+3*period+1n} {v3})
 rin  drive in 500
 xls  in out outb vddl vdda vss level_shifter
 .ends dacbit
 
-xm0 m0 mb0 vddl vdda 0 dacbit value_far={fa==0} value_code={ca==0} tcode={tcode}
-xm1 m1 mb1 vddl vdda 0 dacbit value_far={fa==1} value_code={ca==1} tcode={tcode}
-xm2 m2 mb2 vddl vdda 0 dacbit value_far={fa==2} value_code={ca==2} tcode={tcode}
-xm3 m3 mb3 vddl vdda 0 dacbit value_far={fa==3} value_code={ca==3} tcode={tcode}
-xm4 m4 mb4 vddl vdda 0 dacbit value_far={fa==4} value_code={ca==4} tcode={tcode}
-xm5 m5 mb5 vddl vdda 0 dacbit value_far={fa==5} value_code={ca==5} tcode={tcode}
-xm6 m6 mb6 vddl vdda 0 dacbit value_far={fa==6} value_code={ca==6} tcode={tcode}
-xm7 m7 mb7 vddl vdda 0 dacbit value_far={fa==7} value_code={ca==7} tcode={tcode}
-xl0 l0 lb0 vddl vdda 0 dacbit value_far={fb==0} value_code={cb==0} tcode={tcode}
-xl1 l1 lb1 vddl vdda 0 dacbit value_far={fb==1} value_code={cb==1} tcode={tcode}
-xl2 l2 lb2 vddl vdda 0 dacbit value_far={fb==2} value_code={cb==2} tcode={tcode}
-xl3 l3 lb3 vddl vdda 0 dacbit value_far={fb==3} value_code={cb==3} tcode={tcode}
-xl4 l4 lb4 vddl vdda 0 dacbit value_far={fb==4} value_code={cb==4} tcode={tcode}
-xl5 l5 lb5 vddl vdda 0 dacbit value_far={fb==5} value_code={cb==5} tcode={tcode}
-xl6 l6 lb6 vddl vdda 0 dacbit value_far={fb==6} value_code={cb==6} tcode={tcode}
-xl7 l7 lb7 vddl vdda 0 dacbit value_far={fb==7} value_code={cb==7} tcode={tcode}
-xi0 i0 ib0 vddl vdda 0 dacbit value_far={fk>=1} value_code={ck>=1} tcode={tcode}
-xi1 i1 ib1 vddl vdda 0 dacbit value_far={fk>=2} value_code={ck>=2} tcode={tcode}
-xi2 i2 ib2 vddl vdda 0 dacbit value_far={fk>=3} value_code={ck>=3} tcode={tcode}
+xm0 m0 mb0 vddl vdda 0 dacbit kind=0 index=0
+xm1 m1 mb1 vddl vdda 0 dacbit kind=0 index=1
+xm2 m2 mb2 vddl vdda 0 dacbit kind=0 index=2
+xm3 m3 mb3 vddl vdda 0 dacbit kind=0 index=3
+xm4 m4 mb4 vddl vdda 0 dacbit kind=0 index=4
+xm5 m5 mb5 vddl vdda 0 dacbit kind=0 index=5
+xm6 m6 mb6 vddl vdda 0 dacbit kind=0 index=6
+xm7 m7 mb7 vddl vdda 0 dacbit kind=0 index=7
+xl0 l0 lb0 vddl vdda 0 dacbit kind=1 index=0
+xl1 l1 lb1 vddl vdda 0 dacbit kind=1 index=1
+xl2 l2 lb2 vddl vdda 0 dacbit kind=1 index=2
+xl3 l3 lb3 vddl vdda 0 dacbit kind=1 index=3
+xl4 l4 lb4 vddl vdda 0 dacbit kind=1 index=4
+xl5 l5 lb5 vddl vdda 0 dacbit kind=1 index=5
+xl6 l6 lb6 vddl vdda 0 dacbit kind=1 index=6
+xl7 l7 lb7 vddl vdda 0 dacbit kind=1 index=7
+xi0 i0 ib0 vddl vdda 0 dacbit kind=2 index=1
+xi1 i1 ib1 vddl vdda 0 dacbit kind=2 index=2
+xi2 i2 ib2 vddl vdda 0 dacbit kind=2 index=3
 
 * ---------------------------------------------------------------- channel controls
 * Sample pulses rise on clk_late and fall on clk; the mux control that falls
 * does so on clk, the one that rises on clk_late.
 vsx  dsx 0 pwl(0 {vddl} {tl3} {vddl} {tl3+edge} 0
 + {tl3+period+late} 0 {tl3+period+late+edge} {vddl} {tl3+2*period} {vddl} {tl3+2*period+edge} 0)
-vsy  dsy 0 pwl(0 {vddl} {tl3} {vddl} {tl3+edge} 0)
+vsy  dsy 0 pwl(0 {vddl} {tl3} {vddl} {tl3+edge} 0
++ {tl4+period+late} 0 {tl4+period+late+edge} {moved*vddl} {tl4+2*period} {moved*vddl} {tl4+2*period+edge} 0)
 vmx  dmx 0 pwl(0 0 {tl4+late} 0 {tl4+late+edge} {vddl})
 vmy  dmy 0 pwl(0 {vddl} {tl4} {vddl} {tl4+edge} 0)
 rsx  dsx csx 500
@@ -98,15 +110,21 @@ ccmp out 0 10f
 .options reltol=1e-4 vntol=1u abstol=1p
 
 .control
-foreach c 0 64 128 192 255
-  alterparam code = $c
-  reset
-  tran 5n 4.4u
-  meas tran held find v(xch.gate) at=4.35u
-  meas tran settled find v(bus) at=4.35u
-  let err = 1000*abs(held - settled)
-  echo "code $c: gate $&held V, settled bus $&settled V"
-  echo "error_mv = $&err"
+* The bus is read settled at the end of the line in which CX samples.
+foreach moved 0 1
+  foreach c 0 64 128 192 255
+    alterparam code = $c
+    alterparam moved = $moved
+    reset
+    tran 5n 4.4u
+    meas tran held$moved$c find v(xch.gate) at=4.35u
+    meas tran settled$moved$c find v(bus) at=1.39u
+    let gate_level = held$moved$c
+    let bus_level = settled$moved$c
+    let err = 1000*abs(gate_level - bus_level)
+    echo "code $c, other capacitor moved $moved: gate $&gate_level V, settled bus $&bus_level V"
+    echo "error_mv = $&err"
+  end
 end
 .endc
 .end
