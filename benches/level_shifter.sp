@@ -1,0 +1,140 @@
+level shifter delays, output skew and lowest working logic supply
+* ============================================================================
+* level_shifter.sp             level shifter delay, skew and drive
+* ============================================================================
+
+* ---------------------------------------------------------------- supplies
+* vlogic is the whole logic domain, so the drive search lowers the kit buffer
+* and the shifter's input inverter together.
+.param vlogic={vddl}
+vdda  vdda 0 {vdd}
+vddl  vddl 0 {vlogic}
+
+* ---------------------------------------------------------------- logic drive
+.param edge=1n tup=5n thigh=40n
+vin   src 0 pulse(0 {vlogic} {tup} {edge} {edge} {thigh-edge} 100n)
+rin   src drive 500
+xbufm drive 0 0 vddl vddl inm sky130_fd_sc_hd__buf_1
+xbufs drive 0 0 vddl vddl ins sky130_fd_sc_hd__buf_1
+
+* ---------------------------------------------------------------- msb select
+* One msb select of the rdac closes a gate in all nine stage-1 muxes.
+xlsm  inm sel selb vddl vdda 0 level_shifter
+vtap  tap 0 0.9
+xmux0 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
++ selb vdda vdda vdda vdda vdda vdda vdda line0 vdda 0 mux8
+xmux1 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
++ selb vdda vdda vdda vdda vdda vdda vdda line1 vdda 0 mux8
+xmux2 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
++ selb vdda vdda vdda vdda vdda vdda vdda line2 vdda 0 mux8
+xmux3 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
++ selb vdda vdda vdda vdda vdda vdda vdda line3 vdda 0 mux8
+xmux4 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
++ selb vdda vdda vdda vdda vdda vdda vdda line4 vdda 0 mux8
+xmux5 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
++ selb vdda vdda vdda vdda vdda vdda vdda line5 vdda 0 mux8
+xmux6 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
++ selb vdda vdda vdda vdda vdda vdda vdda line6 vdda 0 mux8
+xmux7 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
++ selb vdda vdda vdda vdda vdda vdda vdda line7 vdda 0 mux8
+xmux8 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
++ selb vdda vdda vdda vdda vdda vdda vdda line8 vdda 0 mux8
+cline0 line0 0 40f
+cline1 line1 0 40f
+cline2 line2 0 40f
+cline3 line3 0 40f
+cline4 line4 0 40f
+cline5 line5 0 40f
+cline6 line6 0 40f
+cline7 line7 0 40f
+cline8 line8 0 40f
+* Select wires across the string, estimated
+csel  sel  0 50f
+cselb selb 0 50f
+
+* ---------------------------------------------------------------- sample switch
+* A sample control drives the 6 um switch on out and its 3.5 um dummy on
+* outb, so this copy sees the most unequal load.
+xlss  ins sx sxb vddl vdda 0 level_shifter
+vbus  bus_src 0 0.9
+rbus  bus_src bus 500
+xsamp bus sx sxb 0 vdda 0 vdda vdda 0 gate 0 sampler
+cgate gate 0 3f
+* Control wires to the channel, estimated
+csx   sx  0 20f
+csxb  sxb 0 20f
+
+.save v(vdda) v(vddl) v(inm) v(ins) v(sel) v(selb) v(sx) v(sxb)
+.options reltol=1e-4
+
+.control
+set num_threads=1
+
+* ---------------------------------------------------------------- delays and skew
+tran 0.1n 90n
+meas tran logic_high find v(vddl) at=1n
+meas tran analog_high find v(vdda) at=1n
+let lmid = logic_high/2
+let amid = analog_high/2
+
+meas tran rise_m  trig v(inm) val=$&lmid rise=1 targ v(sel)  val=$&amid rise=1
+meas tran fallb_m trig v(inm) val=$&lmid rise=1 targ v(selb) val=$&amid fall=1
+meas tran fall_m  trig v(inm) val=$&lmid fall=1 targ v(sel)  val=$&amid fall=1
+meas tran riseb_m trig v(inm) val=$&lmid fall=1 targ v(selb) val=$&amid rise=1
+meas tran rise_s  trig v(ins) val=$&lmid rise=1 targ v(sx)   val=$&amid rise=1
+meas tran fallb_s trig v(ins) val=$&lmid rise=1 targ v(sxb)  val=$&amid fall=1
+meas tran fall_s  trig v(ins) val=$&lmid fall=1 targ v(sx)   val=$&amid fall=1
+meas tran riseb_s trig v(ins) val=$&lmid fall=1 targ v(sxb)  val=$&amid rise=1
+
+echo "msb select load"
+let rise_ns = 1e9*rise_m
+let fall_ns = 1e9*fall_m
+let skew_ns = 1e9*max(abs(rise_m - fallb_m), abs(fall_m - riseb_m))
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
+echo "skew_ns = $&skew_ns"
+
+echo "sample switch load"
+let rise_ns = 1e9*rise_s
+let fall_ns = 1e9*fall_s
+let skew_ns = 1e9*max(abs(rise_s - fallb_s), abs(fall_s - riseb_s))
+echo "rise_ns = $&rise_ns"
+echo "fall_ns = $&fall_ns"
+echo "skew_ns = $&skew_ns"
+
+* ---------------------------------------------------------------- lowest logic supply
+* Bisection on vlogic, 11 mV at the end. A pass needs all four outputs of
+* both copies at their rails 35 ns after each input edge. The search state is
+* kept in variables because every tran opens a new plot.
+set low = 0.4
+set high = "$&logic_high"
+let top = 0.9*analog_high
+let bottom = 0.1*analog_high
+set top = "$&top"
+set bottom = "$&bottom"
+foreach step 1 2 3 4 5 6 7
+  let trial = ($low + $high)/2
+  set trial = "$&trial"
+  alterparam vlogic = $trial
+  reset
+  tran 0.5n 90n
+  let after_rise = (time gt 40n) and (time lt 45n)
+  let after_fall = (time gt 80n) and (time lt 85n)
+  let works = vecmin(v(sel)*after_rise + 9*(1 - after_rise)) gt $top
+  let works = works and (vecmin(v(sx)*after_rise + 9*(1 - after_rise)) gt $top)
+  let works = works and (vecmax(v(selb)*after_rise) lt $bottom)
+  let works = works and (vecmax(v(sxb)*after_rise) lt $bottom)
+  let works = works and (vecmax(v(sel)*after_fall) lt $bottom)
+  let works = works and (vecmax(v(sx)*after_fall) lt $bottom)
+  let works = works and (vecmin(v(selb)*after_fall + 9*(1 - after_fall)) gt $top)
+  let works = works and (vecmin(v(sxb)*after_fall + 9*(1 - after_fall)) gt $top)
+  echo "vlogic $trial V: switches $&works"
+  if works
+    set high = $trial
+  else
+    set low = $trial
+  end
+end
+echo "vddl_min_v = $high"
+.endc
+.end
