@@ -63,3 +63,34 @@ TYP_AT = $(foreach line,1 2 3,$(foreach ch,0 1 2 3,--at l$(line)c$(ch)=$(call co
 
 typ: build
 	signoff sim signoff/slice.toml slice --corner $(CORNER) $(TYP_AT)
+
+# ---------------------------------------------------------------- sweeps
+# These runs stay outside CI. Every bench but the slice runs at every corner
+# of the sweep configuration, the slice once at SLICE_CORNER. Each run keeps
+# its log in build/, and the tables are rewritten from all logs found there.
+SWEEP        := sweeps/corners.toml
+MC_SWEEP     := sweeps/mc.toml
+BENCHES      ?=
+CORNERS      ?=
+SLICE_CORNER ?= ss_3v6_m40c
+JOBS         ?= 3
+SEED         ?=
+N            ?= 8
+MC_BENCHES   ?= slice sampling
+
+.PHONY: corners mc sweep-tests
+
+corners:
+	python3 sweeps/sweep.py corners $(SWEEP) --check --benches "$(BENCHES)" --corners "$(CORNERS)" --slice-corner "$(SLICE_CORNER)" --jobs "$(JOBS)"
+	$(MAKE) build
+	python3 sweeps/sweep.py corners $(SWEEP) --benches "$(BENCHES)" --corners "$(CORNERS)" --slice-corner "$(SLICE_CORNER)" --jobs "$(JOBS)" --runs build/corners
+	python3 sweeps/sweep.py table-corners $(SWEEP) --runs build/corners --out doc/corners_table.rst
+
+mc:
+	python3 sweeps/sweep.py mc $(MC_SWEEP) --check --benches "$(MC_BENCHES)" --corners "$(CORNERS)" --seed "$(SEED)" --samples "$(N)" --jobs "$(JOBS)"
+	$(MAKE) build
+	python3 sweeps/sweep.py mc $(MC_SWEEP) --benches "$(MC_BENCHES)" --corners "$(CORNERS)" --seed "$(SEED)" --samples "$(N)" --jobs "$(JOBS)" --runs build/mc
+	python3 sweeps/sweep.py table-mc $(MC_SWEEP) --runs build/mc --out doc/mc_table.rst
+
+sweep-tests:
+	python3 -m unittest discover -s tests/sweeps -t .
