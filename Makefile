@@ -93,4 +93,4 @@ mc:
 	python3 sweeps/sweep.py table-mc $(MC_SWEEP) --runs build/mc --out doc/mc_table.rst
 
 sweep-tests:
-	python3 -m unittest discover -s tests/sweeps -t .
+	python3 -m unittest tests/sweeps/test_sweep.py
