@@ -68,11 +68,12 @@ def commit():
 
 def run(config, bench, corner, runs, extra):
     folder = runs / f"{bench}.{corner}"
+    revision = commit()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%MZ")
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder)] + extra
     result = subprocess.run(command, capture_output=True, text=True)
     with open(runs / f"{bench}.{corner}.log", "w") as log:
-        log.write(f"run {bench} {corner} commit {commit()} date {stamp}\n")
+        log.write(f"run {bench} {corner} commit {revision} date {stamp}\n")
         log.write(result.stdout + result.stderr)
         log.write(f"exit {result.returncode}\n")
     return bench, corner, result.returncode
@@ -100,7 +101,8 @@ def read_run(log_path):
         match = ROW.match(line)
         if match:
             limit = LIMIT.search(match.group(3))
-            rows.append((match.group(1), limit.group(1) if limit else "", match.group(2)))
+            summary = match.group(3).split(";")[0]
+            rows.append((match.group(1), limit.group(1) if limit else "", match.group(2), summary))
     folder = log_path.with_suffix("")
     samples = {}
     for run_log in sorted(folder.glob(f"spec/{bench}/*/run.log")):
@@ -108,10 +110,11 @@ def read_run(log_path):
         samples[sample] = figures(run_log)
     if int(status.group(1)) == 0 and not samples:
         raise SweepError(f"{log_path} reports success but {folder} holds no run log")
-    failure = ""
-    if int(status.group(1)) != 0:
-        errors = [line for line in lines[1:-1] if "rror" in line] or lines[1:2]
-        failure = errors[0].strip() if errors else "no output"
+    errors = [line.strip() for line in lines[1:-1] if "Error" in line]
+    missed = [row for row in rows if not row[2].startswith("met")]
+    failure = errors[0] if errors else ""
+    if int(status.group(1)) != 0 and not errors and not missed:
+        failure = f"signoff exit {status.group(1)} with no missed row"
     return {"bench": bench, "corner": corner, "commit": revision, "date": date,
             "rows": rows, "samples": samples, "failure": failure}
 
@@ -153,8 +156,8 @@ def corners_table(entries, source):
     for entry in entries:
         values = entry["samples"].get("nominal", {})
         shown = [f"{name} = {', '.join(f'{v:.4g}' for v in numbers)}" for name, numbers in values.items()]
-        limits = [f"{name}: {limit or 'no limit'}" for name, limit, _ in entry["rows"]]
-        results = [f"{name}: {status}" for name, _, status in entry["rows"]]
+        limits = [f"{name}: {limit or 'no limit'}" for name, limit, _, _ in entry["rows"]]
+        results = [f"{name}: {status}, {summary.split(' (')[0]}" for name, _, status, summary in entry["rows"]]
         if entry["failure"]:
             results.append(f"run failed: {entry['failure']}")
         elif not entry["rows"]:
@@ -165,6 +168,8 @@ def corners_table(entries, source):
     return banner(source) + list_table(header, rows, [8, 10, 40, 16, 16, 10])
 
 
+COLUMNS = {"sampling": ("Sampling error at codes 0, 64, 128, 192, 255 (mV)", "error_mv"),
+           "comparator_offset": ("Residual offset after auto-zero (mV)", "residual_mv")}
 SLICE_COLUMNS = ["Corner", "Sample", "Offset before trim (mV)", "Trim codes", "Deviation (mV)",
                  "Output error (mV)", "Result"]
 
@@ -174,17 +179,15 @@ def mc_tables(entries, source):
     for bench in dict.fromkeys(entry["bench"] for entry in entries):
         rows = []
         for entry in (entry for entry in entries if entry["bench"] == bench):
-            status = "; ".join(f"{name}: {status}" for name, _, status in entry["rows"]) or "no row"
+            status = cell(f"{name}: {status}, {summary}" for name, _, status, summary in entry["rows"])
             if entry["failure"]:
                 status = f"run failed: {entry['failure']}"
             for sample, values in entry["samples"].items():
                 rows.append([entry["corner"], sample] + mc_columns(bench, values) + [status])
         if bench == "slice":
             header = SLICE_COLUMNS
-        elif bench == "sampling":
-            header = ["Corner", "Sample", "Sampling error at codes 0, 64, 128, 192, 255 (mV)", "Result"]
         else:
-            header = ["Corner", "Sample", "Figures", "Result"]
+            header = ["Corner", "Sample", COLUMNS.get(bench, ("Figures", ""))[0], "Result"]
         text += f"\n{bench}\n{'~' * len(bench)}\n\n" + list_table(header, rows, [1] * len(header))
     return text
 
@@ -200,8 +203,8 @@ def mc_columns(bench, values):
         offsets = ", ".join(f"{1000 * values[f'off{channel}'][0]:.3g}" for channel in range(4))
         trims = ", ".join(listed(f"trim{channel}") for channel in range(4))
         return [offsets, trims, listed("deviation_mv"), listed("output_error_mv")]
-    if bench == "sampling":
-        return [listed("error_mv")]
+    if bench in COLUMNS:
+        return [listed(COLUMNS[bench][1])]
     return [", ".join(f"{name} = {listed(name)}" for name in values)]
 
 

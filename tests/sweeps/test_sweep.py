@@ -43,8 +43,9 @@ class Logs(unittest.TestCase):
         self.assertEqual(entry["samples"]["nominal"]["error_mv"], [0.25, 1.75])
         self.assertEqual(entry["samples"]["nominal"]["held"], [1.2969])
         self.assertEqual(entry["samples"]["70001"]["error_mv"], [0.5, -0.2])
-        self.assertEqual(entry["rows"], [("sampling_error", "at most 1.5", "unmet on the schematic")])
-        self.assertNotEqual(entry["failure"], "")
+        self.assertEqual(entry["rows"], [("sampling_error", "at most 1.5", "missed on the schematic",
+                                           "1.75 mV (at most 1.5) at tt_3v3_27c")])
+        self.assertEqual(entry["failure"], "")
 
     def test_log_without_exit_line_fails(self):
         with self.assertRaisesRegex(sweep.SweepError, "not a sweep log"):
@@ -72,6 +73,13 @@ class Tables(unittest.TestCase):
                   "deviation_mv": [1.2], "output_error_mv": [2.5]}
         self.assertEqual(sweep.mc_columns("slice", values),
                          ["1.5, -2, 0, 0.4", "31, 40, 32, 20", "1.2", "2.5"])
+
+    def test_mc_table_keeps_each_sample(self):
+        entry = sweep.read_run(CASES / "good/sampling.tt_3v3_27c.log")
+        table = sweep.mc_tables([entry], "good")
+        self.assertIn("- 70001\n     - 0.5, -0.2", table)
+        self.assertIn("- nominal\n     - 0.25, 1.75", table)
+        self.assertIn("missed on the schematic, 1.75 mV", table)
 
     def test_slice_without_trim_fails(self):
         values = {"off0": [0.0], "off1": [0.0], "off2": [0.0], "off3": [0.0],
