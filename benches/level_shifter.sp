@@ -64,6 +64,12 @@ cgate gate 0 3f
 csx   sx  0 20f
 csxb  sxb 0 20f
 
+* Drain currents of the cross-coupled pair, for the drive margin
+.save @m.xlsm.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlsm.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xlsm.xm4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlsm.xm6.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xlss.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlss.xm5.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xlss.xm4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xlss.xm6.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(xlsm.x) v(xlsm.xb) v(xlss.x) v(xlss.xb)
 .save v(vdda) v(vddl) v(inm) v(ins) v(sel) v(selb) v(sx) v(sxb)
 .options reltol=1e-4
 
@@ -86,7 +92,27 @@ meas tran fallb_s trig v(ins) val=$&lmid rise=1 targ v(sxb)  val=$&amid fall=1
 meas tran fall_s  trig v(ins) val=$&lmid fall=1 targ v(sx)   val=$&amid fall=1
 meas tran riseb_s trig v(ins) val=$&lmid fall=1 targ v(sxb)  val=$&amid rise=1
 
+* ---------------------------------------------------------------- drive margin
+* Pull-down over pull-up current in the cross-coupled pair as its contested
+* node crosses vdda/2, on both edges. The currents are read from the kit
+* device inside each schematic instance (xm3 to xm6), so a renamed device
+* fails the run rather than the figure.
+meas tran tm_xb when v(xlsm.xb)=$&amid fall=1
+meas tran tm_x  when v(xlsm.x)=$&amid fall=1
+meas tran pdm_rise find @m.xlsm.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] at=$&tm_xb
+meas tran pum_rise find @m.xlsm.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] at=$&tm_xb
+meas tran pdm_fall find @m.xlsm.xm4.msky130_fd_pr__nfet_g5v0d10v5[id] at=$&tm_x
+meas tran pum_fall find @m.xlsm.xm6.msky130_fd_pr__pfet_g5v0d10v5[id] at=$&tm_x
+meas tran ts_xb when v(xlss.xb)=$&amid fall=1
+meas tran ts_x  when v(xlss.x)=$&amid fall=1
+meas tran pds_rise find @m.xlss.xm3.msky130_fd_pr__nfet_g5v0d10v5[id] at=$&ts_xb
+meas tran pus_rise find @m.xlss.xm5.msky130_fd_pr__pfet_g5v0d10v5[id] at=$&ts_xb
+meas tran pds_fall find @m.xlss.xm4.msky130_fd_pr__nfet_g5v0d10v5[id] at=$&ts_x
+meas tran pus_fall find @m.xlss.xm6.msky130_fd_pr__pfet_g5v0d10v5[id] at=$&ts_x
+
 echo "msb select load"
+let margin = min(abs(pdm_rise/pum_rise), abs(pdm_fall/pum_fall))
+echo "drive_margin = $&margin"
 let rise_ns = 1e9*rise_m
 let fall_ns = 1e9*fall_m
 let skew_ns = 1e9*max(abs(rise_m - fallb_m), abs(fall_m - riseb_m))
@@ -95,6 +121,8 @@ echo "fall_ns = $&fall_ns"
 echo "skew_ns = $&skew_ns"
 
 echo "sample switch load"
+let margin = min(abs(pds_rise/pus_rise), abs(pds_fall/pus_fall))
+echo "drive_margin = $&margin"
 let rise_ns = 1e9*rise_s
 let fall_ns = 1e9*fall_s
 let skew_ns = 1e9*max(abs(rise_s - fallb_s), abs(fall_s - riseb_s))
