@@ -66,9 +66,8 @@ def commit():
     return result.stdout.strip()
 
 
-def run(config, bench, corner, runs, extra):
+def run(config, bench, corner, runs, extra, revision):
     folder = runs / f"{bench}.{corner}"
-    revision = commit()
     stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%MZ")
     command = ["signoff", "sim", config, bench, "--corner", corner, "--out", str(folder)] + extra
     result = subprocess.run(command, capture_output=True, text=True)
@@ -81,8 +80,9 @@ def run(config, bench, corner, runs, extra):
 
 def launch(config, pairs, runs, extra, jobs):
     runs.mkdir(parents=True, exist_ok=True)
+    revision = commit()
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(run, config, bench, corner, runs, extra) for bench, corner in pairs]
+        futures = [pool.submit(run, config, bench, corner, runs, extra, revision) for bench, corner in pairs]
         for future in concurrent.futures.as_completed(futures):
             bench, corner, code = future.result()
             print(f"{bench} at {corner}: exit {code}", flush=True)
@@ -171,24 +171,27 @@ def corners_table(entries, source):
 COLUMNS = {"sampling": ("Sampling error at codes 0, 64, 128, 192, 255 (mV)", "error_mv"),
            "comparator_offset": ("Residual offset after auto-zero (mV)", "residual_mv")}
 SLICE_COLUMNS = ["Corner", "Sample", "Offset before trim (mV)", "Trim codes", "Deviation (mV)",
-                 "Output error (mV)", "Result"]
+                 "Output error (mV)"]
 
 
 def mc_tables(entries, source):
     text = banner(source)
     for bench in dict.fromkeys(entry["bench"] for entry in entries):
-        rows = []
+        rows, results = [], []
         for entry in (entry for entry in entries if entry["bench"] == bench):
-            status = cell(f"{name}: {status}, {summary}" for name, _, status, summary in entry["rows"])
-            if entry["failure"]:
-                status = f"run failed: {entry['failure']}"
             for sample, values in entry["samples"].items():
-                rows.append([entry["corner"], sample] + mc_columns(bench, values) + [status])
+                rows.append([entry["corner"], sample] + mc_columns(bench, values))
+            results += [f"* {name} at {entry['corner']}: {status}, {summary}"
+                        for name, _, status, summary in entry["rows"]]
+            if entry["failure"]:
+                results.append(f"* run at {entry['corner']} failed: {entry['failure']}")
         if bench == "slice":
             header = SLICE_COLUMNS
         else:
-            header = ["Corner", "Sample", COLUMNS.get(bench, ("Figures", ""))[0], "Result"]
-        text += f"\n{bench}\n{'~' * len(bench)}\n\n" + list_table(header, rows, [1] * len(header))
+            header = ["Corner", "Sample", COLUMNS.get(bench, ("Figures", ""))[0]]
+        runs = sorted({f"{entry['commit']} {entry['date']}" for entry in entries if entry["bench"] == bench})
+        text += f"\n{bench}\n{'~' * len(bench)}\n\nRuns: {', '.join(runs)}.\n\n"
+        text += list_table(header, rows, [1] * len(header)) + "\n" + "\n".join(results) + "\n"
     return text
 
 

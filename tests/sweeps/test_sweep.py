@@ -79,7 +79,7 @@ class Tables(unittest.TestCase):
         table = sweep.mc_tables([entry], "good")
         self.assertIn("- 70001\n     - 0.5, -0.2", table)
         self.assertIn("- nominal\n     - 0.25, 1.75", table)
-        self.assertIn("missed on the schematic, 1.75 mV", table)
+        self.assertIn("* sampling_error at tt_3v3_27c: missed on the schematic, 1.75 mV", table)
 
     def test_slice_without_trim_fails(self):
         values = {"off0": [0.0], "off1": [0.0], "off2": [0.0], "off3": [0.0],
