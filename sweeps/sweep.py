@@ -61,9 +61,13 @@ def count(text, what, least):
 
 # ---------------------------------------------------------------- runs
 def commit():
-    result = subprocess.run(["git", "describe", "--always", "--dirty"],
-                            capture_output=True, text=True, check=True)
-    return result.stdout.strip()
+    # The generated tables are left out, since every sweep rewrites them.
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"],
+                          capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                              ":!doc/corners_table.rst", ":!doc/mc_table.rst"],
+                             capture_output=True, text=True, check=True).stdout.strip()
+    return head + ("-dirty" if changed else "")
 
 
 def run(config, bench, corner, runs, extra, revision):
