@@ -81,9 +81,11 @@ capacitor corner of the PDK, as given in Table 1.
 2. Running the sweep
 ====================
 
-``make corners`` runs every bench of signoff/slice.toml except the slice at
-every corner of Table 1, and the slice once at ss_3v6_m40c. The bench list is
-read from the configuration, so a bench added there joins the sweep. Each run
+``make corners`` runs every bench of sweeps/corners.toml except the slice at
+every corner of Table 1, and the slice once at ss_3v6_m40c. These are the
+benches of signoff/slice.toml and the trim_range bench, which only the sweep
+holds. The bench list is read from the configuration, so a bench added to
+either file joins the sweep. Each run
 is one ``signoff sim`` call without mismatch, at most three at once, and its
 output goes to build/corners/BENCH.CORNER.log with the commit it ran from and
 its date. The table of section 4 is then written again from every log found
@@ -112,8 +114,11 @@ that the configuration does not hold stops the target before anything runs.
 
 ``make sweep-tests`` runs the tests of the sweep script.
 
-3. Level-shifter bench
-======================
+3. Benches
+==========
+
+3.1 Level shifter
+-----------------
 
 benches/level_shifter.sp drives two level shifters from vddl through a
 sky130_fd_sc_hd__buf_1 with 1 ns edges. One drives an msb select of the rdac,
@@ -144,18 +149,60 @@ level_shifter_drive in signoff/slice.toml. The currents are read from the
 kit device inside each schematic instance, so a renamed device fails the run
 rather than the figure.
 
+3.2 Trim range
+--------------
+
+benches/trim_range.sp holds one channel with CX sampling the bus (0.9 V
+through 500 Ohm) and driving the amplifier, the column ladder on out and the
+trim bits held from vdda through 1 kOhm. It reads the far-end offset against
+the bus at trim codes 0, 32 and 63 and prints the changes from code 32
+(trim_down_mv, trim_up_mv), the smaller of the two in magnitude
+(trim_range_mv) and the mean step from code 0 to code 63 (trim_step_mv). The
+project rows trim_range (at least 25 mV) and trim_step (at most 1 mV) of
+sweeps/corners.toml hold them.
+
 4. Results
 ==========
 
 4.1 Summary
 -----------
 
-Every run of every bench but the slice met its rows at all seven corners, on
-the schematic and without mismatch. The crossings moved some figures
-noticeably toward their limits, as Table 4 shows. The slice run at
-ss_3v6_m40c is reported in section 4.2.
+Every bench of signoff/slice.toml met its rows at all seven corners, on the
+schematic and without mismatch. The trim_range bench, which only this sweep
+runs, missed two rows of its own at the resistor crossings, as Table 4
+shows. The cause and the fix are in section 5.1 of the design notes.
 
-.. list-table:: Table 4. Figures that the crossings moved most
+.. list-table:: Table 4. Rows missed at the crossings
+   :header-rows: 1
+   :widths: 20 25 20 35
+
+   * - Row
+     - Corner
+     - Figure
+     - Limit
+   * - trim_range
+     - ss_3v0_m40c_rclow
+     - 21.5 mV
+     - at least 25 mV
+   * - trim_step
+     - ff_3v6_105c_rchigh
+     - 1.12 mV
+     - at most 1 mV
+
+The slice ran once at ss_3v6_m40c (commit 6c90d98), with 31.4 CPU minutes.
+Its output error was 1.78 mV against the 3.125 mV of function_typ, the one
+row that a run without mismatch judges. The rows that carry samples were not
+judged, but the run printed a calibration time of 22.9 us (limit 25 us) and a
+deviation of 0.98 mV (limit 5 mV) with every trim code at 32. This run was
+started by hand with the sweep's own command before the sweep script existed,
+and its log was put into the script's form afterwards. Its exit status was
+not kept and is entered as 0, because every judged row was met and no error
+was printed.
+
+The crossings also moved some figures toward their limits without missing
+them, as Table 5 shows.
+
+.. list-table:: Table 5. Figures that the crossings moved most
    :header-rows: 1
    :widths: 25 20 20 35
 
@@ -166,7 +213,7 @@ ss_3v6_m40c is reported in section 4.2.
    * - sampling error
      - 0.63 mV at ff_3v6_105c
      - 1.08 mV at ff_3v6_105c_rchigh
-     - Limit 1.5 mV. Codes 64 and 128 come out at -0.97 and +1.08 mV, so the bus is not settled when the switch opens.
+     - Limit 1.5 mV. Codes 64 and 128 come out at -0.97 and +1.08 mV. In a scratch run at that corner the rdac output vl was still 0.9 mV from its final value when the sample switch opened at code 128, after the buffer's input pair had kicked it by 3.8 mV, and the bus followed it.
    * - level-shifter drive margin
      - 3.09 at ss_3v0_m40c
      - 2.20 at ss_3v6_m40c

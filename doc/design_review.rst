@@ -63,7 +63,7 @@ in the current design. States name the run that gave them.
      - At ss, -40 C, 1.62 V in and 3.6 V out, the level shifter's cross-coupled pull-up is 1.5 to 1.75 times stronger than at the locked corners.
      - medium
      - Current-limited pull-ups with at least 2x margin at that crossing.
-     - Scratch run of one level shifter at that crossing: margin 2.76. The crossed-corner runs of every block are not built yet (pending crossed_corners).
+     - level_shifter bench, project row level_shifter_drive (at least 2) at every corner. At ss_3v6_m40c the margin is 2.20 and the shifter still switches down to vddl = 1.23 V. The crossed-corner runs are recorded in doc/corners.rst.
    * - R9
      - The slice runs seven times in CI, and a circuit fault on a slice row would rerun six more.
      - high

@@ -71,7 +71,13 @@ listed below:
 ```
 make typ                    # calibrate, then drive three lines at tt_3v3_27c
 make test                   # build everything, run signoff on every configuration
+make corners                # every bench at the locked and crossed corners
+make mc SEED=7 N=8          # mismatch samples of the slice and sampling benches
 ```
+
+`make corners` and `make mc` stay outside CI. Their configurations are in
+`sweeps/`, and their results are recorded in `doc/corners.rst` and
+`doc/mc.rst`, failures included.
 
 `make typ CODES="0 255 128 37"` drives the given codes on the first line, and
 the same codes turned by one and by two channels on the next two lines.
@@ -95,5 +101,6 @@ Icarus Verilog 13, and the sky130A PDK under `$PDK_ROOT`.
 | rtl/ | slice_ctrl, the control and calibration logic |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| sweeps/ | corner and mismatch sweep configurations and the script that runs and tabulates them |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | design review, design notes and the attempts behind any unmet row |
