@@ -217,7 +217,7 @@ them, as Table 5 shows.
    * - level-shifter drive margin
      - 3.09 at ss_3v0_m40c
      - 2.20 at ss_3v6_m40c
-     - Project row at least 2. The lowest working vddl is 1.23 V there.
+     - Project row at least 2. The lowest working vddl is 1.23 V there. Design note 3.7 gave 2.76 at this corner from a scratch run whose method is not recorded.
    * - buffer phase margin
      - 61.2 deg at ff_3v6_105c
      - 60.2 deg at ff_3v0_105c

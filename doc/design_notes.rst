@@ -222,7 +222,7 @@ output redirect. The bench now reads v(xdut.bus) and compares with gt.
 
 A trim step is 2 R Iu, with R a res_high_po and Iu taken from the external
 10 uA, so the range and the step both scale with R. The trim_range bench of
-sweeps/corners.toml (commit e13f9b7) gives a range of 21.5 mV at
+sweeps/corners.toml (run at commit 734f159) gives a range of 21.5 mV at
 ss_3v0_m40c_rclow, under the 25 mV that the plan asks, and a mean step of
 1.12 mV at ff_3v6_105c_rchigh, over the 1 mV that it allows. The other five
 corners meet both, with ranges of 25.2 to 29.5 mV. Across the seven corners
