@@ -49,6 +49,8 @@ build: netlists build/netlist/channel.spice build/slice_ctrl.vvp
 
 test: build
 	@status=0; \
+	echo "== sweep script tests"; \
+	python3 -m unittest tests/sweeps/test_sweep.py || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
