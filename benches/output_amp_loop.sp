@@ -15,7 +15,8 @@ output amplifier loop gain with column ladder and comparator mux load
 * ---------------------------------------------------------------- supplies
 vdda  vdda 0 {vdd}
 iref  vdda ibias_in 10u
-xbias ibias_in ib0 ib1 ib2 ib3 ib4 ib5 vdda 0 bias
+vrefl vrefl 0 0.5
+xbias ibias_in ib0 ib1 ib2 ib3 ib4 ib5 vrefl nref 0 0 0 vdda 0 bias
 
 * ---------------------------------------------------------------- controls
 * Static levels through 1 kOhm, CX on the gate and tracking the bus, trim 32.
@@ -30,7 +31,7 @@ rbus  bus_src bus 1k
 * ---------------------------------------------------------------- channel
 xch bus hi lo lo hi hi lo lo hi
 + lo hi lo hi lo hi lo hi lo hi hi lo
-+ out ib0 vdda 0 channel
++ out ib0 nref vdda 0 channel
 
 * ---------------------------------------------------------------- loads
 xladder out far ladder

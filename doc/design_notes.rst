@@ -126,6 +126,31 @@ which raises the amplifier's current to 116 uA at tt and 130 uA at ff.
 After the reference diode was split into units, the tail and pull-up
 currents came out about 30 % low. The mirror devices were resized.
 
+2.9 Trim range of +-21 mV with low resistors when cold
+-----------------------------------------------------
+
+With a unit current mirrored from the external 10 uA, the trim step is
+2 R Iu and follows R. At ss transistors, -40 C, 3.0 V and low resistors the
+range was -22.1 to +21.4 mV (scratch operating point with ideal trim
+drives), against 25 mV, while the step at ss_3v0_m40c with high resistors
+was already 0.92 mV. The unit reference now comes from the bias block as
+vrefl over a res_high_po of the same type (R3), so the step no longer
+follows R or temperature. MA and MC cancel each other's Vsg, and X is fed by
+a fixed share plus two copies of the reference, so that the two devices run
+at nearly the same current density at every corner. The step is 0.86 to
+0.90 mV and the range at least +-26.8 mV at the three locked corners and at
+that crossing (trim_sweep). Note that the step scales with vrefl, 1.8 mV
+for every volt of it.
+
+2.10 False settling tail in the trim sweep
+------------------------------------------
+
+The first trim sweep read steps of 0.71 to 1.05 mV at ss_3v0_m40c, with a
+tail of about 1 us after the major carry on the trim switch nodes. The
+tail moved with the time step and vanished with Gear integration, so it was
+an integration error of the trapezoidal rule on nodes that carry tens of
+nanoamperes. The trim_sweep bench uses Gear integration.
+
 3. Logic edge and comparator
 ============================
 

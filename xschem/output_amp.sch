@@ -22,6 +22,7 @@ C {devices/ipin.sym} -300 -300 0 0 {name=p12 lab=tb4}
 C {devices/ipin.sym} -300 -270 0 0 {name=p13 lab=t5}
 C {devices/ipin.sym} -300 -240 0 0 {name=p14 lab=tb5}
 C {devices/iopin.sym} 1600 -570 0 0 {name=p15 lab=ibias}
+C {devices/ipin.sym} 1600 -480 0 0 {name=p18 lab=nref}
 C {devices/iopin.sym} 1600 -540 0 0 {name=p16 lab=vdda}
 C {devices/iopin.sym} 1600 -510 0 0 {name=p17 lab=vss}
 T {bias} 0 -420 0 0 0.25 0.25 {}
@@ -31,12 +32,6 @@ C {devices/lab_pin.sym} -1520 -300 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} -1480 -330 0 0 {name=l3 lab=vdda}
 C {devices/lab_pin.sym} -1480 -300 0 0 {name=l4 lab=vdda}
 T {8 units, 10 uA diode} -1440 -280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 -300 0 0 {name=MR L=2 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -270 0 0 {name=l33 lab=nref}
-C {devices/lab_pin.sym} -20 -300 0 0 {name=l34 lab=ibias}
-C {devices/lab_pin.sym} 20 -330 0 0 {name=l35 lab=vdda}
-C {devices/lab_pin.sym} 20 -300 0 0 {name=l36 lab=vdda}
-T {one unit into nref} 60 -280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -300 0 0 {name=MT L=2 W=52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l38 lab=ibias}
