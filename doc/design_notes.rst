@@ -151,6 +151,59 @@ tail moved with the time step and vanished with Gear integration, so it was
 an integration error of the trapezoidal rule on nodes that carry tens of
 nanoamperes. The trim_sweep bench uses Gear integration.
 
+2.11 Supply current margin of 11 %
+----------------------------------
+
+The slice took 0.625 mA at tt against 0.7 mA, and the trim reference of
+note 2.9 adds 12.8 uA. The output amplifier gave up some of its settling
+margin. The tail is 23 uA (MT W = 40 um), the cascode level shift 2 uA (MCS
+30 units), the pull-up 69 uA (M7 W = 116 um), and M6 is 67 um wide so that
+it keeps the current density of M4 and the systematic offset stays below
+0.02 mV. MCD is 1.8 um long so that M1 keeps about 0.25 V of Vsd at
+ss_3v0_m40c with the smaller level-shift current. The amplifier takes
+102 uA at tt instead of 116 uA (scratch operating point), which puts the
+slice at about 0.582 mA. The table gives the channel figures before and
+after the change (schematic, sign-off benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - settle_us, worst of up and down
+     - tt / ss / ff
+     - 0.657 / 0.670 / 0.649
+     - 0.657 / 0.670 / 0.649
+   * - output_amp_loop phase margin (deg)
+     - tt / ss / ff
+     - 87.0 / 90.2 / 83.6
+     - 86.3 / 89.5 / 83.0
+   * - output_amp_loop unity-gain frequency (MHz)
+     - tt / ss / ff
+     - 5.43 / 5.12 / 5.67
+     - 4.96 / 4.72 / 5.10
+   * - sampling error_mv, worst code
+     - tt / ss / ff
+     - 0.509 / 0.554 / 0.627
+     - 0.499 / 0.562 / 0.617
+
+2.12 Near-end overshoot on the rising full-scale step
+----------------------------------------------------
+
+On a rising full-scale step the class-A pull-up M7 sets the slew. The input
+pair is fully steered, so M4 pulls n2 down until its current falls to what
+the Miller capacitor returns (Cc times the output slope), and M6 is cut off
+well below its threshold. When out reaches the gate, the pair has to lift n2
+back through Cc before M6 conducts, and meanwhile M7 keeps charging the
+near end of the ladder. The near end then rises above its final value and
+returns with the loop. The overshoot depends on how deep n2 falls, which is
+the ratio of the pair current to Cc times the slope. The far end does not
+see it beyond the settling figure. With the smaller tail the overshoot fell
+from 231, 162 and 210 mV to 202, 134 and 201 mV at tt, ss_3v0_m40c and
+ff_3v6_105c (settling bench with the near-end peak read in a scratch run).
+
 3. Logic edge and comparator
 ============================
 

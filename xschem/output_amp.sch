@@ -32,12 +32,12 @@ C {devices/lab_pin.sym} -1520 -300 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} -1480 -330 0 0 {name=l3 lab=vdda}
 C {devices/lab_pin.sym} -1480 -300 0 0 {name=l4 lab=vdda}
 T {8 units, 10 uA diode} -1440 -280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -300 0 0 {name=MT L=2 W=52 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -300 0 0 {name=MT L=2 W=40 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l37 lab=tail}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l38 lab=ibias}
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l39 lab=vdda}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l40 lab=vdda}
-T {tail 30 uA, headroom at ss} 260 -280 0 0 0.15 0.15 {}
+T {tail 23 uA, headroom at ss} 260 -280 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} -1500 -120 0 0 {name=MNR0 L=8 W=2 nf=1 mult=19 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} -1480 -150 0 0 {name=l41 lab=nref}
 C {devices/lab_pin.sym} -1520 -120 0 0 {name=l42 lab=nref}
@@ -79,18 +79,18 @@ C {devices/lab_pin.sym} 880 -60 0 0 {name=l136 lab=cg}
 C {devices/lab_pin.sym} 920 -90 0 0 {name=l137 lab=d2}
 C {devices/lab_pin.sym} 920 -60 0 0 {name=l138 lab=d2}
 T {matches MC1} 960 -40 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -180 0 0 {name=MCD L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1100 -180 0 0 {name=MCD L=1.8 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -150 0 0 {name=l139 lab=cg}
 C {devices/lab_pin.sym} 1080 -180 0 0 {name=l140 lab=cg}
 C {devices/lab_pin.sym} 1120 -210 0 0 {name=l141 lab=tail}
 C {devices/lab_pin.sym} 1120 -180 0 0 {name=l142 lab=tail}
-T {cascode gate follows tail} 1160 -160 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 0 0 0 {name=MCS L=8 W=120 nf=60 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {cascode gate follows tail, L sets Vsd of M1} 1160 -160 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 0 0 0 {name=MCS L=8 W=60 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1120 -30 0 0 {name=l143 lab=cg}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l144 lab=nref}
 C {devices/lab_pin.sym} 1120 30 0 0 {name=l145 lab=vss}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l146 lab=vss}
-T {5 uA level shift} 1160 20 0 0 0.15 0.15 {}
+T {2 uA level shift} 1160 20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 100 0 0 {name=M3 L=1 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 920 70 0 0 {name=l147 lab=n1}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l148 lab=n1}
@@ -104,13 +104,13 @@ C {devices/lab_pin.sym} 720 130 0 0 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 720 100 0 0 {name=l154 lab=vss}
 T {matches M3} 760 120 0 0 0.15 0.15 {}
 T {output stage} 1300 -420 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=M7 L=2 W=126 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -300 0 0 {name=M7 L=2 W=116 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -270 0 0 {name=l155 lab=out}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l156 lab=ibias}
 C {devices/lab_pin.sym} 1320 -330 0 0 {name=l157 lab=vdda}
 C {devices/lab_pin.sym} 1320 -300 0 0 {name=l158 lab=vdda}
-T {75 uA pull-up, slew at ss} 1360 -280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 100 0 0 {name=M6 L=1 W=60 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+T {69 uA pull-up, slew at ss} 1360 -280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 100 0 0 {name=M6 L=1 W=67 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 70 0 0 {name=l159 lab=out}
 C {devices/lab_pin.sym} 1280 100 0 0 {name=l160 lab=n2}
 C {devices/lab_pin.sym} 1320 130 0 0 {name=l161 lab=vss}
