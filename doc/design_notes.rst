@@ -127,7 +127,7 @@ After the reference diode was split into units, the tail and pull-up
 currents came out about 30 % low. The mirror devices were resized.
 
 2.9 Trim range of +-21 mV with low resistors when cold
------------------------------------------------------
+------------------------------------------------------
 
 With a unit current mirrored from the external 10 uA, the trim step is
 2 R Iu and follows R. At ss transistors, -40 C, 3.0 V and low resistors the
@@ -190,7 +190,7 @@ after the change (schematic, sign-off benches).
      - 0.499 / 0.562 / 0.617
 
 2.12 Near-end overshoot on the rising full-scale step
-----------------------------------------------------
+-----------------------------------------------------
 
 On a rising full-scale step the class-A pull-up M7 sets the slew. The input
 pair is fully steered, so M4 pulls n2 down until its current falls to what
