@@ -179,15 +179,15 @@ after the change (schematic, sign-off benches).
    * - output_amp_loop phase margin (deg)
      - tt / ss / ff
      - 87.0 / 90.2 / 83.6
-     - 86.3 / 89.5 / 83.0
+     - 85.2 / 88.6 / 81.6
    * - output_amp_loop unity-gain frequency (MHz)
      - tt / ss / ff
      - 5.43 / 5.12 / 5.67
-     - 4.96 / 4.72 / 5.10
+     - 4.97 / 4.73 / 5.11
    * - sampling error_mv, worst code
      - tt / ss / ff
      - 0.509 / 0.554 / 0.627
-     - 0.499 / 0.562 / 0.617
+     - 0.499 / 0.557 / 0.617
 
 2.12 Near-end overshoot on the rising full-scale step
 -----------------------------------------------------
@@ -200,9 +200,25 @@ back through Cc before M6 conducts, and meanwhile M7 keeps charging the
 near end of the ladder. The near end then rises above its final value and
 returns with the loop. The overshoot depends on how deep n2 falls, which is
 the ratio of the pair current to Cc times the slope. The far end does not
-see it beyond the settling figure. With the smaller tail the overshoot fell
-from 231, 162 and 210 mV to 202, 134 and 201 mV at tt, ss_3v0_m40c and
-ff_3v6_105c (settling bench with the near-end peak read in a scratch run).
+see it beyond the settling figure. The smaller tail makes n2 fall less
+deep, and the larger mirror load of note 2.13 adds some capacitance at n2.
+The overshoot went from 231, 162 and 210 mV to 224, 147 and 221 mV at tt,
+ss_3v0_m40c and ff_3v6_105c (settling bench with the near-end peak read in
+a scratch run).
+
+2.13 Offset sigma of 9.2 mV
+--------------------------
+
+Twenty mismatch seeds of trim_sweep at tt gave an input offset sigma of
+9.24 mV at mid trim (worst -17.8 mV), so the +-27.5 mV trim range covered
+only 3.0 sigma. The mirror load M3 and M4 (8 um by 1 um, weak inversion)
+was the main term, because the source resistors lower the effective gm of
+the input pair and refer the load's current mismatch to the input about
+2.4 times more strongly. M3 and M4 are now 16 um by 2 um, at the same
+current density, and the sigma is 5.54 mV (worst -11.4 mV), which puts the
+range at 5.0 sigma. The same run shows trim steps of 0.42 to 1.17 mV at the
+carries, from the mismatch of the weak-inversion trim units, against
+0.88 mV without mismatch.
 
 3. Logic edge and comparator
 ============================
