@@ -207,7 +207,7 @@ ss_3v0_m40c and ff_3v6_105c (settling bench with the near-end peak read in
 a scratch run).
 
 2.13 Offset sigma of 9.2 mV
---------------------------
+---------------------------
 
 Twenty mismatch seeds of trim_sweep at tt gave an input offset sigma of
 9.24 mV at mid trim (worst -17.8 mV), so the +-27.5 mV trim range covered
