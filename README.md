@@ -95,5 +95,6 @@ Icarus Verilog 13, and the sky130A PDK under `$PDK_ROOT`.
 | rtl/ | slice_ctrl, the control and calibration logic |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| sweeps/ | configurations that CI does not run: the trim sweep at the slow, cold, low-resistor crossing and the offset over 20 mismatch seeds |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | design review, design notes and the attempts behind any unmet row |
