@@ -131,9 +131,9 @@ currents came out about 30 % low. The mirror devices were resized.
 
 With a unit current mirrored from the external 10 uA, the trim step is
 2 R Iu and follows R. At ss transistors, -40 C, 3.0 V and low resistors the
-range was -22.1 to +21.4 mV (scratch operating point with ideal trim
+range was -22.2 to +21.5 mV (scratch operating point with ideal trim
 drives), against 25 mV, while the step at ss_3v0_m40c with high resistors
-was already 0.92 mV. The unit reference now comes from the bias block as
+was already 0.93 mV. The unit reference now comes from the bias block as
 vrefl over a res_high_po of the same type (R3), so the step no longer
 follows R or temperature. MA and MC cancel each other's Vsg, and X is fed by
 a fixed share plus two copies of the reference, so that the two devices run
@@ -159,8 +159,8 @@ note 2.9 adds 12.8 uA. The output amplifier gave up some of its settling
 margin. The tail is 23 uA (MT W = 40 um), the cascode level shift 2 uA (MCS
 30 units), the pull-up 69 uA (M7 W = 116 um), and M6 is 67 um wide so that
 it keeps the current density of M4 and the systematic offset stays below
-0.02 mV. MCD is 1.8 um long so that M1 keeps about 0.25 V of Vsd at
-ss_3v0_m40c with the smaller level-shift current. The amplifier takes
+0.07 mV from 0.5 to 1.3 V. MCD is 1.8 um long so that M1 keeps about
+0.23 V of Vsd at ss_3v0_m40c with the smaller level-shift current. The amplifier takes
 102 uA at tt instead of 116 uA (scratch operating point), which puts the
 slice at about 0.582 mA. The table gives the channel figures before and
 after the change (schematic, sign-off benches).
