@@ -138,7 +138,7 @@ vrefl over a res_high_po of the same type (R3), so the step no longer
 follows R or temperature. MA and MC cancel each other's Vsg, and X is fed by
 a fixed share plus two copies of the reference, so that the two devices run
 at nearly the same current density at every corner. The step is 0.86 to
-0.90 mV and the range at least +-26.8 mV at the three locked corners and at
+0.89 mV and the range at least +-26.7 mV at the three locked corners and at
 that crossing (trim_sweep). Note that the step scales with vrefl, 1.8 mV
 for every volt of it.
 
@@ -160,9 +160,9 @@ margin. The tail is 23 uA (MT W = 40 um), the cascode level shift 2 uA (MCS
 30 units), the pull-up 69 uA (M7 W = 116 um), and M6 is 67 um wide so that
 it keeps the current density of M4 and the systematic offset stays below
 0.07 mV from 0.5 to 1.3 V. MCD is 1.8 um long so that M1 keeps about
-0.23 V of Vsd at ss_3v0_m40c with the smaller level-shift current. The amplifier takes
-102 uA at tt instead of 116 uA (scratch operating point), which puts the
-slice at about 0.582 mA. The table gives the channel figures before and
+0.23 V of Vsd at ss_3v0_m40c with the smaller level-shift current. The
+amplifier takes 102 uA at tt instead of 116 uA (scratch operating point),
+which puts the slice at about 0.582 mA. The table gives the channel figures before and
 after the change (schematic, sign-off benches).
 
 .. list-table::
