@@ -24,8 +24,9 @@
 * ---------------------------------------------------------------- supplies
 vdda  vdda 0 {vdd}
 vddl  vddl 0 {vddl}
+vrefl vrefl 0 0.5
 ibias vdda ibias_in 10u
-xbias ibias_in ib_ch spare0 spare1 spare2 spare3 spare4 vdda 0 bias
+xbias ibias_in ib_ch spare0 spare1 spare2 spare3 spare4 vrefl nref 0 0 0 vdda 0 bias
 rspare0 spare0 vdda 1k
 rspare1 spare1 vdda 1k
 rspare2 spare2 vdda 1k
@@ -66,7 +67,7 @@ xlmy cmy my myb vddl vdda 0 level_shifter
 * Trim at mid code, 32.
 xch bus sx sxb sy syb mx mxb my myb
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0
-+ out ib_ch vdda 0 channel
++ out ib_ch nref vdda 0 channel
 xlad out far_end ladder
 * Comparator mux input on out, estimated.
 ccmp out 0 10f

@@ -126,6 +126,100 @@ which raises the amplifier's current to 116 uA at tt and 130 uA at ff.
 After the reference diode was split into units, the tail and pull-up
 currents came out about 30 % low. The mirror devices were resized.
 
+2.9 Trim range of +-21 mV with low resistors when cold
+------------------------------------------------------
+
+With a unit current mirrored from the external 10 uA, the trim step is
+2 R Iu and follows R. At ss transistors, -40 C, 3.0 V and low resistors the
+range was -22.2 to +21.5 mV (scratch operating point with ideal trim
+drives), against 25 mV, while the step at ss_3v0_m40c with high resistors
+was already 0.93 mV. The unit reference now comes from the bias block as
+vrefl over a res_high_po of the same type (R3), so the step no longer
+follows R or temperature. MA and MC cancel each other's Vsg, and X is fed by
+a fixed share plus two copies of the reference, so that the two devices run
+at nearly the same current density at every corner. The step is 0.86 to
+0.89 mV and the range at least +-26.7 mV at the three locked corners and at
+that crossing (trim_sweep). Note that the step scales with vrefl, 1.8 mV
+for every volt of it.
+
+2.10 False settling tail in the trim sweep
+------------------------------------------
+
+The first trim sweep read steps of 0.71 to 1.05 mV at ss_3v0_m40c, with a
+tail of about 1 us after the major carry on the trim switch nodes. The
+tail moved with the time step and vanished with Gear integration, so it was
+an integration error of the trapezoidal rule on nodes that carry tens of
+nanoamperes. The trim_sweep bench uses Gear integration.
+
+2.11 Supply current margin of 11 %
+----------------------------------
+
+The slice took 0.625 mA at tt against 0.7 mA, and the trim reference of
+note 2.9 adds 12.8 uA. The output amplifier gave up some of its settling
+margin. The tail is 23 uA (MT W = 40 um), the cascode level shift 2 uA (MCS
+30 units), the pull-up 69 uA (M7 W = 116 um), and M6 is 67 um wide so that
+it keeps the current density of M4 and the systematic offset stays below
+0.07 mV from 0.5 to 1.3 V. MCD is 1.8 um long so that M1 keeps about
+0.23 V of Vsd at ss_3v0_m40c with the smaller level-shift current. The
+amplifier takes 102 uA at tt instead of 116 uA (scratch operating point),
+which puts the slice at about 0.582 mA. The table gives the channel figures before and
+after the change (schematic, sign-off benches).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - settle_us, worst of up and down
+     - tt / ss / ff
+     - 0.657 / 0.670 / 0.649
+     - 0.657 / 0.670 / 0.649
+   * - output_amp_loop phase margin (deg)
+     - tt / ss / ff
+     - 87.0 / 90.2 / 83.6
+     - 85.2 / 88.6 / 81.6
+   * - output_amp_loop unity-gain frequency (MHz)
+     - tt / ss / ff
+     - 5.43 / 5.12 / 5.67
+     - 4.97 / 4.73 / 5.11
+   * - sampling error_mv, worst code
+     - tt / ss / ff
+     - 0.509 / 0.554 / 0.627
+     - 0.499 / 0.557 / 0.617
+
+2.12 Near-end overshoot on the rising full-scale step
+-----------------------------------------------------
+
+On a rising full-scale step the class-A pull-up M7 sets the slew. The input
+pair is fully steered, so M4 pulls n2 down until its current falls to what
+the Miller capacitor returns (Cc times the output slope), and M6 is cut off
+well below its threshold. When out reaches the gate, the pair has to lift n2
+back through Cc before M6 conducts, and meanwhile M7 keeps charging the
+near end of the ladder. The near end then rises above its final value and
+returns with the loop. The overshoot depends on how deep n2 falls, which is
+the ratio of the pair current to Cc times the slope. The far end does not
+see it beyond the settling figure. The smaller tail makes n2 fall less
+deep, and the larger mirror load of note 2.13 adds some capacitance at n2.
+The overshoot went from 231, 162 and 210 mV to 224, 147 and 221 mV at tt,
+ss_3v0_m40c and ff_3v6_105c (settling bench with the near-end peak read in
+a scratch run).
+
+2.13 Offset sigma of 9.2 mV
+---------------------------
+
+Twenty mismatch seeds of trim_sweep at tt gave an input offset sigma of
+9.24 mV at mid trim (worst -17.8 mV), so the +-27.5 mV trim range covered
+only 3.0 sigma. The mirror load M3 and M4 (8 um by 1 um, weak inversion)
+was the main term, because the source resistors lower the effective gm of
+the input pair and refer the load's current mismatch to the input about
+2.4 times more strongly. M3 and M4 are now 16 um by 2 um, at the same
+current density, and the sigma is 5.54 mV (worst -11.4 mV), which puts the
+range at 5.0 sigma. The same run shows trim steps of 0.42 to 1.17 mV at the
+carries, from the mismatch of the weak-inversion trim units, against
+0.88 mV without mismatch.
+
 3. Logic edge and comparator
 ============================
 

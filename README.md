@@ -101,6 +101,6 @@ Icarus Verilog 13, and the sky130A PDK under `$PDK_ROOT`.
 | rtl/ | slice_ctrl, the control and calibration logic |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| sweeps/ | corner and mismatch sweep configurations and the script that runs and tabulates them |
+| sweeps/ | corner, crossed-corner and mismatch sweep configurations that CI does not run, and the script that runs and tabulates them |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | doc/ | design review, design notes and the attempts behind any unmet row |
