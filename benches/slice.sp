@@ -197,6 +197,11 @@ vk33 k33 0 {l3c3}
 .save v(c36) v(c37) v(c38) v(c39) v(c40) v(c41) v(c42) v(c43) v(c44) v(c45) v(c46) v(c47) v(c48) v(c49) v(c50) v(c51) v(c52) v(c53) v(c54) v(c55) v(c56) v(c57) v(c58) v(c59)
 .save v(k10) v(k11) v(k12) v(k13) v(k20) v(k21) v(k22) v(k23) v(k30) v(k31) v(k32) v(k33)
 
+* ngspice drops trtol to 1 for a deck with XSPICE devices, which more than
+* doubles the run.  xtrtol keeps SPICE's 7, and chgtol is lowered so that the
+* femtocoulomb charges of the sampling switches still bound the time step.
+* The far-end errors then stay within 0.1 mV of a run at trtol 1.
+.options klu xtrtol=7 chgtol=1e-15
 .control
 tran 10n 44u
 let half = 0.5*vecmax(v(vddl))

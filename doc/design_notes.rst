@@ -315,15 +315,14 @@ output redirect. The bench now reads v(xdut.bus) and compares with gt.
 -------------------------------------------------
 
 A trim step is 2 R Iu, with R a res_high_po and Iu taken from the external
-10 uA, so the range and the step both scale with R. The trim_range bench of
-sweeps/corners.toml (run at commit 734f159) gives a range of 21.5 mV at
+10 uA, so the range and the step both scale with R. A first trim bench of
+the corner sweep (run at commit 734f159, since replaced by trim_sweep) gave
+a range of 21.5 mV at
 ss_3v0_m40c_rclow, under the 25 mV that the plan asks, and a mean step of
 1.12 mV at ff_3v6_105c_rchigh, over the 1 mV that it allows. The other five
 corners meet both, with ranges of 25.2 to 29.5 mV. Across the seven corners
 the step moves by 1.61 times, while a 6-bit trim, whose smaller side is 31
 steps, holds both bounds only if it moves by less than 1.24 times. No size of
-Iu can therefore meet both. The fix is a
-unit current that follows 1/R, for example one set by a reference voltage
-across a res_high_po of the same kind, so that 2 R Iu stays fixed. The output
-amplifier is being changed in another branch, so the fix is not applied here,
-and both cases stay as missed rows of sweeps/corners.toml.
+Iu can therefore meet both. The unit current now follows 1/R (note 2.9), so
+2 R Iu stays fixed, and the trim_sweep bench holds the range and the step at
+every corner.
