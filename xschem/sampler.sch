@@ -31,10 +31,10 @@ C {devices/lab_pin.sym} 180 -200 0 0 {name=l6 lab=sxb}
 C {devices/lab_pin.sym} 220 -170 0 0 {name=l7 lab=cx}
 C {devices/lab_pin.sym} 220 -200 0 0 {name=l8 lab=vss}
 T {over half size, bus takes less charge} 260 -180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=CX model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 0 0 0 {name=CX model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -30 0 0 {name=l9 lab=cx}
 C {devices/lab_pin.sym} 100 30 0 0 {name=l10 lab=vss}
-T {5 pF, sharing with gate node} 140 20 0 0 0.15 0.15 {}
+T {5 pF as four 25 um units for the common-centroid array} 140 20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 200 0 0 {name=MMX L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 20 170 0 0 {name=l11 lab=cx}
 C {devices/lab_pin.sym} -20 200 0 0 {name=l12 lab=mx}
@@ -60,10 +60,10 @@ C {devices/lab_pin.sym} 680 -200 0 0 {name=l24 lab=syb}
 C {devices/lab_pin.sym} 720 -170 0 0 {name=l25 lab=cy}
 C {devices/lab_pin.sym} 720 -200 0 0 {name=l26 lab=vss}
 T {over half size, bus takes less charge} 760 -180 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CY model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 0 0 0 {name=CY model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
 C {devices/lab_pin.sym} 600 -30 0 0 {name=l27 lab=cy}
 C {devices/lab_pin.sym} 600 30 0 0 {name=l28 lab=vss}
-T {5 pF, sharing with gate node} 640 20 0 0 0.15 0.15 {}
+T {5 pF as four 25 um units for the common-centroid array} 640 20 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 200 0 0 {name=MMY L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 520 170 0 0 {name=l29 lab=cy}
 C {devices/lab_pin.sym} 480 200 0 0 {name=l30 lab=my}
