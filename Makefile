@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CODES    ?= 0 255 128 37
 CORNER   ?= tt_3v3_27c
 
-.PHONY: all build netlists typ test clean
+.PHONY: all build netlists layout drc lvs pex typ test clean
 
 all: netlists
 
@@ -22,8 +22,10 @@ all: netlists
 netlists: $(NETLISTS)
 
 # The drawn channel is compared with its two leaves and the level above them.
+# Its estimated gate-wire capacitors are dropped, since the extracted layout
+# carries the real ones.
 build/netlist/channel.spice: build/netlist/sampler.spice build/netlist/output_amp.spice spice/channel.spice
-	cat $^ >$@
+	cat $^ | sed '/^cgate_/d' >$@
 
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist
@@ -33,6 +35,21 @@ build/netlist/%.spice: xschem/%.sch
 
 clean:
 	rm -rf build
+
+# ---------------------------------------------------------------- layout
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/channel.gds
+
+build/layout/channel.gds: layout/channel.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1
+	@grep -q '^channel: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@
+
+drc lvs pex: build/layout/channel.gds build/netlist/channel.spice
+	signoff run signoff/channel.toml --only $@
 
 # ---------------------------------------------------------------- logic
 build/slice_ctrl.vvp: rtl/slice_ctrl.sv
@@ -45,7 +62,7 @@ build/slice_ctrl.vvp: rtl/slice_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-build: netlists build/netlist/channel.spice build/slice_ctrl.vvp
+build: netlists build/netlist/channel.spice build/slice_ctrl.vvp layout
 
 test: build
 	@status=0; \
