@@ -59,23 +59,22 @@ foreach unit_name $order {
     lappend devices [list C$unit_name $mim $unit $nets]
 }
 
-# Sample, dummy and mux switches
+# Sample, dummy and mux switches about the input pair. The pair is drawn
+# as BAAB islands, each well on its own source, with the mux switches beside
+# the inner islands, so the gate wire spans only those four cells.
 lappend devices \
     [list MSX $nmos {w 6 l 0.5 nf 1}    {bus sx cx vss}] \
     [list MDX $nmos {w 3.5 l 0.5 nf 1}  {cx sxb cx vss}] \
     [list MNX $nmos {w 0.42 l 0.5 nf 1} {cx mxb cx vss}] \
+    [list M2A $pmos {w 15 l 1 nf 1}     {d2 out s2 s2}] \
     [list MMX $nmos {w 0.42 l 0.5 nf 1} {cx mx gate vss}] \
+    [list M1A $pmos {w 15 l 1 nf 1}     {d1 gate s1 s1}] \
+    [list M1B $pmos {w 15 l 1 nf 1}     {d1 gate s1 s1}] \
     [list MMY $nmos {w 0.42 l 0.5 nf 1} {cy my gate vss}] \
+    [list M2B $pmos {w 15 l 1 nf 1}     {d2 out s2 s2}] \
     [list MNY $nmos {w 0.42 l 0.5 nf 1} {cy myb cy vss}] \
     [list MDY $nmos {w 3.5 l 0.5 nf 1}  {cy syb cy vss}] \
     [list MSY $nmos {w 6 l 0.5 nf 1}    {bus sy cy vss}]
-
-# Input pair as ABBA islands, each well on its own source
-lappend devices \
-    [list M1A $pmos {w 15 l 1 nf 1} {d1 gate s1 s1}] \
-    [list M2A $pmos {w 15 l 1 nf 1} {d2 out s2 s2}] \
-    [list M2B $pmos {w 15 l 1 nf 1} {d2 out s2 s2}] \
-    [list M1B $pmos {w 15 l 1 nf 1} {d1 gate s1 s1}]
 
 # Trim resistors, cascodes, load and tail
 lappend devices \
@@ -348,9 +347,12 @@ foreach device $devices {
 }
 
 # ---------------------------------------------------------------- tracks
-# out runs on both sides of gate, so the gate wire sees mostly out.
+# A shield track (NET:COVERED) belongs to NET and runs the length of the
+# COVERED net's track. out runs on both sides of gate, so the gate wire sees
+# mostly out, and vss runs between and beside cx and cy, so a capacitor that
+# samples does not couple onto the one that is held.
 set track_order {
-    out gate out_shield cx cy bus sx sxb sy syb mx mxb my myb
+    out gate out:gate vss:cx cx vss:cy cy vss:bus bus sx sxb sy syb mx mxb my myb
     s1 s2 d1 d2 tail n1 n2 nz cg nref ibias
     k0 k1 k2 k3 k4 k5 kf t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 t5 tb5
     vdda vss
@@ -432,39 +434,41 @@ set wide {}
 set narrow {}
 foreach pin $pins {
     lassign $pin net layer y x1 x2
-    if {$net eq "out_shield"} { continue }
     if {$x2 > $x1} { lappend wide $pin } else { lappend narrow $pin }
 }
 foreach pin [concat $wide $narrow] {
     drop_pin $pin
 }
 
-# The shield track covers the gate track and joins out left of it.
-lassign [dict get $span gate] gate_x1 gate_x2
-set out_y    [dict get $track_y out]
-set shield_y [dict get $track_y out_shield]
-set shield_x1 [expr {$gate_x1 - $pitch}]
-while {[blocked metal3 out [expr {$shield_x1 - $via_pad / 2}] [expr {$shield_y - $via_pad / 2}] \
-        [expr {$shield_x1 + $via_pad / 2}] [expr {$out_y + $via_pad / 2}]]} {
-    set shield_x1 [expr {$shield_x1 - $pitch}]
-}
-stretch out_shield $shield_x1
-stretch out_shield [expr {$gate_x2 + $pitch}]
-stretch out $shield_x1
-shape metal3 out [expr {$shield_x1 - $drop_width / 2}] $shield_y [expr {$shield_x1 + $drop_width / 2}] $out_y
-foreach y [list $out_y $shield_y] {
-    pad_at metal3 out $shield_x1 $y $via_pad
-    pad_at metal4 out $shield_x1 $y [expr {$v3_size + 0.16}]
-    pad_at via3 out $shield_x1 $y $v3_size
+# Each shield track joins its net's own track on metal3, left of its span.
+foreach track $track_order {
+    if {![regexp {^(\w+):(\w+)$} $track -> net covered]} { continue }
+    lassign [dict get $span $covered] covered_x1 covered_x2
+    set shield_y [dict get $track_y $track]
+    set net_y    [dict get $track_y $net]
+    set x [expr {(floor($covered_x1 / $pitch) - 2) * $pitch}]
+    while {[blocked metal3 $net [expr {$x - $via_pad / 2}] [expr {min($shield_y, $net_y) - $via_pad / 2}] \
+            [expr {$x + $via_pad / 2}] [expr {max($shield_y, $net_y) + $via_pad / 2}]]} {
+        set x [expr {$x - $pitch}]
+    }
+    stretch $track $x
+    stretch $track [expr {$covered_x2 + 2 * $pitch}]
+    stretch $net $x
+    shape metal3 $net [expr {$x - $drop_width / 2}] $shield_y [expr {$x + $drop_width / 2}] $net_y
+    foreach y [list $net_y $shield_y] {
+        pad_at metal3 $net $x $y $via_pad
+        pad_at metal4 $net $x $y [expr {$v3_size + 0.16}]
+        pad_at via3 $net $x $y $v3_size
+    }
 }
 
 # Tracks, each from its leftmost to its rightmost drop
-dict for {net extent} $span {
+dict for {track extent} $span {
     lassign $extent x1 x2
-    set y [dict get $track_y $net]
+    set y [dict get $track_y $track]
     set half [expr {$track_w / 2}]
-    set tnet [expr {$net eq "out_shield" ? "out" : $net}]
-    shape metal4 $tnet [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+    set net [lindex [split $track :] 0]
+    shape metal4 $net [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
 }
 
 # ---------------------------------------------------------------- paint

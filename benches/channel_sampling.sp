@@ -1,0 +1,93 @@
+* channel_sampling.sp: sampling error of the drawn channel alone
+* ============================================================================
+* channel_sampling.sp          sampling error, far-end history, CY moving
+* ============================================================================
+
+.include spice/ladder.spice
+
+* ---------------------------------------------------------------- sequence
+* The operating point has both capacitors tracking the far end of the range
+* and CY driving the amplifier. CX samples the code in the first slot after
+* tl3 and drives the amplifier from tl4 (line A). In line B, from tl5, CX
+* still drives while CY samples the other end of the range, a full swing
+* from the value it held, and the bus steps full scale in the other three
+* slots. The gate is read at the end of each line.
+.param code=0
+.param far={code < 128 ? 255 : 0}
+.param lsb=3.125m
+.param vcode={0.5 + code*lsb}
+.param vfar={0.5 + far*lsb}
+.param vother={0.5 + (255-far)*lsb}
+.param period=200n late=5n edge=1n
+.param tl3=0.4u tl4=1.4u tl5=4.4u tend=7.4u
+.param slot1={tl3+period+late}
+.param slotb={tl5+period+late}
+* Closed-loop output resistance of the interpolating buffer with its 500 Ohm
+* isolation resistor
+.param rbuf=520
+
+* ---------------------------------------------------------------- supplies
+vdda  vdda 0 {vdd}
+ibias ib   0 10u
+
+* ---------------------------------------------------------------- bus
+vbus  drive 0 pwl(0 {vfar} {slot1} {vfar} {slot1+edge} {vcode}
++ {slotb} {vcode} {slotb+edge} {vother}
++ {slotb+period} {vother} {slotb+period+edge} {vfar}
++ {slotb+2*period} {vfar} {slotb+2*period+edge} {vother}
++ {slotb+3*period} {vother} {slotb+3*period+edge} {vcode})
+rbus  drive bus {rbuf}
+* Bus wire and the three idle channels' sample switches, estimated
+cbus  bus 0 100f
+
+* ---------------------------------------------------------------- controls
+* Level-shifter outputs, 500 Ohm each. Sample pulses rise on clk_late and
+* fall on clk; the mux control that falls does so on clk.
+.subckt switch_drive out outb vdda vss
++ t1=1 t2=2 t3=3 t4=4 start=0
+vin  in  vss pwl(0 {start*vdd} {t1} {start*vdd} {t1+1n} {(1-start)*vdd}
++ {t2} {(1-start)*vdd} {t2+1n} {start*vdd}
++ {t3} {start*vdd} {t3+1n} {(1-start)*vdd}
++ {t4} {(1-start)*vdd} {t4+1n} {start*vdd})
+vinb inb vss pwl(0 {(1-start)*vdd} {t1} {(1-start)*vdd} {t1+1n} {start*vdd}
++ {t2} {start*vdd} {t2+1n} {(1-start)*vdd}
++ {t3} {(1-start)*vdd} {t3+1n} {start*vdd}
++ {t4} {start*vdd} {t4+1n} {(1-start)*vdd})
+rout  in  out  500
+routb inb outb 500
+.ends switch_drive
+
+xdsx sx sxb vdda 0 switch_drive start=1 t1={tl3} t2={slot1} t3={tl3+2*period} t4={tend+1u}
+xdsy sy syb vdda 0 switch_drive start=1 t1={tl3} t2={slotb} t3={tl5+2*period} t4={tend+1u}
+xdmx mx mxb vdda 0 switch_drive start=0 t1={tl4+late} t2={tend+1u} t3={tend+2u} t4={tend+3u}
+xdmy my myb vdda 0 switch_drive start=1 t1={tl4} t2={tend+1u} t3={tend+2u} t4={tend+3u}
+
+* ---------------------------------------------------------------- dut
+* Trim at mid code
+xch bus sx sxb sy syb mx mxb my myb
++ 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0
++ out ib vdda 0 channel
+xlad out far ladder
+* Comparator mux input on out, estimated
+ccmp out 0 10f
+
+.save v(bus) v(xch.gate) v(out)
+.options reltol=1e-4 vntol=1u abstol=1p
+
+.control
+foreach c 0 64 128 192 255
+  alterparam code = $c
+  reset
+  tran 5n 7.4u
+  meas tran gate_a find v(xch.gate) at=4.38u
+  meas tran bus_a  find v(bus) at=4.38u
+  meas tran gate_b find v(xch.gate) at=7.38u
+  let err_a = 1000*abs(gate_a - bus_a)
+  let err_b = 1000*abs(gate_b - bus_a)
+  let moved = 1000*(gate_b - gate_a)
+  echo "code $c: line A gate $&gate_a V, bus $&bus_a V; line B gate $&gate_b V, moved $&moved mV"
+  echo "error_mv = $&err_a"
+  echo "error_mv = $&err_b"
+end
+.endc
+.end
