@@ -61,27 +61,30 @@ foreach unit_name $order {
 
 # Sample, dummy and mux switches about the input pair. The pair is drawn
 # as BAAB islands, each well on its own source, with the mux switches beside
-# the inner islands, so the gate wire spans only those four cells.
+# the inner islands, so the gate wire spans only those four cells. The end
+# islands hold a dummy finger on their outer side, tied to the well.
 lappend devices \
     [list MSX $nmos {w 6 l 0.5 nf 1}    {bus sx cx vss}] \
     [list MDX $nmos {w 3.5 l 0.5 nf 1}  {cx sxb cx vss}] \
     [list MNX $nmos {w 0.42 l 0.5 nf 1} {cx mxb cx vss}] \
-    [list M2A $pmos {w 15 l 1 nf 1}     {d2 out s2 s2}] \
+    [list M2A $pmos {w 15 l 1 nf 2}     {d2 out s2 s2} {{s2 s2 d2} {s2 out}}] \
     [list MMX $nmos {w 0.42 l 0.5 nf 1} {cx mx gate vss}] \
     [list M1A $pmos {w 15 l 1 nf 1}     {d1 gate s1 s1}] \
     [list M1B $pmos {w 15 l 1 nf 1}     {d1 gate s1 s1}] \
     [list MMY $nmos {w 0.42 l 0.5 nf 1} {cy my gate vss}] \
-    [list M2B $pmos {w 15 l 1 nf 1}     {d2 out s2 s2}] \
+    [list M2B $pmos {w 15 l 1 nf 2}     {d2 out s2 s2} {{d2 s2 s2} {out s2}}] \
     [list MNY $nmos {w 0.42 l 0.5 nf 1} {cy myb cy vss}] \
     [list MDY $nmos {w 3.5 l 0.5 nf 1}  {cy syb cy vss}] \
     [list MSY $nmos {w 6 l 0.5 nf 1}    {bus sy cy vss}]
 
-# Trim resistors, cascodes, load and tail
+# Trim resistors, cascodes as ABBA islands on d1 and d2, load and tail
 lappend devices \
     [list R1  $rhpo {l 5.15}           {s1 tail vss}] \
     [list R2  $rhpo {l 5.15}           {s2 tail vss}] \
-    [list MC1 $pmos {w 15 l 0.5 nf 2}  {n2 cg d1 d1}] \
-    [list MC2 $pmos {w 15 l 0.5 nf 2}  {n1 cg d2 d2}] \
+    [list MC1A $pmos {w 15 l 0.5 nf 2} {n2 cg d1 d1} {{d1 d1 n2} {d1 cg}}] \
+    [list MC2A $pmos {w 15 l 0.5 nf 1} {n1 cg d2 d2}] \
+    [list MC2B $pmos {w 15 l 0.5 nf 1} {n1 cg d2 d2}] \
+    [list MC1B $pmos {w 15 l 0.5 nf 2} {n2 cg d1 d1} {{n2 d1 d1} {cg d1}}] \
     [list M3  $nmos {w 8 l 1 nf 1}     {n1 n1 vss vss}] \
     [list M4  $nmos {w 8 l 1 nf 1}     {n2 n1 vss vss}] \
     [list MCD $pmos {w 1.5 l 1 nf 1}   {cg cg tail tail}] \
@@ -293,25 +296,38 @@ foreach device $devices {
     } else {
         lassign $nets drain gate source bulk
         set columns [lsort -real -index 0 [layer_rects $layers {mvndiffc mvpdiffc} $dx $dy]]
-        set gates [layer_rects $layers {polycont} $dx $dy]
+        set gates [lsort -real -index 0 [layer_rects $layers {polycont} $dx $dy]]
 
-        # Source and drain columns alternate.
-        set index 0
+        # Source and drain columns alternate unless the device lists its own
+        # column and finger nets (a dummy finger inside an island).
+        set column_nets {}
+        set finger_nets {}
+        if {[llength $device] > 4} {
+            lassign [lindex $device 4] column_nets finger_nets
+        } else {
+            foreach column $columns {
+                lappend column_nets [expr {[llength $column_nets] % 2 == 0 ? $drain : $source}]
+            }
+            foreach contact $gates {
+                lappend finger_nets $gate
+            }
+        }
+
+        # Two columns take their pads in the middle. Wider devices strap the
+        # first net's columns near the top and the other's near the bottom.
         set spans [dict create]
-        foreach column $columns {
+        foreach column $columns net $column_nets {
             lassign $column x1 y1 x2 y2
             set x [expr {($x1 + $x2) / 2.0}]
-            set net [expr {$index % 2 == 0 ? $drain : $source}]
             if {[llength $columns] == 2} {
                 set y [expr {($y1 + $y2) / 2.0}]
-            } elseif {$index % 2 == 0} {
+            } elseif {$net eq [lindex $column_nets 0]} {
                 set y [expr {$y2 - 0.3}]
             } else {
                 set y [expr {$y1 + 0.3}]
             }
             via1_pad $net $x $y
             dict lappend spans "$net $y" $x
-            incr index
         }
         dict for {key xs} $spans {
             lassign $key net y
@@ -321,19 +337,24 @@ foreach device $devices {
             lappend pins [list $net metal2 $y $x1 $x2]
         }
 
-        # Gate contacts along the bottom, joined on metal1 and brought below
-        # the well, clear of the source and drain columns.
-        set lower $gates
-        lassign [extent_of $lower] gx1 gy1 gx2 gy2
-        shape metal1 $gate [expr {$gx1 - 0.06}] [expr {$gy1 - 0.06}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.01}]
-        set gx [expr {($gx1 + $gx2) / 2.0}]
-        if {[llength $lower] > 1} {
-            set first [lindex [lsort -real -index 0 $lower] 0]
-            set gx [expr {([lindex $first 0] + [lindex $first 2]) / 2.0}]
+        # Gate contacts along the bottom, joined on metal1 for each net and
+        # brought below the well, clear of the source and drain columns. A
+        # second gate net leaves one pitch lower.
+        set fingers [dict create]
+        foreach contact $gates net $finger_nets {
+            dict lappend fingers $net $contact
         }
-        shape metal1 $gate [expr {$gx - 0.115}] [expr {$gy2}] [expr {$gx + 0.115}] $gate_drop
-        via1_pad $gate $gx $gate_drop
-        lappend pins [list $gate metal2 $gate_drop $gx $gx]
+        set drop_y $gate_drop
+        dict for {net contacts} $fingers {
+            lassign [extent_of $contacts] gx1 gy1 gx2 gy2
+            shape metal1 $net [expr {$gx1 - 0.06}] [expr {$gy1 - 0.06}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.01}]
+            set first [lindex $contacts 0]
+            set gx [expr {([lindex $first 0] + [lindex $first 2]) / 2.0}]
+            shape metal1 $net [expr {$gx - 0.115}] $gy2 [expr {$gx + 0.115}] $drop_y
+            via1_pad $net $gx $drop_y
+            lappend pins [list $net metal2 $drop_y $gx $gx]
+            set drop_y [expr {$drop_y - $pitch}]
+        }
     }
 
     # Bulk from the lower end of the left side of the guard ring
