@@ -213,3 +213,43 @@ The first complete slice run lost its offset and trim figures. The bus is a
 node inside the slice, so v(bus) did not exist at the bench level, and the
 trim decode used ">" inside the control section, which ngspice takes as an
 output redirect. The bench now reads v(xdut.bus) and compares with gt.
+
+5. Drawn channel
+================
+
+The channel is drawn by layout/channel.tcl, a Magic batch script that
+places the kit's generator cells in one row, each with its own guard ring,
+and drops every terminal on metal3 to its own metal4 track in a channel
+below the row. CX and CY are four 25 um MIM units each in the row
+X Y Y X X Y Y X, with a vss dummy unit at each end. The input pair is drawn
+as BAAB islands with the mux switches beside the inner islands, and the
+cascodes as ABBA islands. The figures below come from the channel's own
+sampling bench (benches/channel_sampling.sp) on the extracted layout.
+
+5.1 CX and CY coupled through their straps
+------------------------------------------
+
+The first placement ran the cx and cy tracks side by side along the whole
+capacitor row. Extraction gave 27 fF between them, and in the second line of
+the channel's sampling bench, where CY swings 0.8 V while CX drives, the held
+gate moved by 4.6 mV at ff_3v6_105c. A vss track now runs on each side of
+cx and of cy. The coupling is 0.33 fF and the gate moves by at most 0.16 mV.
+The planted layout fault (tests/faults/channel_strap_shield.patch) leaves
+out the track between them.
+
+5.2 Gate wire along the whole switch group
+------------------------------------------
+
+With the pair drawn ABBA to the right of all eight switches, the gate track
+spanned 58.5 um and the extracted gate node had 11.8 fF to out and 2.5 fF to
+vss. The pair is now BAAB with the mux switches next to the inner islands,
+so the gate track spans 23.4 um (5.0 fF to out, 1.7 fF to vss). The largest
+error of the sampling bench is 0.48 mV at ss_3v0_m40c.
+
+5.3 Estimated wire loads in the LVS netlist
+-------------------------------------------
+
+spice/channel.spice carries two ideal capacitors that estimate the gate
+wire for the schematic benches, and LVS refuses ideal elements. The netlist
+that LVS compares (build/netlist/channel.spice) is built without them. The
+slice-level benches keep them until they simulate the extracted channel.

@@ -1,11 +1,8 @@
 # ============================================================================
 # channel.tcl                  drawn channel, Magic batch script
 # ============================================================================
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/channel.tcl
-# Every device is a kit generator cell with its own guard ring, placed in one
-# row. Each terminal drops on metal3 to its own metal4 track in the channel
-# below the row. Coordinates are in um unless a name ends in _int.
+# Run from the project root (make layout). Coordinates are in um, except
+# where a name ends in _int (Magic's internal units of 5 nm).
 
 set out_dir build/layout
 file mkdir $out_dir
@@ -39,8 +36,10 @@ proc to_um {value} {
 
 # ---------------------------------------------------------------- devices
 # name  generator  parameters  nets
-# FET nets are drain gate source bulk, with w per finger. Resistor nets are
-# the top end, bottom end and bulk. MIM nets are top plate and bottom plate.
+# FET nets are drain gate source bulk, with w per finger, and an optional
+# fifth field lists the column nets and the finger nets from left to right.
+# Resistor nets are the top end, bottom end and bulk. MIM nets are top plate
+# and bottom plate.
 set nmos sky130_fd_pr__nfet_g5v0d10v5
 set pmos sky130_fd_pr__pfet_g5v0d10v5
 set rhpo sky130_fd_pr__res_high_po_0p35

@@ -33,8 +33,9 @@ sky130_fd_sc_hd). The output range is 0.5 to 1.3 V, 3.125 mV a code.
 The table gives the figures of one run of `make test` on a clean clone
 (`signoff run signoff/slice.toml`, SIGNOFF OPEN), worst
 case over the corners tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c, and over two
-fixed mismatch seeds where the row has samples. Every figure comes from the
-schematic: no block is drawn yet, so no figure is from an extracted layout.
+fixed mismatch seeds where the row has samples. Every figure in it comes
+from the schematic, because the slice benches do not simulate the drawn
+channel yet.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -50,6 +51,19 @@ schematic: no block is drawn yet, so no figure is from an extracted layout.
 | Interpolating buffer phase margin | at least 45 deg | 61 deg | ff_3v6_105c |
 | Output amplifier phase margin | at least 45 deg | 84 deg | ff_3v6_105c |
 | INL from the model, model agreement, logic bench and reset, flow | see limits | not measured | not built yet |
+
+The drawn channel is signed off on its own by `signoff run
+signoff/channel.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout
+deck and in Magic's rules, an LVS match of 48 devices and 25 ports, and the
+figure below from the extracted layout (capacitance only, no mismatch). The
+channel's sampling bench drives the bus through the buffer's output
+resistance and adds a second line in which CY swings full scale while CX
+holds.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| Sampling error of the extracted channel, codes 0, 64, 128, 192 and 255, both lines | at most 1.5 mV | 0.48 mV | ss_3v0_m40c |
+| Channel area (figure) | none | 149,500 um2 | |
 
 The final trim codes of the six mismatch runs lie between 15 and 45, so no
 channel reached the end of the trim range. What is not met or not built is
@@ -73,6 +87,10 @@ make typ                    # calibrate, then drive three lines at tt_3v3_27c
 make test                   # build everything, run signoff on every configuration
 ```
 
+`make layout` draws the channel into build/layout/channel.gds with Magic,
+and `make drc`, `make lvs` and `make pex` run those checks of
+signoff/channel.toml alone.
+
 `make typ CODES="0 255 128 37"` drives the given codes on the first line, and
 the same codes turned by one and by two channels on the next two lines.
 `make test` is the command that CI runs (`.ci/run`).
@@ -84,7 +102,7 @@ each figure to the specification, and prints the open items of
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Other tools: ngspice 45 (with XSPICE d_cosim and its Icarus bridge), xschem,
-Icarus Verilog 13, and the sky130A PDK under `$PDK_ROOT`.
+Icarus Verilog 13, Magic 8.3, and the sky130A PDK under `$PDK_ROOT`.
 
 ## Files
 
@@ -92,6 +110,7 @@ Icarus Verilog 13, and the sky130A PDK under `$PDK_ROOT`.
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each |
 | spice/ | rdac, channel and slice subcircuits above the leaves, and the column ladder |
+| layout/ | the Magic script that draws the channel |
 | rtl/ | slice_ctrl, the control and calibration logic |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
