@@ -39,7 +39,7 @@ clean:
 # ---------------------------------------------------------------- layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/channel.gds
+layout: build/layout/channel.gds build/layout/channel_extracted.spice
 
 build/layout/channel.gds: layout/channel.tcl
 	rm -rf build/layout
@@ -48,7 +48,14 @@ build/layout/channel.gds: layout/channel.tcl
 	@grep -q '^channel: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@
 
-drc lvs pex: build/layout/channel.gds build/netlist/channel.spice
+# The flattened extraction merges equal parallel units, and sign-off
+# simulates it in place of its own unmerged one.
+build/layout/channel_extracted.spice: build/layout/channel.gds layout/extract.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log 2>&1
+	@grep -q '^extracted: ' build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
+	sed 's/\bchannel_flat\b/channel/' build/layout/channel_flat.spice >$@
+
+drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice
 	signoff run signoff/channel.toml --only $@
 
 # ---------------------------------------------------------------- logic

@@ -514,6 +514,16 @@ foreach net $ports {
     port make
 }
 
+# Inner nets keep their schematic names in the extracted netlist, so that
+# benches can probe them (v(xch.gate)).
+foreach net $track_order {
+    if {[string first : $net] >= 0 || $net in $ports} { continue }
+    lassign [dict get $span $net] x1 x2
+    set y [dict get $track_y $net]
+    box [to_um [expr {$x1 - 0.2}]] [to_um [expr {$y - 0.2}]] [to_um [expr {$x1 + 0.2}]] [to_um [expr {$y + 0.2}]]
+    label $net c metal4
+}
+
 select top cell
 writeall force
 gds write channel.gds
