@@ -514,14 +514,22 @@ foreach net $ports {
     port make
 }
 
-# Inner nets keep their schematic names in the extracted netlist, so that
-# benches can probe them (v(xch.gate)).
+# Inner nets take the flattened schematic names (xsampler.cx becomes
+# xsampler_cx), so that benches probe the extracted channel as they probe
+# the schematic.
 foreach net $track_order {
     if {[string first : $net] >= 0 || $net in $ports} { continue }
+    if {$net in {cx cy}} {
+        set name xsampler_$net
+    } elseif {$net eq "gate"} {
+        set name gate
+    } else {
+        set name xamp_$net
+    }
     lassign [dict get $span $net] x1 x2
     set y [dict get $track_y $net]
     box [to_um [expr {$x1 - 0.2}]] [to_um [expr {$y - 0.2}]] [to_um [expr {$x1 + 0.2}]] [to_um [expr {$y + 0.2}]]
-    label $net c metal4
+    label $name c metal4
 }
 
 select top cell
