@@ -140,7 +140,6 @@ foreach device $devices {
     set cursor_int [expr {$cursor_int + $urx - $llx + round($gap / $grid)}]
     select clear
 }
-select clear
 writeall force
 
 # ---------------------------------------------------------------- geometry
@@ -172,7 +171,7 @@ proc read_mag {path} {
     return [list $layers $uses]
 }
 
-lassign [read_mag channel.mag] top_layers uses
+set uses [lindex [read_mag channel.mag] 1]
 
 proc layer_rects {layers names dx dy} {
     set result {}
@@ -249,8 +248,8 @@ proc near_cut {layer x y} {
 }
 
 # ---------------------------------------------------------------- pins
-# A pin is a metal2 segment (net y x1 x2) or a metal3 start (net y x1 x2)
-# from which a drop may leave anywhere between x1 and x2.
+# A pin (net layer y x1 x2) is a metal2 segment, a metal3 plate edge or a
+# metal4 plate lead, from which a drop may leave anywhere between x1 and x2.
 set pins {}
 set obstacles {}
 
@@ -265,8 +264,6 @@ foreach device $devices {
     lassign $device name generator parameters nets
     lassign [dict get $uses $name] cell dx dy
     lassign [read_mag $cell.mag] layers
-    set extent [extent_of [layer_rects $layers {nwell pwell metal3 metal4 mvpsubdiff mvnsubdiff psubdiff} $dx $dy]]
-
     if {$generator eq $mim} {
         lassign $nets top bottom
         lassign [extent_of [layer_rects $layers {mimcapcontact} $dx $dy]] tx1 ty1 tx2 ty2
