@@ -253,3 +253,11 @@ spice/channel.spice carries two ideal capacitors that estimate the gate
 wire for the schematic benches, and LVS refuses ideal elements. The netlist
 that LVS compares (build/netlist/channel.spice) is built without them. The
 slice-level benches keep them until they simulate the extracted channel.
+
+5.4 Inner nets that the slice benches could not probe
+-----------------------------------------------------
+
+Magic names an unlabelled net after a piece of it (a_103593_298#), so the
+droop bench's probe of xsampler.cx found no node in the extracted channel
+and ngspice stopped before the transient. The script labels every inner net
+on its track with the flattened schematic name (xsampler_cx, xamp_s1, gate).
