@@ -11,8 +11,9 @@
 * tl3 and drives the amplifier from tl4 (line A). In line B, from tl5, CX
 * still drives while CY samples the other end of the range, a full swing
 * from the value it held, and the bus steps full scale in the other three
-* slots. The gate is read at the end of each line.
-.param code=0
+* slots. The gate is read at the end of each line. With sidey=1 the two
+* capacitors exchange roles.
+.param code=0 sidey=0
 .param far={code < 128 ? 255 : 0}
 .param lsb=3.125m
 .param vcode={0.5 + code*lsb}
@@ -57,10 +58,14 @@ rout  in  out  500
 routb inb outb 500
 .ends switch_drive
 
-xdsx sx sxb vdda 0 switch_drive start=1 t1={tl3} t2={slot1} t3={tl3+2*period} t4={tend+1u}
-xdsy sy syb vdda 0 switch_drive start=1 t1={tl3} t2={slotb} t3={tl5+2*period} t4={tend+1u}
-xdmx mx mxb vdda 0 switch_drive start=0 t1={tl4+late} t2={tend+1u} t3={tend+2u} t4={tend+3u}
-xdmy my myb vdda 0 switch_drive start=1 t1={tl4} t2={tend+1u} t3={tend+2u} t4={tend+3u}
+xdsx sx sxb vdda 0 switch_drive start=1 t1={tl3} t2={sidey ? slotb : slot1}
++ t3={sidey ? tl5+2*period : tl3+2*period} t4={tend+1u}
+xdsy sy syb vdda 0 switch_drive start=1 t1={tl3} t2={sidey ? slot1 : slotb}
++ t3={sidey ? tl3+2*period : tl5+2*period} t4={tend+1u}
+xdmx mx mxb vdda 0 switch_drive start={sidey} t1={sidey ? tl4 : tl4+late}
++ t2={tend+1u} t3={tend+2u} t4={tend+3u}
+xdmy my myb vdda 0 switch_drive start={1-sidey} t1={sidey ? tl4+late : tl4}
++ t2={tend+1u} t3={tend+2u} t4={tend+3u}
 
 * ---------------------------------------------------------------- dut
 * Trim at mid code
@@ -75,7 +80,9 @@ ccmp out 0 10f
 .options reltol=1e-4 vntol=1u abstol=1p
 
 .control
+foreach side 0 1
 foreach c 0 64 128 192 255
+  alterparam sidey = $side
   alterparam code = $c
   reset
   tran 5n 7.4u
@@ -85,9 +92,10 @@ foreach c 0 64 128 192 255
   let err_a = 1000*abs(gate_a - bus_a)
   let err_b = 1000*abs(gate_b - bus_a)
   let moved = 1000*(gate_b - gate_a)
-  echo "code $c: line A gate $&gate_a V, bus $&bus_a V; line B gate $&gate_b V, moved $&moved mV"
+  echo "side $side code $c: line A gate $&gate_a V, bus $&bus_a V; line B gate $&gate_b V, moved $&moved mV"
   echo "error_mv = $&err_a"
   echo "error_mv = $&err_b"
+end
 end
 .endc
 .end

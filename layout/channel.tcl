@@ -70,7 +70,7 @@ lappend devices \
     [list MMX $nmos {w 0.42 l 0.5 nf 1} {cx mx gate vss}] \
     [list M1A $pmos {w 15 l 1 nf 1}     {d1 gate s1 s1}] \
     [list M1B $pmos {w 15 l 1 nf 1}     {d1 gate s1 s1}] \
-    [list MMY $nmos {w 0.42 l 0.5 nf 1} {cy my gate vss}] \
+    [list MMY $nmos {w 0.42 l 0.5 nf 1} {gate my cy vss}] \
     [list M2B $pmos {w 15 l 1 nf 2}     {d2 out s2 s2} {{d2 s2 s2} {out s2}}] \
     [list MNY $nmos {w 0.42 l 0.5 nf 1} {cy myb cy vss}] \
     [list MDY $nmos {w 3.5 l 0.5 nf 1}  {cy syb cy vss}] \
@@ -358,7 +358,7 @@ foreach device $devices {
     set left [lindex [lsort -real -index 0 $taps] 0]
     lassign $left x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2.0}]
-    set y [expr {$y1 + 0.4}]
+    set y [expr {$y1 + 0.2}]
     via1_pad $bulk $x $y
     lappend pins [list $bulk metal2 $y $x $x]
 }
@@ -396,7 +396,7 @@ proc stretch {net x} {
 }
 
 proc drop_pin {pin} {
-    global pitch pad drop_width track_w v2_size v3_size track_y via_pad
+    global pitch pad drop_width track_w v2_size v3_size track_y via_pad keep_out quiet
     lassign $pin net layer y x1 x2
     set ty [dict get $track_y $net]
     set half [expr {$drop_width / 2}]
@@ -421,6 +421,10 @@ proc drop_pin {pin} {
                     [expr {max($x, $jx) + $pad / 2}] [expr {$y + $pad / 2}]]} { continue }
         }
         if {$layer ne "metal2" && ($x < $x1 || $x > $x2)} { continue }
+        if {$net ni $quiet && $keep_out ne "" && $ty < [dict get $track_y gate]} {
+            lassign $keep_out kx1 kx2
+            if {$x + $via_pad / 2 > $kx1 && $x - $via_pad / 2 < $kx2} { continue }
+        }
         if {[blocked metal3 $net [expr {$x - $half}] [expr {$ty - $half}] \
                 [expr {$x + $half}] [expr {$y + $half}]]} { continue }
         if {[blocked metal3 $net [expr {$x - $via_pad / 2}] [expr {$ty - $via_pad / 2}] \
@@ -447,12 +451,25 @@ proc drop_pin {pin} {
     error "no column for $net at $x1 $y"
 }
 
+# The gate pins go first. No drop of another net may then cross the gate
+# track, except those of out and of the input device's own source and
+# drain, which follow the gate.
+set quiet {gate out s1 d1}
+set keep_out ""
 set wide {}
 set narrow {}
 foreach pin $pins {
     lassign $pin net layer y x1 x2
-    if {$x2 > $x1} { lappend wide $pin } else { lappend narrow $pin }
+    if {$net eq "gate"} {
+        drop_pin $pin
+    } elseif {$x2 > $x1} {
+        lappend wide $pin
+    } else {
+        lappend narrow $pin
+    }
 }
+lassign [dict get $span gate] gate_x1 gate_x2
+set keep_out [list [expr {$gate_x1 - 0.6}] [expr {$gate_x2 + 0.6}]]
 foreach pin [concat $wide $narrow] {
     drop_pin $pin
 }
