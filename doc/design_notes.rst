@@ -243,10 +243,21 @@ out the track between them.
 With the pair drawn ABBA to the right of all eight switches, the gate track
 spanned 58.5 um and the extracted gate node had 11.8 fF to out and 2.5 fF to
 vss. The pair is now BAAB with the mux switches next to the inner islands,
-so the gate track spans 23.4 um (5.0 fF to out, 1.7 fF to vss). The largest
-error of the sampling bench is 0.48 mV at ss_3v0_m40c.
+so the gate track spans 23.4 um (5.0 fF to out, 1.7 fF to vss).
 
-5.3 Estimated wire loads in the LVS netlist
+5.3 Hand-over kick from the mux control
+---------------------------------------
+
+Once the sampling bench also tested CY, the two capacitors differed by up to
+0.6 mV at ff_3v6_105c (+0.43 mV with CX, -0.72 mV with CY). The drop of mx
+ran under the gate track and beside the gate drop for 4 um, so the gate had
+0.57 fF to mx against 0.13 fF to my, and the rising mx kicked the gate at
+every hand-over to CX. The gate pins are now routed first, and no drop of
+another net may cross the gate track except those of out, s1 and d1. The
+gate has 0.09 fF to mx and 0.08 fF to my, and the largest error of the
+sampling bench is 0.52 mV at ss_3v0_m40c.
+
+5.4 Estimated wire loads in the LVS netlist
 -------------------------------------------
 
 spice/channel.spice carries two ideal capacitors that estimate the gate
@@ -254,7 +265,7 @@ wire for the schematic benches, and LVS refuses ideal elements. The netlist
 that LVS compares (build/netlist/channel.spice) is built without them. The
 slice-level benches keep them until they simulate the extracted channel.
 
-5.4 Inner nets that the slice benches could not probe
+5.5 Inner nets that the slice benches could not probe
 -----------------------------------------------------
 
 Magic names an unlabelled net after a piece of it (a_103593_298#), so the

@@ -57,12 +57,12 @@ signoff/channel.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout
 deck and in Magic's rules, an LVS match of 48 devices and 25 ports, and the
 figure below from the extracted layout (capacitance only, no mismatch). The
 channel's sampling bench drives the bus through the buffer's output
-resistance and adds a second line in which CY swings full scale while CX
-holds.
+resistance and adds a second line in which the other capacitor swings full
+scale while the tested one holds, for CX and for CY in turn.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Sampling error of the extracted channel, codes 0, 64, 128, 192 and 255, both lines | at most 1.5 mV | 0.48 mV | ss_3v0_m40c |
+| Sampling error of the extracted channel, codes 0, 64, 128, 192 and 255, both lines, CX and CY | at most 1.5 mV | 0.52 mV | ss_3v0_m40c |
 | Channel area (figure) | none | 149,500 um2 | |
 
 The final trim codes of the six mismatch runs lie between 15 and 45, so no
