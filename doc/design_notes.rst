@@ -233,7 +233,7 @@ The first placement ran the cx and cy tracks side by side along the whole
 capacitor row. Extraction gave 27 fF between them, and in the second line of
 the channel's sampling bench, where CY swings 0.8 V while CX drives, the held
 gate moved by 4.6 mV at ff_3v6_105c. A vss track now runs on each side of
-cx and of cy. The coupling is 0.33 fF and the gate moves by at most 0.16 mV.
+cx and of cy. The coupling is 0.33 fF and the gate moves by at most 0.18 mV.
 The planted layout fault (tests/faults/channel_strap_shield.patch) leaves
 out the track between them.
 
@@ -243,7 +243,7 @@ out the track between them.
 With the pair drawn ABBA to the right of all eight switches, the gate track
 spanned 58.5 um and the extracted gate node had 11.8 fF to out and 2.5 fF to
 vss. The pair is now BAAB with the mux switches next to the inner islands,
-so the gate track spans 23.4 um (5.0 fF to out, 1.7 fF to vss).
+so the gate track spans about 23 um (4.9 fF to out, 1.8 fF to vss).
 
 5.3 Hand-over kick from the mux control
 ---------------------------------------
