@@ -1,6 +1,6 @@
 * channel_sampling.sp: sampling error of the drawn channel alone
 * ============================================================================
-* channel_sampling.sp          sampling error, far-end history, CY moving
+* channel_sampling.sp          sampling error, far-end history, both sides
 * ============================================================================
 
 .include spice/ladder.spice
@@ -23,8 +23,8 @@
 .param tl3=0.4u tl4=1.4u tl5=4.4u tend=7.4u
 .param slot1={tl3+period+late}
 .param slotb={tl5+period+late}
-* Closed-loop output resistance of the interpolating buffer with its 500 Ohm
-* isolation resistor
+* The buffer's 500 Ohm isolation resistor and an estimated 20 Ohm of
+* closed-loop output resistance ahead of it
 .param rbuf=520
 
 * ---------------------------------------------------------------- supplies
