@@ -1,6 +1,6 @@
-* channel_sampling.sp: sampling error of one channel driven from a bus source
+* channel_sampling.sp: sampling error of the drawn channel alone
 * ============================================================================
-* channel_sampling.sp          sampling error, far-end history, CY coupling
+* channel_sampling.sp          sampling error, far-end history, both sides
 * ============================================================================
 
 .include spice/ladder.spice
@@ -9,24 +9,32 @@
 
 * ---------------------------------------------------------------- sequence
 * The operating point has both capacitors tracking the far end of the range
-* and CY driving the amplifier.  CX samples the code in clock 1 of the line
-* at tl3 and is handed to the amplifier at tl4.  With moved=1, CY then
-* samples the other end of the range in clock 1 of that line, a full-scale
-* move beside the held CX, and the bus steps full scale in clocks 2 to 4.
-.param code=0 moved=0
-.param far={code < 128 ? 1.3 : 0.5}
-.param near={code < 128 ? 0.5 : 1.3}
-.param level={0.5 + 3.125m*code}
+* and CY driving the amplifier. CX samples the code in the first slot after
+* tl3 and drives the amplifier from tl4 (line A). In line B, from tl5, CX
+* still drives while CY samples the other end of the range, a full swing
+* from the value it held, and the bus steps full scale in the other three
+* slots. The gate is read at the end of each line. With sidey=1 the two
+* capacitors exchange roles.
+.param code=0 sidey=0
+.param far={code < 128 ? 255 : 0}
+.param lsb=3.125m
+.param vcode={0.5 + code*lsb}
+.param vfar={0.5 + far*lsb}
+.param vother={0.5 + (255-far)*lsb}
 .param period=200n late=5n edge=1n
-.param tl3=0.4u tl4=1.4u
-.param slew=20n
+.param tl3=0.4u tl4=1.4u tl5=4.4u tend=7.4u
+.param slot1={tl3+period+late}
+.param slotb={tl5+period+late}
+* The buffer's 500 Ohm isolation resistor and an estimated 20 Ohm of
+* closed-loop output resistance ahead of it
+.param rbuf=520
 
 * ---------------------------------------------------------------- supplies
 vdda  vdda 0 {vdd}
 vddl  vddl 0 {vddl}
 vrefl vrefl 0 0.5
 ibias vdda ibias_in 10u
-xbias ibias_in ib_ch spare0 spare1 spare2 spare3 spare4 vrefl nref 0 0 0 vdda 0 bias
+xbias ibias_in ib spare0 spare1 spare2 spare3 spare4 vrefl nref 0 0 0 vdda 0 bias
 rspare0 spare0 vdda 1k
 rspare1 spare1 vdda 1k
 rspare2 spare2 vdda 1k
@@ -34,60 +42,69 @@ rspare3 spare3 vdda 1k
 rspare4 spare4 vdda 1k
 
 * ---------------------------------------------------------------- bus
-* The interpolating buffer is replaced by its output: a source that moves
-* at the buffer's slew, its 500 Ohm output resistor and the bus wire.
-.param t1={tl3+period+late} t2={tl4+period+late}
-vbus bus_src 0 pwl(0 {far} {t1} {far} {t1+slew} {level}
-+ {t2} {level} {t2+slew} {moved ? near : level}
-+ {t2+period} {moved ? near : level} {t2+period+slew} {moved ? far : level}
-+ {t2+2*period} {moved ? far : level} {t2+2*period+slew} {moved ? near : level}
-+ {t2+3*period} {moved ? near : level} {t2+3*period+slew} {moved ? far : level})
-rbus  bus_src bus 500
+vbus  drive 0 pwl(0 {vfar} {slot1} {vfar} {slot1+edge} {vcode}
++ {slotb} {vcode} {slotb+edge} {vother}
++ {slotb+period} {vother} {slotb+period+edge} {vfar}
++ {slotb+2*period} {vfar} {slotb+2*period+edge} {vother}
++ {slotb+3*period} {vother} {slotb+3*period+edge} {vcode})
+rbus  drive bus {rbuf}
+* Bus wire and the three idle channels' sample switches, estimated
 cbus  bus 0 100f
 
-* ---------------------------------------------------------------- switch controls
-* Sample pulses rise on clk_late and fall on clk.  The mux control that
-* falls does so on clk, the one that rises on clk_late.
-vsx  dsx 0 pwl(0 {vddl} {tl3} {vddl} {tl3+edge} 0
-+ {tl3+period+late} 0 {tl3+period+late+edge} {vddl} {tl3+2*period} {vddl} {tl3+2*period+edge} 0)
-vsy  dsy 0 pwl(0 {vddl} {tl3} {vddl} {tl3+edge} 0
-+ {tl4+period+late} 0 {tl4+period+late+edge} {moved*vddl} {tl4+2*period} {moved*vddl} {tl4+2*period+edge} 0)
-vmx  dmx 0 pwl(0 0 {tl4+late} 0 {tl4+late+edge} {vddl})
-vmy  dmy 0 pwl(0 {vddl} {tl4} {vddl} {tl4+edge} 0)
-rsx  dsx csx 500
-rsy  dsy csy 500
-rmx  dmx cmx 500
-rmy  dmy cmy 500
-xlsx csx sx sxb vddl vdda 0 level_shifter
-xlsy csy sy syb vddl vdda 0 level_shifter
-xlmx cmx mx mxb vddl vdda 0 level_shifter
-xlmy cmy my myb vddl vdda 0 level_shifter
+* ---------------------------------------------------------------- controls
+* Each control comes from vddl through 500 Ohm and its own level shifter.
+* Sample pulses rise on clk_late and fall on clk, and the mux control that
+* falls does so on clk.
+.subckt switch_drive out outb vddl vdda vss
++ t1=1 t2=2 t3=3 t4=4 start=0
+vin  drive vss pwl(0 {start*vddl} {t1} {start*vddl} {t1+1n} {(1-start)*vddl}
++ {t2} {(1-start)*vddl} {t2+1n} {start*vddl}
++ {t3} {start*vddl} {t3+1n} {(1-start)*vddl}
++ {t4} {(1-start)*vddl} {t4+1n} {start*vddl})
+rin  drive in 500
+xls  in out outb vddl vdda vss level_shifter
+.ends switch_drive
+
+xdsx sx sxb vddl vdda 0 switch_drive start=1 t1={tl3} t2={sidey ? slotb : slot1}
++ t3={sidey ? tl5+2*period : tl3+2*period} t4={tend+1u}
+xdsy sy syb vddl vdda 0 switch_drive start=1 t1={tl3} t2={sidey ? slot1 : slotb}
++ t3={sidey ? tl3+2*period : tl5+2*period} t4={tend+1u}
+xdmx mx mxb vddl vdda 0 switch_drive start={sidey} t1={sidey ? tl4 : tl4+late}
++ t2={tend+1u} t3={tend+2u} t4={tend+3u}
+xdmy my myb vddl vdda 0 switch_drive start={1-sidey} t1={sidey ? tl4+late : tl4}
++ t2={tend+1u} t3={tend+2u} t4={tend+3u}
 
 * ---------------------------------------------------------------- dut
-* Trim at mid code, 32.
+* Trim at mid code
 xch bus sx sxb sy syb mx mxb my myb
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0
-+ out ib_ch nref vdda 0 channel
-xlad out far_end ladder
-* Comparator mux input on out, estimated.
++ out ib nref vdda 0 channel
+xlad out far ladder
+* Comparator mux input on out, estimated
 ccmp out 0 10f
 
-.save v(xch.gate) v(out)
+.save v(bus) v(xch.gate) v(out)
 .options reltol=1e-4 vntol=1u abstol=1p
 
 .control
-foreach moved 0 1
+foreach side 0 1
   foreach c 0 64 128 192 255
+    alterparam sidey = $side
     alterparam code = $c
-    alterparam moved = $moved
     reset
-    tran 5n 4.4u
-    meas tran held$moved$c find v(xch.gate) at=4.35u
-    let ideal = 0.5 + 3.125e-3*$c
-    let gate_level = held$moved$c
-    let err = 1000*abs(gate_level - ideal)
-    echo "code $c, other capacitor moved $moved: gate $&gate_level V"
-    echo "error_mv = $&err"
+    tran 5n 7.4u
+    meas tran gate_a$side$c find v(xch.gate) at=4.38u
+    meas tran bus_a$side$c  find v(bus) at=4.38u
+    meas tran gate_b$side$c find v(xch.gate) at=7.38u
+    let gate_a = gate_a$side$c
+    let gate_b = gate_b$side$c
+    let bus_a = bus_a$side$c
+    let err_a = 1000*abs(gate_a - bus_a)
+    let err_b = 1000*abs(gate_b - bus_a)
+    let moved = 1000*(gate_b - gate_a)
+    echo "side $side code $c: line A gate $&gate_a V, bus $&bus_a V; line B gate $&gate_b V, moved $&moved mV"
+    echo "error_mv = $&err_a"
+    echo "error_mv = $&err_b"
   end
 end
 .endc

@@ -309,7 +309,8 @@ trim decode used ">" inside the control section, which ngspice takes as an
 output redirect. The bench now reads v(xdut.bus) and compares with gt.
 
 5. Crossed corners
-==================
+
+==========
 
 5.1 Trim range and step over the resistor corners
 -------------------------------------------------
@@ -326,3 +327,62 @@ steps, holds both bounds only if it moves by less than 1.24 times. No size of
 Iu can therefore meet both. The unit current now follows 1/R (note 2.9), so
 2 R Iu stays fixed, and the trim_sweep bench holds the range and the step at
 every corner.
+=======
+6. Drawn channel
+================
+
+The channel is drawn by layout/channel.tcl, a Magic batch script that
+places the kit's generator cells in one row, each with its own guard ring,
+and drops every terminal on metal3 to its own metal4 track in a channel
+below the row. CX and CY are four 25 um MIM units each in the row
+X Y Y X X Y Y X, with a vss dummy unit at each end. The input pair is drawn
+as BAAB islands with the mux switches beside the inner islands, and the
+cascodes as ABBA islands. The figures below come from the channel's own
+sampling bench (benches/channel_sampling.sp) on the extracted layout.
+
+6.1 CX and CY coupled through their straps
+------------------------------------------
+
+The first placement ran the cx and cy tracks side by side along the whole
+capacitor row. Extraction gave 27 fF between them, and in the second line of
+the channel's sampling bench, where CY swings 0.8 V while CX drives, the held
+gate moved by 4.6 mV at ff_3v6_105c. A vss track now runs on each side of
+cx and of cy. The coupling is 0.33 fF and the gate moves by at most 0.18 mV.
+The planted layout fault (tests/faults/channel_strap_shield.patch) leaves
+out the track between them.
+
+6.2 Gate wire along the whole switch group
+------------------------------------------
+
+With the pair drawn ABBA to the right of all eight switches, the gate track
+spanned 58.5 um and the extracted gate node had 11.8 fF to out and 2.5 fF to
+vss. The pair is now BAAB with the mux switches next to the inner islands,
+so the gate track spans about 23 um (4.9 fF to out, 1.8 fF to vss).
+
+6.3 Hand-over kick from the mux control
+---------------------------------------
+
+Once the sampling bench also tested CY, the two capacitors differed by up to
+0.6 mV at ff_3v6_105c (+0.43 mV with CX, -0.72 mV with CY). The drop of mx
+ran under the gate track and beside the gate drop for 4 um, so the gate had
+0.57 fF to mx against 0.13 fF to my, and the rising mx kicked the gate at
+every hand-over to CX. The gate pins are now routed first, and no drop of
+another net may cross the gate track except those of out, s1 and d1. The
+gate has 0.09 fF to mx and 0.08 fF to my, and the largest error of the
+sampling bench is 0.52 mV at ss_3v0_m40c.
+
+6.4 Estimated wire loads in the LVS netlist
+-------------------------------------------
+
+spice/channel.spice carries two ideal capacitors that estimate the gate
+wire for the schematic benches, and LVS refuses ideal elements. The netlist
+that LVS compares (build/netlist/channel.spice) is built without them. The
+slice-level benches keep them until they simulate the extracted channel.
+
+6.5 Inner nets that the slice benches could not probe
+-----------------------------------------------------
+
+Magic names an unlabelled net after a piece of it (a_103593_298#), so the
+droop bench's probe of xsampler.cx found no node in the extracted channel
+and ngspice stopped before the transient. The script labels every inner net
+on its track with the flattened schematic name (xsampler_cx, xamp_s1, gate).
