@@ -308,9 +308,57 @@ node inside the slice, so v(bus) did not exist at the bench level, and the
 trim decode used ">" inside the control section, which ngspice takes as an
 output redirect. The bench now reads v(xdut.bus) and compares with gt.
 
-5. Crossed corners
+4.3 Slice run of 31 CPU minutes
+-------------------------------
 
-==========
+ngspice lowers trtol from 7 to 1 in a deck that holds XSPICE devices, so the
+slice bench took 30.9 CPU minutes at ss_3v0_m40c and 32.6 at tt_3v3_27c
+without mismatch. With xtrtol = 7 and KLU it took 12.7 minutes, but the
+far-end errors at the end of the lines moved by up to 0.17 mV at ss, and by
+0.09 mV at tt, most on the outputs driven at code 0. A lower chgtol brought
+the moves at ss under 0.1 mV at little cost, which points at the sampling
+switches, whose charges of a few femtocoulombs lie far under the default
+chgtol of 10 fC and so barely limited the step. The bench now runs with
+``.options klu xtrtol=7 chgtol=1e-15``. The table gives the largest move of
+any printed figure against the run at trtol = 1, and the CPU time, from
+runs on the first-cut circuit without mismatch (signoff sim, one ngspice
+thread, eight cores shared with other runs).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Largest move, tt (mV)
+     - Largest move, ss (mV)
+     - CPU time, ss (min)
+   * - none (trtol = 1)
+     - 0
+     - 0
+     - 30.9
+   * - klu xtrtol=7
+     - 0.092
+     - 0.170
+     - 12.7
+   * - klu xtrtol=3
+     - not run
+     - 0.139
+     - 15.2
+   * - klu xtrtol=2
+     - not run
+     - 0.067
+     - 17.3
+   * - klu xtrtol=7 chgtol=1e-15
+     - 0.092
+     - 0.083
+     - 15.8
+
+The calibration time, the trim codes and the offsets before trim did not
+move in any of these runs, and the supply current moved by less than
+0.1 uA. Looping the per-channel reads of the bench and writing the data
+bits from one subcircuit left every printed figure unchanged.
+
+5. Crossed corners
+==================
 
 5.1 Trim range and step over the resistor corners
 -------------------------------------------------
@@ -327,7 +375,7 @@ steps, holds both bounds only if it moves by less than 1.24 times. No size of
 Iu can therefore meet both. The unit current now follows 1/R (note 2.9), so
 2 R Iu stays fixed, and the trim_sweep bench holds the range and the step at
 every corner.
-=======
+
 6. Drawn channel
 ================
 
