@@ -84,17 +84,16 @@ lappend devices \
     [list MC2A $pmos {w 15 l 0.5 nf 1} {n1 cg d2 d2}] \
     [list MC2B $pmos {w 15 l 0.5 nf 1} {n1 cg d2 d2}] \
     [list MC1B $pmos {w 15 l 0.5 nf 2} {n2 cg d1 d1} {{n2 d1 d1} {cg d1}}] \
-    [list M3  $nmos {w 8 l 1 nf 1}     {n1 n1 vss vss}] \
-    [list M4  $nmos {w 8 l 1 nf 1}     {n2 n1 vss vss}] \
-    [list MCD $pmos {w 1.5 l 1 nf 1}   {cg cg tail tail}] \
-    [list MT  $pmos {w 13 l 2 nf 4}    {tail ibias vdda vdda}] \
-    [list MB0 $pmos {w 1.5 l 2 nf 8}   {ibias ibias vdda vdda}] \
-    [list MR  $pmos {w 1.5 l 2 nf 1}   {nref ibias vdda vdda}]
+    [list M3  $nmos {w 8 l 2 nf 2}     {n1 n1 vss vss}] \
+    [list M4  $nmos {w 8 l 2 nf 2}     {n2 n1 vss vss}] \
+    [list MCD $pmos {w 1.5 l 1.8 nf 1} {cg cg tail tail}] \
+    [list MT  $pmos {w 10 l 2 nf 4}    {tail ibias vdda vdda}] \
+    [list MB0 $pmos {w 1.5 l 2 nf 8}   {ibias ibias vdda vdda}]
 
 # Second stage and compensation
 lappend devices \
-    [list M7  $pmos {w 21 l 2 nf 6}    {out ibias vdda vdda}] \
-    [list M6  $nmos {w 15 l 1 nf 4}    {out n2 vss vss}] \
+    [list M7  $pmos {w 29 l 2 nf 4}    {out ibias vdda vdda}] \
+    [list M6  $nmos {w 16.75 l 1 nf 4} {out n2 vss vss}] \
     [list RZ  $rhpo {l 2}              {nz n2 vss}] \
     [list CC  $mim  {w 29 l 29}        {out nz}]
 
@@ -112,7 +111,7 @@ foreach {name count net} $sinks {
     lappend devices [list $name $nmos [list w 2 l 8 nf $count] [list $net nref vss vss]]
 }
 lappend devices [list MNR0 $nmos {w 2 l 8 nf 19} {nref nref vss vss}]
-foreach part {A B C D} {
+foreach part {A B} {
     lappend devices [list MCS$part $nmos {w 2 l 8 nf 15} {cg nref vss vss}]
 }
 
@@ -518,7 +517,7 @@ foreach layer {metal1 metal2 metal3 metal4 via1 via2 via3} {
 # ---------------------------------------------------------------- ports
 set ports {
     bus sx sxb sy syb mx mxb my myb
-    t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 t5 tb5 out ibias vdda vss
+    t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 t5 tb5 out ibias nref vdda vss
 }
 foreach net $ports {
     lassign [dict get $span $net] x1 x2
