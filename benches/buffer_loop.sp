@@ -4,6 +4,7 @@ buffer_loop: interpolating buffer loop gain on the bare bus and the settle-phase
 * ============================================================================
 
 .include spice/rdac.spice
+.include build/netlist/sampler.spice
 
 * ---------------------------------------------------------------- supplies
 vdda    vdda  0  {vdd}

@@ -3,6 +3,8 @@ level shifter delays, output skew and lowest working logic supply
 * level_shifter.sp             level shifter delay, skew and drive
 * ============================================================================
 
+.include build/netlist/sampler.spice
+
 * ---------------------------------------------------------------- supplies
 * vlogic is the whole logic domain, so the drive search lowers the kit buffer
 * and the shifter's input inverter together.
