@@ -309,8 +309,7 @@ trim decode used ">" inside the control section, which ngspice takes as an
 output redirect. The bench now reads v(xdut.bus) and compares with gt.
 
 5. Crossed corners
-
-==========
+==================
 
 5.1 Trim range and step over the resistor corners
 -------------------------------------------------
@@ -327,7 +326,7 @@ steps, holds both bounds only if it moves by less than 1.24 times. No size of
 Iu can therefore meet both. The unit current now follows 1/R (note 2.9), so
 2 R Iu stays fixed, and the trim_sweep bench holds the range and the step at
 every corner.
-=======
+
 6. Drawn channel
 ================
 
@@ -337,8 +336,56 @@ and drops every terminal on metal3 to its own metal4 track in a channel
 below the row. CX and CY are four 25 um MIM units each in the row
 X Y Y X X Y Y X, with a vss dummy unit at each end. The input pair is drawn
 as BAAB islands with the mux switches beside the inner islands, and the
-cascodes as ABBA islands. The figures below come from the channel's own
-sampling bench (benches/channel_sampling.sp) on the extracted layout.
+cascodes as ABBA islands. The strip is 1690 um by 78.6 um (132,800 um2).
+The figures below come from the channel's own sampling bench
+(benches/channel_sampling.sp) on the extracted layout.
+
+The slice configuration lists the drawn channel in place of its sampler and
+output amplifier, so the sampling, droop, settling, loop, trim sweep and
+slice benches simulate the merged extraction. The other blocks stay
+schematic. The table gives the extracted gate node and the worst figure of
+each bench at the three locked corners, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_3v3_27c
+     - ss_3v0_m40c
+     - ff_3v6_105c
+   * - Sampling error, channel bench (mV)
+     - 0.43
+     - 0.41
+     - 0.58
+   * - Sampling error, slice sampling bench (mV)
+     - 0.38
+     - 0.78
+     - 0.37
+   * - Hold droop over 10 us (mV)
+     - 0.015
+     - 0.015
+     - 0.107
+   * - Far-end settling (us)
+     - 0.69
+     - 0.72
+     - 0.67
+   * - Output amplifier phase margin (deg)
+     - 85.1
+     - 88.8
+     - 81.2
+   * - Trim range down and up from code 32 (mV)
+     - 28.4, 27.5
+     - 28.3, 27.4
+     - 28.4, 27.6
+   * - Largest trim step (mV)
+     - 0.89
+     - 0.88
+     - 0.89
+
+The extracted gate node has 4.87 fF to out. Its other capacitance is
+9.22 fF, of which 3.87 fF to s1 and 2.45 fF to d1 follow the gate, and the
+fixed part is 1.75 fF to vss, 0.58 fF to cy, 0.40 fF to cx and 0.17 fF to
+the mux controls. CX and CY couple by 0.33 fF.
 
 6.1 CX and CY coupled through their straps
 ------------------------------------------
@@ -377,7 +424,9 @@ sampling bench is 0.52 mV at ss_3v0_m40c.
 spice/channel.spice carries two ideal capacitors that estimate the gate
 wire for the schematic benches, and LVS refuses ideal elements. The netlist
 that LVS compares (build/netlist/channel.spice) is built without them. The
-slice-level benches keep them until they simulate the extracted channel.
+slice-level benches still include spice/channel.spice, but sign-off drops a
+deck's own copy of a listed cell, so they simulate the extracted channel
+without the estimates.
 
 6.5 Inner nets that the slice benches could not probe
 -----------------------------------------------------
@@ -386,3 +435,39 @@ Magic names an unlabelled net after a piece of it (a_103593_298#), so the
 droop bench's probe of xsampler.cx found no node in the extracted channel
 and ngspice stopped before the transient. The script labels every inner net
 on its track with the flattened schematic name (xsampler_cx, xamp_s1, gate).
+
+6.6 Amplifier drawn to an earlier schematic
+-------------------------------------------
+
+The first cut was drawn before the amplifier changes of notes 2.9 to 2.13,
+so it still held the one-unit reference mirror MR and the old sizes of MT,
+M7, MCS, MCD, M6, M3 and M4. LVS of that cut against the current schematic
+fails, because the new nref port has no label in the top cell.
+MR is removed, nref is a port of the channel labelled on metal4 in the top
+cell, and the devices are drawn as listed below. LVS matches 47 devices and
+26 ports, and the strip became 268 um shorter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Schematic
+     - Drawn
+   * - MT
+     - W 40, L 2
+     - 4 fingers of 10 um
+   * - M7
+     - W 116, L 2
+     - 4 fingers of 29 um
+   * - M6
+     - W 67, L 1
+     - 4 fingers of 16.75 um
+   * - M3, M4
+     - W 16, L 2
+     - 2 fingers of 8 um each
+   * - MCD
+     - W 1.5, L 1.8
+     - 1 finger
+   * - MCS
+     - W 60, L 8, nf 30
+     - 2 islands of 15 fingers of 2 um

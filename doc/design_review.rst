@@ -28,7 +28,7 @@ in the current design. States name the run that gave them.
      - At ff_3v6_105c the MIM is 0.89 of nominal. A gate node of 6 to 10 fF shares 1.35 to 2.25 mV from a 0.8 V step, and the mux hand-over injects +0.46 mV with no budget line.
      - high
      - Input Cgd bootstrapped by a cascode that follows the tail, gate wire shielded by out, mux dummies, Cp/Cs below 6.5e-4 at ff.
-     - sampling bench (rdac, buffer, one channel, previous line at the far end) at every corner, sampling_error row: at most 0.63 mV on the schematic (ff_3v6_105c). The gate node is 1.5 to 2.65 fF in scratch .ac runs. Cp from the extracted channel waits for the drawn channel (pending channel_extracted).
+     - sampling bench (rdac, buffer, one channel, previous line at the far end) at every corner, sampling_error row: at most 0.63 mV on the schematic (ff_3v6_105c). The gate node is 1.5 to 2.65 fF in scratch .ac runs. On the extracted channel the gate node has 1.75 fF to vss, 0.98 fF to cx and cy and 0.17 fF to the mux controls besides 4.87 fF to out, and the sampling error is at most 0.58 mV in the channel's own bench and 0.78 mV in the sampling bench (ss_3v0_m40c).
    * - R2
      - Untrimmed comparator and buffer offsets reach every output, and a gm-referred trim shrinks to +-15.5 mV at -40 C.
      - high
@@ -89,7 +89,7 @@ raised three more cases. Each was run on the shortest bench that shows it.
      - Sampling error, hold droop and settling bind on the extracted channel, but the configuration of kind models judges the schematic, so a drawn gate node of 9 fF (1.6 mV of sharing) would pass.
      - high
      - A configuration of kind analog for the drawn channel with the same rows on the extracted netlist.
-     - Not built yet: the drawn channel and its configuration are in signoff/pending (channel_layout, channel_extracted), so no release is cut on schematic figures.
+     - signoff/channel.toml holds the sampling error of the extracted channel at every corner, and slice.toml lists the drawn channel, so the sampling, droop and settling rows simulate it. The slice bench has not run on it yet (pending channel_extracted).
    * - S2
      - A trim found cold no longer cancels the offsets when warm, because a gm-referred correction grows 1.4 to 1.6 times from -40 to 105 C.
      - high

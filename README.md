@@ -54,7 +54,7 @@ channel yet.
 
 The drawn channel is signed off on its own by `signoff run
 signoff/channel.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout
-deck and in Magic's rules, an LVS match of 48 devices and 25 ports, and the
+deck and in Magic's rules, an LVS match of 47 devices and 26 ports, and the
 figure below from the extracted layout (capacitance only, no mismatch). The
 channel's sampling bench drives the bus through the buffer's output
 resistance and adds a second line in which the other capacitor swings full
@@ -62,8 +62,17 @@ scale while the tested one holds, for CX and for CY in turn.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Sampling error of the extracted channel, codes 0, 64, 128, 192 and 255, both lines, CX and CY | at most 1.5 mV | 0.52 mV | ss_3v0_m40c |
-| Channel area (figure) | none | 149,500 um2 | |
+| Sampling error of the extracted channel, codes 0, 64, 128, 192 and 255, both lines, CX and CY | at most 1.5 mV | 0.58 mV | ff_3v6_105c |
+| Channel area (figure) | none | 132,800 um2 | |
+
+signoff/slice.toml now lists the drawn channel, so its sampling, droop,
+settling, loop and trim sweep benches simulate the extracted channel with
+the other blocks as schematics. Runs of each with `signoff sim` at the three
+locked corners without mismatch met every row (worst: sampling error
+0.78 mV at ss_3v0_m40c, droop 0.107 mV at ff_3v6_105c, settling 0.72 us at
+ss_3v0_m40c, phase margin 81.2 deg at ff_3v6_105c, trim range 27.4 mV and
+step 0.89 mV). The slice bench has not run on it yet, so the first table
+above is still from the schematic.
 
 The final trim codes of the six mismatch runs lie between 15 and 45, so no
 channel reached the end of the trim range. What is not met or not built is
