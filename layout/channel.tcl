@@ -106,7 +106,10 @@ foreach bit {0 1 2 3 4 5} {
 lappend devices [list MPF $pmos {w 1 l 0.5 nf 1} {kf vss s2 vdda}]
 
 # Unit current sinks, reference diode and cascode bias sink (L = 8)
-set sinks {MU0 1 k0 MU1 2 k1 MU3 4 k2 MU7 8 k3 MU15 16 k4 MU31 32 k5 MUF 1 kf}
+set sinks {
+    MU0   1 k0    MU1   2 k1    MU3   4 k2    MU7   8 k3
+    MU15 16 k4    MU31A 16 k5   MU31B 16 k5   MUF   1 kf
+}
 foreach {name count net} $sinks {
     lappend devices [list $name $nmos [list w 2 l 8 nf $count] [list $net nref vss vss]]
 }
@@ -115,15 +118,42 @@ foreach part {A B} {
     lappend devices [list MCS$part $nmos {w 2 l 8 nf 15} {cg nref vss vss}]
 }
 
+# The sinks are long and low, so they stand on two shelves at the end of the
+# row, the upper one within the height of M7. Drops of the upper shelf pass
+# over the lower one on metal3.
+set shelves {
+    {MU31A MU15 MNR0 MU7 MUF}
+    {MU31B MCSA MCSB MU3 MU1 MU0}
+}
+set shelf_rise 21.5
+
 # ---------------------------------------------------------------- placement
 # Each cell is generated at the cursor, then moved so that its whole extent
-# (wells included) starts one gap after the previous one, bottoms at y = 0.
+# (wells included) starts one gap after the previous one, bottoms at y = 0
+# or on its shelf.
 load channel -force
 snap internal
 set cursor_int 0
+set shelf_cursor {}
+set base [dict create]
 foreach device $devices {
     lassign $device name generator parameters nets
-    box $cursor_int 0 $cursor_int 0
+    set level 0
+    foreach shelf $shelves {
+        if {$name in $shelf} { break }
+        incr level
+    }
+    set y_int 0
+    if {$level < [llength $shelves]} {
+        if {$shelf_cursor eq ""} {
+            set shelf_cursor [lrepeat [llength $shelves] $cursor_int]
+        }
+        set y_int [expr {round($level * $shelf_rise / $grid)}]
+        set row_cursor $cursor_int
+        set cursor_int [lindex $shelf_cursor $level]
+    }
+    dict set base $name [expr {$y_int * $grid}]
+    box $cursor_int $y_int $cursor_int $y_int
     set options $parameters
     if {$generator eq $mim} {
         lappend options nx 1 ny 1
@@ -135,9 +165,13 @@ foreach device $devices {
     magic::gencell sky130::$generator $name {*}$options
     select cell $name
     lassign [box values] llx lly urx ury
-    move by [expr {$cursor_int - $llx}] [expr {-$lly}]
+    move by [expr {$cursor_int - $llx}] [expr {$y_int - $lly}]
     set cursor_int [expr {$cursor_int + $urx - $llx + round($gap / $grid)}]
     select clear
+    if {$level < [llength $shelves]} {
+        lset shelf_cursor $level $cursor_int
+        set cursor_int $row_cursor
+    }
 }
 writeall force
 
@@ -339,7 +373,7 @@ foreach device $devices {
         foreach contact $gates net $finger_nets {
             dict lappend fingers $net $contact
         }
-        set drop_y $gate_drop
+        set drop_y [expr {[dict get $base $name] + $gate_drop}]
         dict for {net contacts} $fingers {
             lassign [extent_of $contacts] gx1 gy1 gx2 gy2
             shape metal1 $net [expr {$gx1 - 0.06}] [expr {$gy1 - 0.06}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.01}]
