@@ -336,15 +336,19 @@ and drops every terminal on metal3 to its own metal4 track in a channel
 below the row. CX and CY are four 25 um MIM units each in the row
 X Y Y X X Y Y X, with a vss dummy unit at each end. The input pair is drawn
 as BAAB islands with the mux switches beside the inner islands, and the
-cascodes as ABBA islands. The strip is 1690 um by 78.6 um (132,800 um2).
-The figures below come from the channel's own sampling bench
+cascodes as ABBA islands. The long L = 8 um current sinks of the trim and
+the bias stand on two shelves at the end of the row, the upper one within
+the height of M7, and the drops of the upper shelf pass over the lower one
+on metal3. The strip is 1218 um by 78.6 um (95,730 um2). The figures of
+notes 6.1 to 6.3 come from the channel's own sampling bench
 (benches/channel_sampling.sp) on the extracted layout.
 
 The slice configuration lists the drawn channel in place of its sampler and
 output amplifier, so the sampling, droop, settling, loop, trim sweep and
-slice benches simulate the merged extraction. The other blocks stay
-schematic. The table gives the extracted gate node and the worst figure of
-each bench at the three locked corners, without mismatch.
+slice benches simulate the merged extraction, and the other blocks stay
+schematic. The slice bench itself has not run on it yet. The table gives
+the worst figure of each bench at the three locked corners (`signoff sim`,
+no mismatch) on the layout of commit 5bbb1f9.
 
 .. list-table::
    :header-rows: 1
@@ -358,21 +362,21 @@ each bench at the three locked corners, without mismatch.
      - 0.41
      - 0.58
    * - Sampling error, slice sampling bench (mV)
-     - 0.38
+     - 0.40
      - 0.78
-     - 0.37
+     - 0.38
    * - Hold droop over 10 us (mV)
-     - 0.015
-     - 0.015
-     - 0.107
+     - 0.017
+     - 0.016
+     - 0.110
    * - Far-end settling (us)
-     - 0.69
-     - 0.72
      - 0.67
+     - 0.70
+     - 0.66
    * - Output amplifier phase margin (deg)
-     - 85.1
-     - 88.8
-     - 81.2
+     - 84.9
+     - 88.6
+     - 81.1
    * - Trim range down and up from code 32 (mV)
      - 28.4, 27.5
      - 28.3, 27.4
@@ -445,7 +449,7 @@ M7, MCS, MCD, M6, M3 and M4. LVS of that cut against the current schematic
 fails, because the new nref port has no label in the top cell.
 MR is removed, nref is a port of the channel labelled on metal4 in the top
 cell, and the devices are drawn as listed below. LVS matches 47 devices and
-26 ports, and the strip became 268 um shorter.
+26 ports.
 
 .. list-table::
    :header-rows: 1

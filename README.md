@@ -63,14 +63,14 @@ scale while the tested one holds, for CX and for CY in turn.
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Sampling error of the extracted channel, codes 0, 64, 128, 192 and 255, both lines, CX and CY | at most 1.5 mV | 0.58 mV | ff_3v6_105c |
-| Channel area (figure) | none | 132,800 um2 | |
+| Channel area (figure) | none | 95,730 um2 (1218 um by 78.6 um) | |
 
 signoff/slice.toml now lists the drawn channel, so its sampling, droop,
 settling, loop and trim sweep benches simulate the extracted channel with
 the other blocks as schematics. Runs of each with `signoff sim` at the three
 locked corners without mismatch met every row (worst: sampling error
-0.78 mV at ss_3v0_m40c, droop 0.107 mV at ff_3v6_105c, settling 0.72 us at
-ss_3v0_m40c, phase margin 81.2 deg at ff_3v6_105c, trim range 27.4 mV and
+0.78 mV at ss_3v0_m40c, droop 0.110 mV at ff_3v6_105c, settling 0.70 us at
+ss_3v0_m40c, phase margin 81.1 deg at ff_3v6_105c, trim range 27.4 mV and
 step 0.89 mV). The slice bench has not run on it yet, so the first table
 above is still from the schematic.
 
