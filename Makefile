@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CODES    ?= 0 255 128 37
 CORNER   ?= tt_3v3_27c
 
-.PHONY: all build netlists layout drc lvs pex typ test clean
+.PHONY: all build netlists layout layout-png drc lvs pex typ test clean
 
 all: netlists
 
@@ -54,6 +54,12 @@ build/layout/channel_extracted.spice: build/layout/channel.gds layout/extract.tc
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log 2>&1
 	@grep -q '^extracted: ' build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
 	sed 's/\bchannel_flat\b/channel/' build/layout/channel_flat.spice >$@
+
+# The committed picture of the channel is made from the layout by KLayout.
+KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
+
+layout-png: build/layout/channel.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/channel_layout.png
 
 drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice
 	signoff run signoff/channel.toml --only $@
