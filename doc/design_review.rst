@@ -68,7 +68,7 @@ in the current design. States name the run that gave them.
      - The slice runs seven times in CI, and a circuit fault on a slice row would rerun six more.
      - high
      - Faults aim at short benches only; one slice run at ss_3v0_m40c with sign-off's options is timed.
-     - The planted fault is on the sampling bench. The slice run at ss_3v0_m40c took 48.6 to 49.5 minutes of wall time with seven runs on eight cores, over the 15-minute budget, and stands in signoff/pending (slice_run_time). The README records it.
+     - The planted circuit fault is on the sampling bench and the layout fault on the channel's own bench. The slice bench now runs with ``.options klu xtrtol=7 chgtol=1e-15`` (design note 4.3), which keeps every printed figure within 0.1 mV of a run at trtol = 1. One slice run at ss_3v0_m40c without mismatch took 14.7 CPU minutes on the schematic channel and 15.3 on the extracted channel (signoff sim, eight cores shared with other runs), against 30.9 before. The extracted figure is just over the 15-minute budget, so the row stays in signoff/pending (slice_run_time). The CI run's wall and CPU time are in the README.
 
 2. Second reading
 =================
@@ -100,3 +100,45 @@ raised three more cases. Each was run on the shortest bench that shows it.
      - medium
      - The sampling bench starts each code with the bus, the gate and the tested capacitor at the far end of the range.
      - sampling_error at every corner. The slice pattern moves each capacitor by at most 0.4 V, and is kept for R7.
+
+3. Review of the drawn channel and the CI budget
+================================================
+
+The plan for the drawn channel, the model and the CI budget was reviewed
+against the first cut before the channel was drawn. The table gives the
+findings that bear on the channel and the CI budget, with their state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - D1
+     - Interleaved CX and CY units couple, and no bench moved one capacitor while the other held.
+     - high
+     - CX and CY as four MIM units each in the row X Y Y X X Y Y X with vss dummy units at its ends, and a vss track on each side of the cx and cy straps. The plan's metal4 guard between adjacent units is not drawn, because the extracted coupling without it is already 0.33 fF.
+     - Both sampling benches have a second line per code in which the other capacitor moves full scale while the tested one holds, and the channel's own bench tests CX and CY in turn. Extracted CX-CY coupling 0.33 fF. Channel bench at most 0.58 mV (ff_3v6_105c, extracted), sampling bench at most 0.78 mV (ss_3v0_m40c, extracted). The planted layout fault removes the shield and reads 4.97 mV.
+   * - D2
+     - An extraction that lists every unit of the amplifier's m and nf devices grows the slice by 43 % and its run past the budget.
+     - high
+     - Magic's flattened extraction with equal parallel units merged, given to signoff by its extracted key.
+     - The merged extraction holds 47 devices against 198 unmerged, and LVS matches the schematic. One slice run at ss_3v0_m40c on it took 15.3 CPU minutes (see R9).
+   * - D3
+     - The model rows pass with an ideal model.
+     - medium
+     - A row of the project's own compares the model with the transistors on the channel's offset at trim 0, 32 and 63.
+     - The model is not built yet (signoff/pending).
+   * - D4
+     - The trim range was sized only where the resistors are high, and shrinks to about +-21 mV with low resistors when cold.
+     - medium
+     - The trim unit current is vrefl over a res_high_po of the same type, so 2 R Iu does not follow R (design note 2.9).
+     - trim_sweep bench with rows trim_range_low, trim_range_high (at least 25 mV) and trim_step (at most 1 mV) at the locked corners, and the crossing of ss transistors, -40 C and low resistors in sweeps/corners.toml: range at least 26.7 mV and step 0.86 to 0.89 mV on the schematic, 27.4 mV and 0.89 mV on the extracted channel.
+   * - D5
+     - One shared well for the input pair shorts s1 to s2 and shunts the trim.
+     - medium
+     - BAAB islands of the input pair, each in its own well on its own source with its own tap, dummies in the end islands, and ABBA cascodes.
+     - LVS of the drawn channel in signoff/channel.toml matches the schematic (47 devices, 26 ports).
