@@ -62,6 +62,26 @@ res_high_po resistor between the loop's sense point and the bus keeps that
 load outside the loop. It adds about 2.6 ns to the hold capacitor's time
 constant.
 
+1.7 First slot of a line ends 1.1 mV high at ss (open)
+------------------------------------------------------
+
+In the slice at ss_3v0_m40c the sample of channel 0 in the first slot of
+the line that converts code 128 after code 0 ends with the bus 1.1 mV above
+its settled value, while the later slots of the same line end within
+0.15 mV. A probe run of the slice deck (extracted channel, no mismatch,
+36 us) read the rdac outputs during that slot. vl rose from 0.5003 V to
+0.9026 V by 145 ns after the code change, 2.6 mV above its settled
+0.9001 V, and was still 0.94 mV high when the sample switch opened 185 ns
+after the change. vh did the same, and the bus followed both. The later
+slots keep code 128, so the rdac is not disturbed there. A reduced bench
+with ideal DAC taps behind 2 kOhm settled within 0.012 mV, which rules out
+the bias block and the buffer alone. The overshoot therefore comes from the
+string taps near mid scale, which have the highest source resistance, being
+kicked as the mux switches and the buffer's input pairs move. It is not
+mended yet. The sampling bench does not show it as strongly (0.55 mV for
+the same step), and the difference between the two benches has not been
+found.
+
 2. Channel
 ==========
 
