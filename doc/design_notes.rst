@@ -544,3 +544,19 @@ cell, and the devices are drawn as listed below. LVS matches 47 devices and
    * - MCS
      - W 60, L 8, nf 30
      - 2 islands of 15 fingers of 2 um
+
+6.7 Planted sampler fault that no bench could see
+-------------------------------------------------
+
+The first planted circuit fault drove the CX dummy switch from sx in
+xschem/sampler.sch. Once signoff/slice.toml listed the drawn channel, every
+bench simulated the sampler from the layout's extraction, so that patch
+reached no simulation. The same slip cannot be drawn in the layout script
+alone, because sxb would then have no device and the script stops. The
+planted circuit fault now labels the top of the interpolating buffer's test
+resistor RFB out instead of drv, so the buffer senses the bus behind its
+500 Ohm isolation resistor, as in design note 1.6. buffer_loop then reads
+33.2 deg at ff_3v6_105c and 42.5 deg at tt_3v3_27c against 45 deg (schematic,
+signoff sim on the patched copy). The drawn sampler keeps its own planted
+fault, the missing shield between the cx and cy straps.
+
