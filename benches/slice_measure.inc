@@ -1,0 +1,189 @@
+* ============================================================================
+* slice_measure.inc            logic edge, slice, loads and measurements
+* ============================================================================
+
+* ---------------------------------------------------------------- logic edge
+* Kit buffers on vddl give every control a real edge into the level shifters.
+xb0 d0 0 0 vddl vddl c0 sky130_fd_sc_hd__buf_1
+xb1 d1 0 0 vddl vddl c1 sky130_fd_sc_hd__buf_1
+xb2 d2 0 0 vddl vddl c2 sky130_fd_sc_hd__buf_1
+xb3 d3 0 0 vddl vddl c3 sky130_fd_sc_hd__buf_1
+xb4 d4 0 0 vddl vddl c4 sky130_fd_sc_hd__buf_1
+xb5 d5 0 0 vddl vddl c5 sky130_fd_sc_hd__buf_1
+xb6 d6 0 0 vddl vddl c6 sky130_fd_sc_hd__buf_1
+xb7 d7 0 0 vddl vddl c7 sky130_fd_sc_hd__buf_1
+xb8 d8 0 0 vddl vddl c8 sky130_fd_sc_hd__buf_1
+xb9 d9 0 0 vddl vddl c9 sky130_fd_sc_hd__buf_1
+xb10 d10 0 0 vddl vddl c10 sky130_fd_sc_hd__buf_1
+xb11 d11 0 0 vddl vddl c11 sky130_fd_sc_hd__buf_1
+xb12 d12 0 0 vddl vddl c12 sky130_fd_sc_hd__buf_1
+xb13 d13 0 0 vddl vddl c13 sky130_fd_sc_hd__buf_1
+xb14 d14 0 0 vddl vddl c14 sky130_fd_sc_hd__buf_1
+xb15 d15 0 0 vddl vddl c15 sky130_fd_sc_hd__buf_1
+xb16 d16 0 0 vddl vddl c16 sky130_fd_sc_hd__buf_1
+xb17 d17 0 0 vddl vddl c17 sky130_fd_sc_hd__buf_1
+xb18 d18 0 0 vddl vddl c18 sky130_fd_sc_hd__buf_1
+xb19 d19 0 0 vddl vddl c19 sky130_fd_sc_hd__buf_1
+xb20 d20 0 0 vddl vddl c20 sky130_fd_sc_hd__buf_1
+xb21 d21 0 0 vddl vddl c21 sky130_fd_sc_hd__buf_1
+xb22 d22 0 0 vddl vddl c22 sky130_fd_sc_hd__buf_1
+xb23 d23 0 0 vddl vddl c23 sky130_fd_sc_hd__buf_1
+xb24 d24 0 0 vddl vddl c24 sky130_fd_sc_hd__buf_1
+xb25 d25 0 0 vddl vddl c25 sky130_fd_sc_hd__buf_1
+xb26 d26 0 0 vddl vddl c26 sky130_fd_sc_hd__buf_1
+xb27 d27 0 0 vddl vddl c27 sky130_fd_sc_hd__buf_1
+xb28 d28 0 0 vddl vddl c28 sky130_fd_sc_hd__buf_1
+xb29 d29 0 0 vddl vddl c29 sky130_fd_sc_hd__buf_1
+xb30 d30 0 0 vddl vddl c30 sky130_fd_sc_hd__buf_1
+xb31 d31 0 0 vddl vddl c31 sky130_fd_sc_hd__buf_1
+xb32 d32 0 0 vddl vddl c32 sky130_fd_sc_hd__buf_1
+xb33 d33 0 0 vddl vddl c33 sky130_fd_sc_hd__buf_1
+xb34 d34 0 0 vddl vddl c34 sky130_fd_sc_hd__buf_1
+xb35 d35 0 0 vddl vddl c35 sky130_fd_sc_hd__buf_1
+xb36 d36 0 0 vddl vddl c36 sky130_fd_sc_hd__buf_1
+xb37 d37 0 0 vddl vddl c37 sky130_fd_sc_hd__buf_1
+xb38 d38 0 0 vddl vddl c38 sky130_fd_sc_hd__buf_1
+xb39 d39 0 0 vddl vddl c39 sky130_fd_sc_hd__buf_1
+xb40 d40 0 0 vddl vddl c40 sky130_fd_sc_hd__buf_1
+xb41 d41 0 0 vddl vddl c41 sky130_fd_sc_hd__buf_1
+xb42 d42 0 0 vddl vddl c42 sky130_fd_sc_hd__buf_1
+xb43 d43 0 0 vddl vddl c43 sky130_fd_sc_hd__buf_1
+xb44 d44 0 0 vddl vddl c44 sky130_fd_sc_hd__buf_1
+xb45 d45 0 0 vddl vddl c45 sky130_fd_sc_hd__buf_1
+xb46 d46 0 0 vddl vddl c46 sky130_fd_sc_hd__buf_1
+xb47 d47 0 0 vddl vddl c47 sky130_fd_sc_hd__buf_1
+xb48 d48 0 0 vddl vddl c48 sky130_fd_sc_hd__buf_1
+xb49 d49 0 0 vddl vddl c49 sky130_fd_sc_hd__buf_1
+xb50 d50 0 0 vddl vddl c50 sky130_fd_sc_hd__buf_1
+xb51 d51 0 0 vddl vddl c51 sky130_fd_sc_hd__buf_1
+xb52 d52 0 0 vddl vddl c52 sky130_fd_sc_hd__buf_1
+xb53 d53 0 0 vddl vddl c53 sky130_fd_sc_hd__buf_1
+xb54 d54 0 0 vddl vddl c54 sky130_fd_sc_hd__buf_1
+xb55 d55 0 0 vddl vddl c55 sky130_fd_sc_hd__buf_1
+xb56 d56 0 0 vddl vddl c56 sky130_fd_sc_hd__buf_1
+xb57 d57 0 0 vddl vddl c57 sky130_fd_sc_hd__buf_1
+xb58 d58 0 0 vddl vddl c58 sky130_fd_sc_hd__buf_1
+xb59 d59 0 0 vddl vddl c59 sky130_fd_sc_hd__buf_1
+
+* ---------------------------------------------------------------- slice and loads
+xdut vdda vddl 0 vrefh vrefl ibias
++ c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 c16 c17 c18 c19 c20 c21 c22 c23 c24 c25 c26 c27 c28 c29
++ c30 c31 c32 c33 c34 c35 c36 c37 c38 c39 c40 c41 c42 c43 c44 c45 c46 c47 c48 c49 c50 c51 c52 c53 c54 c55 c56 c57 c58 c59
++ cmp out0 out1 out2 out3 slice
+xlad0 out0 far0 ladder
+xlad1 out1 far1 ladder
+xlad2 out2 far2 ladder
+xlad3 out3 far3 ladder
+
+* ---------------------------------------------------------------- measurement
+* The codes are carried on nodes so that the control section can read them.
+vk10 k10 0 {l1c0}
+vk11 k11 0 {l1c1}
+vk12 k12 0 {l1c2}
+vk13 k13 0 {l1c3}
+vk20 k20 0 {l2c0}
+vk21 k21 0 {l2c1}
+vk22 k22 0 {l2c2}
+vk23 k23 0 {l2c3}
+vk30 k30 0 {l3c0}
+vk31 k31 0 {l3c1}
+vk32 k32 0 {l3c2}
+vk33 k33 0 {l3c3}
+
+.save v(vddl) v(rst_n) v(cal_done) v(c31) v(xdut.bus) i(vdda)
+.save v(out0) v(out1) v(out2) v(out3) v(far0) v(far1) v(far2) v(far3)
+.save v(c36) v(c37) v(c38) v(c39) v(c40) v(c41) v(c42) v(c43) v(c44) v(c45) v(c46) v(c47) v(c48) v(c49) v(c50) v(c51) v(c52) v(c53) v(c54) v(c55) v(c56) v(c57) v(c58) v(c59)
+.save v(k10) v(k11) v(k12) v(k13) v(k20) v(k21) v(k22) v(k23) v(k30) v(k31) v(k32) v(k33)
+
+* ngspice drops trtol to 1 for a deck with XSPICE devices, which more than
+* doubles the run.  xtrtol keeps SPICE's 7, and chgtol is lowered so that the
+* femtocoulomb charges of the sampling switches still bound the time step.
+* The far-end errors then stay within 0.1 mV of a run at trtol 1.
+.options klu xtrtol=7 chgtol=1e-15
+.control
+tran 10n 44u
+let half = 0.5*vecmax(v(vddl))
+
+* calibration time
+meas tran t_release when v(rst_n)=$&half rise=1
+meas tran t_done when v(cal_done)=$&half rise=1
+let cal_us = 1e6*(t_done - t_release)
+echo "cal_time_us = $&cal_us"
+
+* offsets before trim, read as the auto-zero ends
+meas tran t_settled when v(c31)=$&half fall=1
+let t_read = t_settled - 2e-9
+let offsets = vector(4)
+foreach ch 0 1 2 3
+  let diff$ch = v(out$ch) - v(xdut.bus)
+  meas tran off$ch find diff$ch at=$&t_read
+  let offsets[$ch] = 1000*off$ch
+end
+let offset_worst = vecmax(abs(offsets))
+echo "offsets before trim (mV): $&offsets"
+echo "offset_untrimmed_mv = $&offset_worst"
+
+* final trim codes
+* Channel k's trim bits are c(36+6k) to c(41+6k), LSB first.
+let t_trim = t_done + 100e-9
+foreach ch 0 1 2 3
+  let trim$ch = 0
+  foreach b 0 1 2 3 4 5
+    let bit_node = 36 + 6*$ch + $b
+    set node = "$&bit_node"
+    meas tran level$ch$b find v(c$node) at=$&t_trim
+    let trim$ch = trim$ch + 2^$b*(level$ch$b gt half)
+  end
+  let trim_code = trim$ch
+  echo "trim$ch = $&trim_code"
+end
+
+* far-end errors at the end of each driven line
+* Line k ends at 28.98 + 5k us; entry 4(k-1)+c is channel c of line k.
+let codes = vector(12)
+let fars = vector(12)
+foreach line 1 2 3
+  let t_end = 28.98e-6 + 5e-6*$line
+  foreach ch 0 1 2 3
+    let index = 4*($line - 1) + $ch
+    meas tran far$line$ch find v(far$ch) at=$&t_end
+    meas tran code$line$ch find v(k$line$ch) at=$&t_end
+    let fars[index] = far$line$ch
+    let codes[index] = code$line$ch
+  end
+end
+let errors = 1000*(fars - (0.5 + 3.125e-3*codes))
+echo "codes:         $&codes"
+echo "errors (mV):   $&errors"
+let error_worst = vecmax(abs(errors))
+echo "output_error_mv = $&error_worst"
+
+* deviation across channels at codes 0, 128 and 255
+* A code counts only where every channel shows it in some line, so that
+* codes that reach fewer channels give no figure rather than a zero.
+let channel_of = vector(12) - 4*floor(vector(12)/4)
+let deviation = -1
+foreach code 0 128 255
+  let hit = codes eq $code
+  let reached = 0
+  foreach ch 0 1 2 3
+    let reached = reached + (vecmax(hit*(channel_of eq $ch)) gt 0)
+  end
+  if reached eq 4
+    let spread = 1000*(vecmax(fars*hit - 10*(1-hit)) - vecmin(fars*hit + 10*(1-hit)))
+    if spread > deviation
+      let deviation = spread
+    end
+  end
+end
+if deviation < 0
+  echo "no code of 0, 128 or 255 reaches all four channels, so there is no deviation figure"
+else
+  echo "deviation_mv = $&deviation"
+end
+
+* supply current over the three driven lines
+meas tran idd_avg avg i(vdda) from=29e-6 to=44e-6
+let idd = -1000*idd_avg
+echo "idd_ma = $&idd"
+.endc
