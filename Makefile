@@ -74,7 +74,7 @@ build: netlists build/netlist/channel.spice build/slice_ctrl.vvp layout
 test: build
 	@status=0; \
 	echo "== sweep script tests"; \
-	python3 -m unittest tests/sweeps/test_sweep.py || status=1; \
+	python3 -m unittest tests/sweeps/test_sweep.py tests/sweeps/test_drift.py || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -121,7 +121,7 @@ SEED         ?=
 N            ?= 8
 MC_BENCHES   ?= slice sampling
 
-.PHONY: corners mc sweep-tests
+.PHONY: corners mc drift sweep-tests
 
 corners:
 	python3 sweeps/sweep.py corners $(SWEEP) --check --benches "$(BENCHES)" --corners "$(CORNERS)" --slice-corner "$(SLICE_CORNER)" --jobs "$(JOBS)"
@@ -135,5 +135,13 @@ mc:
 	python3 sweeps/sweep.py mc $(MC_SWEEP) --benches "$(MC_BENCHES)" --corners "$(CORNERS)" --seed "$(SEED)" --samples "$(N)" --jobs "$(JOBS)" --runs build/mc
 	python3 sweeps/sweep.py table-mc $(MC_SWEEP) --runs build/mc --out doc/mc_table.rst
 
+# make drift calibrates the slice at -40 C and reads it at 105 C, with the
+# trims found cold and with those found hot, on the first mismatch sample of
+# SEED. Its logs go to build/drift/SEED and its table to doc/drift.rst.
+drift:
+	python3 sweeps/drift.py run --check --seed "$(SEED)"
+	$(MAKE) build
+	python3 sweeps/drift.py run --seed "$(SEED)"
+
 sweep-tests:
-	python3 -m unittest tests/sweeps/test_sweep.py
+	python3 -m unittest tests/sweeps/test_sweep.py tests/sweeps/test_drift.py
