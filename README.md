@@ -87,11 +87,12 @@ make typ                    # calibrate, then drive three lines at tt_3v3_27c
 make test                   # build everything, run signoff on every configuration
 make corners                # every bench at the locked and crossed corners
 make mc SEED=7 N=8          # mismatch samples of the slice and sampling benches
+make drift SEED=7           # trims found at -40 C, deviation read at 105 C
 ```
 
-`make corners` and `make mc` stay outside CI. Their configurations are in
-`sweeps/`, and their results are recorded in `doc/corners.rst` and
-`doc/mc.rst`, failures included.
+`make corners`, `make mc` and `make drift` stay outside CI. Their
+configurations are in `sweeps/`, and their results are recorded in
+`doc/corners.rst`, `doc/mc.rst` and `doc/drift.rst`, failures included.
 
 `make layout` draws the channel into build/layout/channel.gds with Magic,
 and `make drc`, `make lvs` and `make pex` run those checks of
