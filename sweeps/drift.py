@@ -61,9 +61,10 @@ def stamp(runs, name):
     path = runs / f"{name}.log"
     lines = path.read_text().splitlines() if path.is_file() else []
     header = re.match(r"^run \S+ commit (\S+) date (\S+)$", lines[0]) if lines else None
-    if not header or not re.match(r"^exit -?\d+$", lines[-1]):
+    status = re.match(r"^exit (-?\d+)$", lines[-1]) if lines else None
+    if not header or not status:
         raise SweepError(f"{path} is missing or not a drift log")
-    return f"{header.group(1)} {header.group(2)}"
+    return f"{header.group(1)} {header.group(2)}, signoff exit {status.group(1)}"
 
 
 def trims(values):
@@ -105,7 +106,8 @@ def table(runs, seed):
                 ".. list-table::", ".. list-table:: Table 2. Trim found cold, read hot", 1)
             + f"\nWith the trims found at {COLD} C, the deviation at {HOT} C is {drift:.3g} mV, "
             f"which {verdict} the limit of {DEVIATION_MAX:g} mV. The offsets before trim of the "
-            f"two runs at {HOT} C differ by at most {step:.3g} mV.\n\n{END}")
+            f"two runs at {HOT} C differ by at most {step:.3g} mV. Sample 2 of the drift run "
+            f"carries the codes of sample 1, so its figures are not a case.\n\n{END}")
     return text
 
 

@@ -39,9 +39,14 @@ class Table(unittest.TestCase):
         text = drift.table(CASES / "good", 7)
         self.assertIn("sample 70001 of seed 7", text)
         self.assertIn("   * - -40 C\n     - 105 C\n     - -2.5, -2.5, -2.5, 1\n     - 30, 41, 32, 20\n"
-                      "     - 6.2\n     - 4.1\n     - abc1234 2026-12-20T23:50Z", text)
+                      "     - 6.2\n     - 4.1\n     - abc1234 2026-12-20T23:50Z, signoff exit 0", text)
         self.assertIn("the deviation at 105 C is 6.2 mV, which misses the limit of 5 mV", text)
         self.assertIn("differ by at most 0 mV", text)
+
+    def test_log_without_exit_line_fails(self):
+        for name in ["hot", "none"]:
+            with self.assertRaisesRegex(SweepError, "not a drift log"):
+                drift.stamp(CASES / "garbled", name)
 
     def test_different_samples_fail(self):
         with self.assertRaisesRegex(SweepError, "different samples"):
