@@ -31,13 +31,13 @@ CASES = [("cold", "slice_sample", COLD, COLD),
 # ---------------------------------------------------------------- runs
 def run(runs, name, bench, temperature, seed, extra, revision):
     folder = runs / name
-    stamp = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%MZ")
+    started = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%dT%H:%MZ")
     command = ["signoff", "sim", CONFIG, bench, "--corner", CORNER, "--samples", "2",
                "--seed", str(seed), "--at", f"temp={temperature}", "-j", "2",
                "--out", str(folder)] + extra
     result = subprocess.run(command, capture_output=True, text=True)
     with open(runs / f"{name}.log", "w") as log:
-        log.write(f"run {name} commit {revision} date {stamp}\n")
+        log.write(f"run {name} commit {revision} date {started}\n")
         log.write(" ".join(command) + "\n" + result.stdout + result.stderr)
         log.write(f"exit {result.returncode}\n")
     print(f"{name}: {bench} at {temperature} C, exit {result.returncode}", flush=True)
@@ -88,7 +88,7 @@ def table(runs, seed):
         sample, values = first_sample(runs, name, bench)
         read[name] = (sample, values)
         rows.append([f"{calibrated} C", f"{measured} C"] + sweep.mc_columns("slice", values)
-                    + [f"{stamp(runs, name)}"])
+                    + [stamp(runs, name)])
     samples = {sample for sample, _ in read.values()}
     if len(samples) != 1:
         raise SweepError(f"the runs hold different samples {sorted(samples)}")
