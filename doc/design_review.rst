@@ -94,7 +94,7 @@ raised three more cases. Each was run on the shortest bench that shows it.
      - A trim found cold no longer cancels the offsets when warm, because a gm-referred correction grows 1.4 to 1.6 times from -40 to 105 C.
      - high
      - Trim current steered into source-leg resistors, so a correction is 2 R Iu and follows gm only weakly.
-     - Scratch run of the output amplifier at tt: a 12-code correction is 10.2 mV at -40 C and 11.1 mV at 105 C (1.08 times). make drift SEED=7 (slice_drift bench, tt_3v3_27c, sample 70001, schematic, commit b7d937f) calibrates the slice at -40 C and reads it at 105 C with those trims (39, 31, 22, 36): deviation 1.54 mV, against 0.73 mV with the trims found at 105 C (39, 32, 22, 36), so the 5 mV limit is met on this one sample. Recorded in doc/drift.rst.
+     - Scratch run of the output amplifier at tt: a 12-code correction is 10.2 mV at -40 C and 11.1 mV at 105 C (1.08 times). make drift SEED=7 (slice_drift bench, tt_3v3_27c, sample 70001, schematic, commit b7d937f) calibrates the slice at -40 C and reads it at 105 C with those trims (39, 31, 22, 36): deviation 1.54 mV, against 0.73 mV with the trims found at 105 C (39, 32, 22, 36), so the 5 mV limit is met. Sample 70002, read by hand with its own cold trims (commit 56c3f35), gives 2.30 mV against 1.12 mV. Only tt_3v3_27c was run. Recorded in doc/drift.rst.
    * - S3
      - After calibration both capacitors hold code 128, so the slice pattern never moves a capacitor by more than 0.4 V, and a slow buffer passes.
      - medium
