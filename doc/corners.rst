@@ -83,10 +83,10 @@ capacitor corner of the PDK, as given in Table 1.
 
 ``make corners`` runs every bench of sweeps/corners.toml except the slice at
 every corner of Table 1, and the slice once at ss_3v6_m40c. These are the
-benches of signoff/slice.toml and the trim_range bench, which only the sweep
-holds. The bench list is read from the configuration, so a bench added to
-either file joins the sweep. Each run
-is one ``signoff sim`` call without mismatch, at most three at once, and its
+benches of signoff/slice.toml, since the sweep holds none of its own. The
+bench list is read from the configuration, so a bench added to either file
+joins the sweep. Each run is one ``signoff sim`` call without mismatch, at
+most JOBS at once, and its
 output goes to build/corners/BENCH.CORNER.log with the commit it ran from and
 its date. The table of section 4 is then written again from every log found
 there, failures included. The variables of Table 2 narrow a sweep. A name
@@ -149,17 +149,21 @@ level_shifter_drive in signoff/slice.toml. The currents are read from the
 kit device inside each schematic instance, so a renamed device fails the run
 rather than the figure.
 
-3.2 Trim range
+3.2 Trim sweep
 --------------
 
-benches/trim_range.sp holds one channel with CX sampling the bus (0.9 V
-through 500 Ohm) and driving the amplifier, the column ladder on out and the
-trim bits held from vdda through 1 kOhm. It reads the far-end offset against
-the bus at trim codes 0, 32 and 63 and prints the changes from code 32
-(trim_down_mv, trim_up_mv), the smaller of the two in magnitude
-(trim_range_mv) and the mean step from code 0 to code 63 (trim_step_mv). The
-project rows trim_range (at least 25 mV) and trim_step (at most 1 mV) of
-sweeps/corners.toml hold them.
+benches/trim_sweep.sp holds one channel in unity gain with CX on the bus
+(0.9 V through 1 kOhm), the column ladder and the comparator mux load on
+out, and each trim bit from vddl through 500 Ohm and its own level shifter.
+The trim code starts at 32 and then steps through 0, 1, 2, 3, 4, 7, 8, 15,
+16, 31, 32, 33, 47, 48, 62 and 63, one code every 2 us, and the offset (out
+minus the amplifier gate) is read 20 ns before each change. The bench prints
+the offset at code 32 (offset_mv), its change from code 32 to code 0
+(trim_low_mv) and from code 32 to code 63 (trim_high_mv), and the step at
+the LSB and at every carry (step_mv). The rows trim_range_low and
+trim_range_high (at least 25 mV) and trim_step (largest step, at most 1 mV)
+of signoff/slice.toml judge them. The bench integrates with the Gear method
+(design note 2.10).
 
 4. Results
 ==========
@@ -167,42 +171,132 @@ sweeps/corners.toml hold them.
 4.1 Summary
 -----------
 
-Every bench of signoff/slice.toml met its rows at all seven corners, on the
-schematic and without mismatch. The trim_range bench, which only this sweep
-runs, missed two rows of its own at the resistor crossings, as Table 4
-shows. The cause and the fix are in section 5.1 of the design notes.
+Every bench of signoff/slice.toml met every row at all seven corners, on the
+schematic and without mismatch. The run was ``make corners JOBS=1`` at
+commit 73adc6b, with the 50 runs started between 2026-12-20T23:35Z and
+2026-12-21T00:00Z: the slice once at ss_3v6_m40c and the seven other benches
+at every corner of Table 1. No row was missed and no run failed.
 
-.. list-table:: Table 4. Rows missed at the crossings
+The slice at ss_3v6_m40c gave the figures of Table 4. Only function_typ is
+judged in a run without mismatch, and the other figures are printed for
+comparison. Every trim code came out at 32, as expected without mismatch.
+The run took 15.1 minutes of wall time on one core, with the bench's
+``.options klu xtrtol=7 chgtol=1e-15``.
+
+.. list-table:: Table 4. Slice at ss_3v6_m40c, schematic, commit 73adc6b
    :header-rows: 1
-   :widths: 20 25 20 35
+   :widths: 30 20 20 30
+
+   * - Figure
+     - Value
+     - Limit
+     - Row
+   * - Worst far-end output error
+     - 1.91 mV
+     - at most 3.125 mV
+     - function_typ, met
+   * - Calibration time
+     - 22.9 us
+     - at most 25 us
+     - calibration_time, not judged
+   * - Deviation after trim
+     - 0.98 mV
+     - at most 5 mV
+     - deviation, not judged
+   * - Largest offset before trim
+     - 0.018 mV
+     - none
+     - offset_before_trim, not judged
+   * - Supply current
+     - 0.599 mA
+     - at most 0.7 mA at tt
+     - supply_current, judged at tt only
+
+4.2 Trim range and step
+-----------------------
+
+The trim now meets its range and step at every corner. Table 5 gives the
+trim_sweep figures.
+
+.. list-table:: Table 5. Trim sweep over the corners, schematic, commit 73adc6b
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - trim_low_mv
+     - trim_high_mv
+     - Largest step (mV)
+     - Offset at code 32 (mV)
+   * - tt_3v3_27c
+     - 28.42
+     - 27.54
+     - 0.889
+     - -0.015
+   * - ss_3v0_m40c
+     - 28.24
+     - 27.36
+     - 0.883
+     - 0.016
+   * - ff_3v6_105c
+     - 28.45
+     - 27.57
+     - 0.889
+     - -0.051
+   * - ss_3v6_m40c
+     - 28.74
+     - 27.85
+     - 0.899
+     - 0.018
+   * - ff_3v0_105c
+     - 28.05
+     - 27.19
+     - 0.877
+     - -0.046
+   * - ss_3v0_m40c_rclow
+     - 27.58
+     - 26.73
+     - 0.862
+     - 0.026
+   * - ff_3v6_105c_rchigh
+     - 29.41
+     - 28.50
+     - 0.920
+     - -0.098
+
+The sweep before the trim reference was changed (commit 734f159) ran a trim
+bench of its own and missed two rows at the resistor crossings, as Table 6
+shows. The unit current was then taken from vrefl over a res_high_po (design
+note 2.9), and both corners now meet the rows of signoff/slice.toml. Note
+that the earlier step was the mean from code 0 to code 63, while trim_step
+is the largest single step.
+
+.. list-table:: Table 6. Trim rows missed by the earlier sweep
+   :header-rows: 1
+   :widths: 20 24 18 18 20
 
    * - Row
      - Corner
-     - Figure
+     - 734f159
+     - 73adc6b
      - Limit
-   * - trim_range
+   * - trim range
      - ss_3v0_m40c_rclow
      - 21.5 mV
+     - 26.7 mV
      - at least 25 mV
-   * - trim_step
+   * - trim step
      - ff_3v6_105c_rchigh
      - 1.12 mV
+     - 0.92 mV
      - at most 1 mV
 
-The slice ran once at ss_3v6_m40c (commit 6c90d98), with 31.4 CPU minutes.
-Its output error was 1.78 mV against the 3.125 mV of function_typ, the one
-row that a run without mismatch judges. The rows that carry samples were not
-judged, but the run printed a calibration time of 22.9 us (limit 25 us) and a
-deviation of 0.98 mV (limit 5 mV) with every trim code at 32. This run was
-started by hand with the sweep's own command before the sweep script existed,
-and its log was put into the script's form afterwards. Its exit status was
-not kept and is entered as 0, because every judged row was met and no error
-was printed.
+4.3 Figures moved by the crossings
+----------------------------------
 
-The crossings also moved some figures toward their limits without missing
-them, as Table 5 shows.
+The crossings move some figures toward their limits without missing them,
+as Table 7 shows.
 
-.. list-table:: Table 5. Figures that the crossings moved most
+.. list-table:: Table 7. Figures that the crossings moved most
    :header-rows: 1
    :widths: 25 20 20 35
 
@@ -211,30 +305,36 @@ them, as Table 5 shows.
      - Worst crossing
      - Note
    * - sampling error
-     - 0.63 mV at ff_3v6_105c
-     - 1.08 mV at ff_3v6_105c_rchigh
-     - Limit 1.5 mV. Codes 64 and 128 come out at -0.97 and +1.08 mV. In a scratch run at that corner the rdac output vl was still 0.9 mV from its final value when the sample switch opened at code 128, after the buffer's input pair had kicked it by 3.8 mV, and the bus followed it.
+     - 0.62 mV at ff_3v6_105c
+     - 1.11 mV at ff_3v6_105c_rchigh
+     - Limit 1.5 mV. Codes 64 and 128 come out at 0.97 and 1.11 mV. In an earlier scratch run at that corner the rdac output vl was still 0.9 mV from its final value when the sample switch opened at code 128, after the buffer's input pair had kicked it by 3.8 mV, and the bus followed it.
    * - level-shifter drive margin
      - 3.09 at ss_3v0_m40c
      - 2.20 at ss_3v6_m40c
-     - Project row at least 2. The lowest working vddl is 1.23 V there. Design note 3.7 gave 2.76 at this corner from a scratch run whose method is not recorded.
+     - Project row at least 2. The lowest working vddl is 1.23 V there.
    * - buffer phase margin
      - 61.2 deg at ff_3v6_105c
      - 60.2 deg at ff_3v0_105c
      - Limit 45 deg.
    * - output amplifier unity-gain frequency
-     - 5.1 MHz at ss_3v0_m40c
-     - 4.06 MHz at ff_3v6_105c_rchigh
-     - No row. Under the 4.5 MHz of the design target, while settling still takes only 0.65 us.
+     - 4.73 MHz at ss_3v0_m40c
+     - 3.83 MHz at ff_3v6_105c_rchigh
+     - No row. Under the 4.5 MHz of the design target, while settling still takes only 0.64 us there.
    * - interpolating buffer unity-gain frequency with every hold capacitor
-     - 6.2 MHz at ff_3v6_105c
-     - 5.3 MHz at ff_3v6_105c_rchigh
-     - No row. The design target of 16 MHz is missed at every corner, locked ones included (12 to 16 MHz on the bare bus).
+     - 6.23 MHz at ff_3v6_105c
+     - 5.31 MHz at ff_3v6_105c_rchigh
+     - No row. On the bare bus the design target of 16 MHz is met only at ss_3v6_m40c (16.5 MHz). The locked corners give 12.5 to 14.5 MHz there.
 
-4.2 Every run
+In the sampling bench the second line of every code, in which CY moves full
+scale beside the held CX, gives the held voltage of the first line to within
+1 uV at every corner. The schematic channel holds no capacitance between CX
+and CY, so this line can show such coupling only on the extracted channel.
+
+4.4 Every run
 -------------
 
 The table below is generated. Figures come from the schematic of every block,
-since no block is drawn yet. A run that failed keeps its row with the error.
+since signoff/slice.toml does not list the drawn channel yet. A run that
+failed keeps its row with the error.
 
 .. include:: corners_table.rst
