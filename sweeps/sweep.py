@@ -120,7 +120,7 @@ def read_run(log_path):
     if int(status.group(1)) != 0 and not errors and not missed:
         failure = f"signoff exit {status.group(1)} with no missed row"
     return {"bench": bench, "corner": corner, "commit": revision, "date": date,
-            "rows": rows, "samples": samples, "failure": failure}
+            "rows": rows, "samples": samples, "failure": failure, "status": int(status.group(1))}
 
 
 def figures(run_log):
@@ -181,22 +181,32 @@ SLICE_COLUMNS = ["Corner", "Sample", "Offset before trim (mV)", "Trim codes", "D
 def mc_tables(entries, source):
     text = banner(source)
     for bench in dict.fromkeys(entry["bench"] for entry in entries):
-        rows, results = [], []
-        for entry in (entry for entry in entries if entry["bench"] == bench):
-            for sample, values in entry["samples"].items():
-                rows.append([entry["corner"], sample] + mc_columns(bench, values))
-            results += [f"* {name} at {entry['corner']}: {status}, {summary}"
-                        for name, _, status, summary in entry["rows"]]
-            if entry["failure"]:
-                results.append(f"* run at {entry['corner']} failed: {entry['failure']}")
         if bench == "slice":
             header = SLICE_COLUMNS
         else:
             header = ["Corner", "Sample", COLUMNS.get(bench, ("Figures", ""))[0]]
+        rows, results = [], []
+        for entry in (entry for entry in entries if entry["bench"] == bench):
+            for sample, values in entry["samples"].items():
+                rows.append([entry["corner"], sample] + sample_columns(entry, bench, values, len(header) - 2))
+            results += [f"* {name} at {entry['corner']}: {status}, {summary}"
+                        for name, _, status, summary in entry["rows"]]
+            if entry["failure"]:
+                results.append(f"* run at {entry['corner']} failed: {entry['failure']}")
         runs = sorted({f"{entry['commit']} {entry['date']}" for entry in entries if entry["bench"] == bench})
         text += f"\n{bench}\n{'~' * len(bench)}\n\nRuns: {', '.join(runs)}.\n\n"
         text += list_table(header, rows, [1] * len(header)) + "\n" + "\n".join(results) + "\n"
     return text
+
+
+def sample_columns(entry, bench, values, width):
+    # A sample of a failed run keeps its row, so that the table shows it.
+    try:
+        return mc_columns(bench, values)
+    except SweepError:
+        if entry["status"] == 0:
+            raise
+        return ["no value"] * width
 
 
 def mc_columns(bench, values):

@@ -81,6 +81,12 @@ class Tables(unittest.TestCase):
         self.assertIn("- nominal\n     - 0.25, 1.75", table)
         self.assertIn("* sampling_error at tt_3v3_27c: missed on the schematic, 1.75 mV", table)
 
+    def test_failed_mc_run_keeps_its_samples(self):
+        entry = sweep.read_run(CASES / "failed_mc/comparator_offset.tt_3v3_27c.log")
+        table = sweep.mc_tables([entry], "failed_mc")
+        self.assertIn("- 70001\n     - no value", table)
+        self.assertIn("* comparator_residual_sigma at tt_3v3_27c: not measured", table)
+
     def test_slice_without_trim_fails(self):
         values = {"off0": [0.0], "off1": [0.0], "off2": [0.0], "off3": [0.0],
                   "trim0": [31], "deviation_mv": [1.2], "output_error_mv": [2.5]}
