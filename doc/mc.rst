@@ -46,10 +46,10 @@ any run on a bad value. The variables are listed in Table 1.
 
 For the slice, the table gives each channel's offset before trim (out minus
 bus at the end of the settle phase), the four final trim codes, the deviation
-and the worst far-end output error of each sample. A slice run takes 30 to 50
-CPU minutes at ss_3v0_m40c, so ``make mc`` with the slice at N = 8 costs
-about 27 slice runs. That sweep has not been run yet. The target was tested
-with the sampling bench alone (``make mc MC_BENCHES=sampling SEED=7 N=8``).
+and the worst far-end output error of each sample. A slice run takes about 15
+minutes of one core at tt_3v3_27c with the bench's options, so ``make mc``
+with the slice at N = 8 and every locked corner costs 27 slice runs. The
+record of section 4 runs the slice at tt_3v3_27c alone.
 
 2. Comparator residual offset
 =============================
@@ -66,15 +66,173 @@ holds the sigma over the samples to 0.1 mV, because three sigma of 0.3 mV is
 the comparator's share of the absolute output error. Note that the slice
 strobes every 800 ns, so this bench strobes twice as often.
 
-3. Results
+3. Trim range in offset sigmas
+==============================
+
+The trim must cancel the output amplifier's input offset, together with the
+comparator's residual, which the search builds into every channel. Table 2
+puts the smallest trim range of the corner sweep against their sigma.
+
+.. list-table:: Table 2. Trim range against the offset it must cancel
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Figure
+     - Value
+     - Source
+   * - Output amplifier offset sigma at code 32
+     - 5.54 mV
+     - trim_sweep, 20 seeds at tt_3v3_27c, sweeps/output_amp_mc.toml (design note 2.13)
+   * - Comparator residual sigma
+     - 0.047 mV
+     - comparator_offset, 16 seeds at tt_3v3_27c, commit ee2ff7c (section 4.4)
+   * - Combined sigma
+     - 5.54 mV
+     - root sum of squares
+   * - Smallest trim range without mismatch
+     - 26.7 mV
+     - trim_high_mv at ss_3v0_m40c_rclow, doc/corners.rst
+   * - Range in sigmas
+     - 4.8
+     - 26.7 mV over the combined sigma
+   * - Smallest trim range over the 20 seeds
+     - 25.1 mV
+     - trim_high_mv at tt_3v3_27c, sweeps/output_amp_mc.toml
+   * - Range in sigmas
+     - 4.5
+     - 25.1 mV over the combined sigma
+   * - Offset sigma before trim in the slice
+     - 5.92 mV
+     - 32 channels of the slice samples at tt_3v3_27c (section 4.2)
+   * - Range in sigmas
+     - 4.5
+     - 26.7 mV over 5.92 mV
+
+A Gaussian offset falls outside 4.8 sigma in about 1.4 of a million
+channels, and outside 4.5 sigma in about 5.9 of a million. The slice's own
+offset before trim also holds the sample and hand-over injection, and its
+sigma over 32 channels agrees with the trim sweep's within the spread of so
+few draws. Note that both sigmas were taken at tt_3v3_27c only, and that the
+trim range with mismatch was not swept over the corners.
+
+4. Results
 ==========
 
-The runs recorded in the generated table are these:
+4.1 Runs
+--------
 
-* sampling bench, N = 8, SEED = 7, at the three locked corners, with a
-  nominal run at each;
-* comparator_offset bench, N = 16, SEED = 7, at tt_3v3_27c.
+The mismatch runs were made at commit 73adc6b with SEED = 7, on the
+schematic of every block, as Table 3 lists. Each slice run took 12.3 to 15.7
+minutes of wall time on one core. The slice Monte Carlo at ss_3v0_m40c and
+ff_3v6_105c, 18 further slice runs, was not run.
 
-Every figure comes from the schematic. The slice Monte Carlo was not run.
+.. list-table:: Table 3. Mismatch runs, commit 73adc6b, schematic
+   :header-rows: 1
+   :widths: 16 22 8 34 20
+
+   * - Bench
+     - Corners
+     - N
+     - Command
+     - Result
+   * - slice
+     - tt_3v3_27c
+     - 8
+     - ``make mc SEED=7 N=8 JOBS=2 MC_BENCHES=slice CORNERS=tt_3v3_27c``
+     - every row met
+   * - sampling
+     - tt_3v3_27c, ss_3v0_m40c, ff_3v6_105c
+     - 8
+     - ``make mc SEED=7 N=8 JOBS=1 MC_BENCHES=sampling``
+     - every row met
+   * - comparator_offset
+     - tt_3v3_27c
+     - 16
+     - ``make mc SEED=7 N=16 JOBS=2 MC_BENCHES=comparator_offset CORNERS=tt_3v3_27c``
+     - failed, every run stopped before simulating
+
+4.2 Slice at tt_3v3_27c
+-----------------------
+
+Every trim code of the eight samples lies between 22 and 45, so none reached
+0 or 63. Table 4 summarizes the samples, and section 4.5 lists each one.
+
+.. list-table:: Table 4. Slice Monte Carlo at tt_3v3_27c, 8 samples
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Figure
+     - Samples
+     - Limit and row
+   * - Offset before trim, 32 channels
+     - -11.30 to +9.21 mV, mean 0.26 mV, sigma 5.92 mV
+     - reported (offset_before_trim)
+   * - Final trim codes
+     - 22 to 45
+     - a code of 0 or 63 is a miss
+   * - Deviation after trim
+     - 0.63 to 1.40 mV
+     - at most 5 mV (deviation), stretch 3 mV
+   * - Worst far-end output error
+     - 0.66 to 2.77 mV
+     - at most 6.25 mV (function)
+   * - Calibration time
+     - 22.9 us
+     - at most 25 us (calibration_time)
+   * - Supply current
+     - 0.555 to 0.572 mA
+     - at most 0.7 mA (supply_current)
+
+The run without mismatch gave an output error of 0.83 mV (function_typ, at
+most 3.125 mV), a deviation of 0.62 mV and 0.567 mA, with every trim code at
+32. The worst output error, 2.77 mV, and the worst deviation, 1.40 mV, both
+come from sample 70002.
+
+4.3 Sampling error
+------------------
+
+The sampling error with mismatch stays under the 1.5 mV of
+sampling_error_mismatch at the three corners, as Table 5 shows. Each sample
+is the worst of the five codes and of both lines.
+
+.. list-table:: Table 5. Worst sampling error, 8 samples a corner
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Without mismatch
+     - Worst sample
+     - Range of the samples
+   * - tt_3v3_27c
+     - 0.501 mV
+     - 0.547 mV (70007)
+     - 0.467 to 0.547 mV
+   * - ss_3v0_m40c
+     - 0.565 mV
+     - 0.613 mV (70007)
+     - 0.506 to 0.613 mV
+   * - ff_3v6_105c
+     - 0.616 mV
+     - 0.650 mV (70008)
+     - 0.571 to 0.650 mV
+
+4.4 Comparator residual offset
+------------------------------
+
+The comparator_offset bench failed at commit 73adc6b. It still instantiates
+the bias block without the vrefl and nref ports that the trim reference of
+design note 2.9 added, so ngspice stops on every sample with too few
+parameters for subcircuit type bias, and no residual was measured. The
+sigma of 0.047 mV (row comparator_residual_sigma, at most 0.1 mV) comes from
+the earlier run of the same bench with N = 16 and SEED = 7 at commit
+ee2ff7c. The comparator's schematic has not changed since that run, but the
+bias block that feeds it has.
+
+4.5 Every run
+-------------
+
+The table below is generated. Every figure comes from the schematic. The
+offsets before trim are in mV, and the trim codes are given for channels 0
+to 3.
 
 .. include:: mc_table.rst
