@@ -84,8 +84,8 @@ puts the smallest trim range of the corner sweep against their sigma.
      - 5.54 mV
      - trim_sweep, 20 seeds at tt_3v3_27c, sweeps/output_amp_mc.toml (design note 2.13)
    * - Comparator residual sigma
-     - 0.047 mV
-     - comparator_offset, 16 seeds at tt_3v3_27c, commit ee2ff7c (section 4.4)
+     - 0.040 mV
+     - comparator_offset, 16 seeds at tt_3v3_27c, commit 179bff0 (section 4.4)
    * - Combined sigma
      - 5.54 mV
      - root sum of squares
@@ -148,8 +148,8 @@ ff_3v6_105c, 18 further slice runs, was not run.
    * - comparator_offset
      - tt_3v3_27c
      - 16
-     - ``make mc SEED=7 N=16 JOBS=2 MC_BENCHES=comparator_offset CORNERS=tt_3v3_27c``
-     - failed, every run stopped before simulating
+     - ``make mc SEED=7 N=16 JOBS=3 MC_BENCHES=comparator_offset CORNERS=tt_3v3_27c``
+     - every row met (at 179bff0, after the bench was mended)
 
 4.2 Slice at tt_3v3_27c
 -----------------------
@@ -219,14 +219,13 @@ is the worst of the five codes and of both lines.
 4.4 Comparator residual offset
 ------------------------------
 
-The comparator_offset bench failed at commit 73adc6b. It still instantiates
-the bias block without the vrefl and nref ports that the trim reference of
-design note 2.9 added, so ngspice stops on every sample with too few
-parameters for subcircuit type bias, and no residual was measured. The
-sigma of 0.047 mV (row comparator_residual_sigma, at most 0.1 mV) comes from
-the earlier run of the same bench with N = 16 and SEED = 7 at commit
-ee2ff7c. The comparator's schematic has not changed since that run, but the
-bias block that feeds it has.
+The comparator_offset bench failed at commit 73adc6b, because it still
+instantiated the bias block without the vrefl and nref ports that the trim
+reference of design note 2.9 added, so ngspice stopped on every sample. The
+bench was mended at commit 179bff0 and run again with N = 16 and SEED = 7 at
+tt_3v3_27c. The residual offset lies between -0.051 and +0.075 mV with a
+sigma of 0.040 mV (row comparator_residual_sigma, at most 0.1 mV), resolved
+to one ramp step of 25 uV. The earlier run at commit ee2ff7c gave 0.047 mV.
 
 4.5 Every run
 -------------
