@@ -30,61 +30,73 @@ sky130_fd_sc_hd). The output range is 0.5 to 1.3 V, 3.125 mV a code.
 
 ## Results
 
-The table gives the figures of one run of `make test` on a clean clone
-(`signoff run signoff/slice.toml`, SIGNOFF OPEN), worst
-case over the corners tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c, and over two
-fixed mismatch seeds where the row has samples. Every figure in it comes
-from the schematic, because the slice benches do not simulate the drawn
-channel yet.
+Table 1 gives the figures of one run of `.ci/run` (`make test`) on a clean
+clone of commit d226331: `signoff run signoff/slice.toml` ended in SIGNOFF
+OPEN, and `signoff run signoff/channel.toml` in SIGNOFF PASS. Each figure
+is the worst over the corners tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c, and
+over two fixed mismatch seeds where the row has samples. In every bench the
+channel (sampler, 2:1 mux and output amplifier) is the extracted layout,
+capacitance only, and every other block is the schematic.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 0.81 mV | tt_3v3_27c |
-| Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 2.36 mV | ss_3v0_m40c, seed 2 |
-| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.63 mV | ss_3v0_m40c, seed 1 |
-| Offset before trim (reported) | none | 13.4 mV | ss_3v0_m40c, seed 1 |
+| Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 0.94 mV | tt_3v3_27c |
+| Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 1.82 mV | ss_3v0_m40c, seed 1 |
+| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.44 mV | ff_3v6_105c, seed 1 |
+| Offset before trim (reported) | none | 16.5 mV | ss_3v0_m40c, seed 1 |
 | Calibration time from reset release | at most 25 us | 22.9 us | every corner |
-| Analog supply current while driving lines | at most 0.7 mA | 0.625 mA | tt_3v3_27c, seed 2 |
-| Sampling error at codes 0, 64, 128, 192 and 255, previous line at the far end | at most 1.5 mV | 0.63 mV | ff_3v6_105c |
-| Hold droop over 10 us | at most 1.5 mV | 0.069 mV | ff_3v6_105c |
-| Far-end settling, full-scale step | at most 2.5 us (stretch 2.0 us) | 0.67 us | ss_3v0_m40c |
-| Interpolating buffer phase margin | at least 45 deg | 61 deg | ff_3v6_105c |
-| Output amplifier phase margin | at least 45 deg | 84 deg | ff_3v6_105c |
+| Analog supply current while driving lines | at most 0.7 mA | 0.569 mA | tt_3v3_27c, seed 2 |
+| Sampling error at codes 0, 64, 128, 192 and 255, previous line at the far end, and with the other capacitor moving | at most 1.5 mV | 0.78 mV | ss_3v0_m40c |
+| Hold droop over 10 us | at most 1.5 mV | 0.11 mV | ff_3v6_105c |
+| Far-end settling, full-scale step | at most 2.5 us (stretch 2.0 us) | 0.70 us | ss_3v0_m40c |
+| Interpolating buffer phase margin | at least 45 deg | 61.2 deg | ff_3v6_105c |
+| Output amplifier phase margin | at least 45 deg | 81.1 deg | ff_3v6_105c |
 | INL from the model, model agreement, logic bench and reset, flow | see limits | not measured | not built yet |
 
-The drawn channel is signed off on its own by `signoff run
-signoff/channel.toml` (SIGNOFF PASS): zero DRC errors in the kit's KLayout
-deck and in Magic's rules, an LVS match of 47 devices and 26 ports, and the
-figure below from the extracted layout (capacitance only, no mismatch). The
-channel's sampling bench drives the bus through the buffer's output
-resistance and adds a second line in which the other capacitor swings full
-scale while the tested one holds, for CX and for CY in turn.
+The project holds some figures of its own in the same run (Table 2).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Sampling error of the extracted channel, codes 0, 64, 128, 192 and 255, both lines, CX and CY | at most 1.5 mV | 0.58 mV | ff_3v6_105c |
-| Channel area (figure) | none | 95,730 um2 (1218 um by 78.6 um) | |
+| Trim range, code 32 to 0 and to 63 (trim_range_low, trim_range_high) | at least 25 mV | 27.4 mV | ss_3v0_m40c |
+| Largest single trim step (trim_step) | at most 1 mV | 0.89 mV | ff_3v6_105c |
+| Level-shifter pull-down over pull-up current (level_shifter_drive) | at least 2 | 3.09 | ss_3v0_m40c |
 
-signoff/slice.toml now lists the drawn channel, so its sampling, droop,
-settling, loop and trim sweep benches simulate the extracted channel with
-the other blocks as schematics. Runs of each with `signoff sim` at the three
-locked corners without mismatch met every row (worst: sampling error
-0.78 mV at ss_3v0_m40c, droop 0.110 mV at ff_3v6_105c, settling 0.70 us at
-ss_3v0_m40c, phase margin 81.1 deg at ff_3v6_105c, trim range 27.4 mV and
-step 0.89 mV). The slice bench has not run on it yet, so the first table
-above is still from the schematic.
+The final trim codes of the six mismatch runs lie between 20 and 49, so no
+channel reached the end of the trim range. The planted faults were caught:
+the interpolating buffer sensing the bus behind its isolation resistor
+(buffer_phase_margin) and the missing shield between the cx and cy straps
+of the drawn channel (the channel's sampling_error).
 
-The final trim codes of the six mismatch runs lie between 15 and 45, so no
-channel reached the end of the trim range. What is not met or not built is
-listed in `signoff/pending`, which `make test` prints.
+The drawn channel passes on its own in signoff/channel.toml (Table 3):
+zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS
+match of 47 devices and 26 ports, and the sampling error of the extracted
+channel alone, with the bus driven through the buffer's output resistance
+and with CX and CY tested in turn. Its layout is in doc/channel_layout.png.
+
+| Figure | Limit | Value | Where |
+|---|---|---|---|
+| Sampling error of the extracted channel, both lines, CX and CY | at most 1.5 mV | 0.58 mV | ff_3v6_105c |
+| Channel area (channel.area_um2) | none | 95,730 um2 (1218 um by 78.6 um) | |
+| Gate node to vss, cx, cy and the mux controls (fixed) | | 2.9 fF | extracted |
+| Gate node to out (shield) | | 4.87 fF | extracted |
+| CX to CY coupling | | 0.33 fF | extracted |
+
+What is not met or not built is listed in `signoff/pending`, which
+`make test` prints. The corner sweeps, the crossings, the mismatch runs and
+the cold-to-hot trim run are recorded in doc/corners.rst, doc/mc.rst and
+doc/drift.rst.
 
 ### Simulation time
 
-The slice bench (calibration and four lines, 44 us) took 48.6 and 49.5
-minutes of wall time for its two runs at ss_3v0_m40c in that signoff run,
-with seven slice runs sharing eight cores and one ngspice thread each. That
-is over the 15 CPU minutes that the plan allows, and stands in
-`signoff/pending`. The whole `make test` took 52 minutes of wall time.
+The clean-clone run of `.ci/run` took 17 min 49 s of wall time and
+117 min 11 s of CPU time (user 116 min 49 s, system 23 s, from bash's
+`time`) on eight cores, with seven slice runs in parallel and one ngspice
+thread each. The slice bench runs with `.options klu xtrtol=7
+chgtol=1e-15` (design note 4.3). Alone at ss_3v0_m40c without mismatch, one
+slice run took 14.7 CPU minutes on the schematic channel and 15.3 on the
+extracted channel, on eight cores shared with other runs, so the extracted
+run is just over the 15 CPU minutes that the plan allows and stands in
+`signoff/pending`. `make typ` took 16 min 39 s of wall time.
 
 ## Set-up and use
 
@@ -105,7 +117,7 @@ configurations are in `sweeps/`, and their results are recorded in
 
 `make layout` draws the channel into build/layout/channel.gds with Magic,
 and `make drc`, `make lvs` and `make pex` run those checks of
-signoff/channel.toml alone.
+signoff/channel.toml alone. `make layout-png` redraws doc/channel_layout.png.
 
 `make typ CODES="0 255 128 37"` drives the given codes on the first line, and
 the same codes turned by one and by two channels on the next two lines.
@@ -118,7 +130,8 @@ each figure to the specification, and prints the open items of
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Other tools: ngspice 45 (with XSPICE d_cosim and its Icarus bridge), xschem,
-Icarus Verilog 13, Magic 8.3, and the sky130A PDK under `$PDK_ROOT`.
+Icarus Verilog 13, Magic 8.3, netgen, KLayout, and the sky130A PDK under
+`$PDK_ROOT`.
 
 ## Files
 
@@ -126,10 +139,10 @@ Icarus Verilog 13, Magic 8.3, and the sky130A PDK under `$PDK_ROOT`.
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each |
 | spice/ | rdac, channel and slice subcircuits above the leaves, and the column ladder |
-| layout/ | the Magic script that draws the channel |
+| layout/ | the Magic script that draws the channel, its extraction script and the KLayout script that draws doc/channel_layout.png |
 | rtl/ | slice_ctrl, the control and calibration logic |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| sweeps/ | corner, crossed-corner and mismatch sweep configurations that CI does not run, and the script that runs and tabulates them |
+| sweeps/ | corner, crossed-corner, mismatch and cold-to-hot configurations that CI does not run, and the scripts that run and tabulate them |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| doc/ | design review, design notes and the attempts behind any unmet row |
+| doc/ | design review, design notes, sweep records and the channel layout picture |
