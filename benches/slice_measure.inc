@@ -101,7 +101,7 @@ vk33 k33 0 {l3c3}
 * The far-end errors then stay within 0.1 mV of a run at trtol 1.
 .options klu xtrtol=7 chgtol=1e-15
 .control
-tran 10n 44u
+tran 10n 39.2u
 let half = 0.5*vecmax(v(vddl))
 
 * calibration time
@@ -139,11 +139,11 @@ foreach ch 0 1 2 3
 end
 
 * far-end errors at the end of each driven line
-* Line k ends at 28.98 + 5k us; entry 4(k-1)+c is channel c of line k.
+* Line k ends at 24.18 + 5k us; entry 4(k-1)+c is channel c of line k.
 let codes = vector(12)
 let fars = vector(12)
 foreach line 1 2 3
-  let t_end = 28.98e-6 + 5e-6*$line
+  let t_end = 24.18e-6 + 5e-6*$line
   foreach ch 0 1 2 3
     let index = 4*($line - 1) + $ch
     meas tran far$line$ch find v(far$ch) at=$&t_end
@@ -183,7 +183,7 @@ else
 end
 
 * supply current over the three driven lines
-meas tran idd_avg avg i(vdda) from=29e-6 to=44e-6
+meas tran idd_avg avg i(vdda) from=24.2e-6 to=39.2e-6
 let idd = -1000*idd_avg
 echo "idd_ma = $&idd"
 .endc

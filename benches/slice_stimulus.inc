@@ -10,12 +10,12 @@
 .param l3c0=128 l3c1=128 l3c2=128 l3c3=128
 
 * ---------------------------------------------------------------- timing
-* Reset is released 0.7 us after power-up.  Calibration ends 114 clocks
-* later (23.6 us), so stb comes at 24 us and every 5 us after it.  The
+* Reset is released 0.7 us after power-up.  Calibration ends 90 clocks
+* later (18.8 us), so stb comes at 19.2 us and every 5 us after it.  The
 * bytes of a line are written one line ahead of their conversion, and are
 * driven the line after that.
 .param period=200n edge=1n
-.param trel=0.7u tstb=24u tline=5u
+.param trel=0.7u tstb=19.2u tline=5u
 .param tw1=10.1u tw2={tstb+1.1u} tw3={tstb+tline+1.1u}
 .func bit(x,j) {floor(x/pow(2,j)) - 2*floor(x/pow(2,j+1))}
 

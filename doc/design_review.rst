@@ -48,7 +48,7 @@ in the current design. States name the run that gave them.
      - A 10 uA first stage slews at 0.68 V/us, settling reached 2.45 us at ff, and SAR steps left 1.55 mV unsettled.
      - high
      - At least 4.5 MHz and 60 degrees on the ladder, at least 3 V/us.
-     - settling and settling_stretch rows, output_amp_phase_margin, deviation.
+     - settling and settling_stretch rows, output_amp_phase_margin, deviation. Each trim bit now has three clocks, one of them for settling after the set clock, and the trim codes of two mismatch seeds at ss_3v0_m40c did not change against four clocks a bit (design note 4.4).
    * - R6
      - The bus had about 50 ns left to settle at ss, and a first-stage-limited buffer left 1.2 mV.
      - medium

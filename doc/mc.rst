@@ -49,7 +49,7 @@ bus at the end of the settle phase), the four final trim codes, the deviation
 and the worst far-end output error of each sample. A slice run takes about 15
 minutes of one core at tt_3v3_27c with the bench's options, so ``make mc``
 with the slice at N = 8 and every locked corner costs 27 slice runs. The
-record of section 4 runs the slice at tt_3v3_27c alone.
+record of section 4 runs the slice at tt_3v3_27c and ss_3v0_m40c.
 
 2. Comparator residual offset
 =============================
@@ -85,7 +85,7 @@ puts the smallest trim range of the corner sweep against their sigma.
      - trim_sweep, 20 seeds at tt_3v3_27c, sweeps/output_amp_mc.toml (design note 2.13)
    * - Comparator residual sigma
      - 0.040 mV
-     - comparator_offset, 16 seeds at tt_3v3_27c, commit 179bff0 (section 4.4)
+     - comparator_offset, 16 seeds at tt_3v3_27c, commit 179bff0 (section 4.5)
    * - Combined sigma
      - 5.54 mV
      - root sum of squares
@@ -121,12 +121,17 @@ trim range with mismatch was not swept over the corners.
 4.1 Runs
 --------
 
-The mismatch runs were made at commit 73adc6b with SEED = 7, on the
-schematic of every block, as Table 3 lists. Each slice run took 12.3 to 15.7
-minutes of wall time on one core. The slice Monte Carlo at ss_3v0_m40c and
-ff_3v6_105c, 18 further slice runs, was not run.
+The mismatch runs were made with SEED = 7, as Table 3 lists. The runs at
+commit 73adc6b simulate the schematic of every block. The slice run at
+ss_3v0_m40c was made at commit d226331, where signoff/slice.toml lists the
+drawn channel, so it simulates the extracted channel and the schematic of
+every other block, with the calibration of 4-clock bit cycles. Each slice
+run at tt took 12.3 to 15.7 minutes of wall time on one core. The slice
+Monte Carlo at ff_3v6_105c was started at d226331 and stopped unfinished to
+free the cores, so it gave no figure, and its nine slice runs are still to
+be made.
 
-.. list-table:: Table 3. Mismatch runs, commit 73adc6b, schematic
+.. list-table:: Table 3. Mismatch runs
    :header-rows: 1
    :widths: 16 22 8 34 20
 
@@ -140,6 +145,11 @@ ff_3v6_105c, 18 further slice runs, was not run.
      - 8
      - ``make mc SEED=7 N=8 JOBS=2 MC_BENCHES=slice CORNERS=tt_3v3_27c``
      - every row met
+   * - slice, extracted channel, commit d226331
+     - ss_3v0_m40c
+     - 8
+     - ``make mc SEED=7 N=8 JOBS=9 MC_BENCHES=slice CORNERS="ss_3v0_m40c ff_3v6_105c"``
+     - every row met at ss_3v0_m40c; ff_3v6_105c stopped unfinished
    * - sampling
      - tt_3v3_27c, ss_3v0_m40c, ff_3v6_105c
      - 8
@@ -155,7 +165,7 @@ ff_3v6_105c, 18 further slice runs, was not run.
 -----------------------
 
 Every trim code of the eight samples lies between 22 and 45, so none reached
-0 or 63. Table 4 summarizes the samples, and section 4.5 lists each one.
+0 or 63. Table 4 summarizes the samples, and section 4.6 lists each one.
 
 .. list-table:: Table 4. Slice Monte Carlo at tt_3v3_27c, 8 samples
    :header-rows: 1
@@ -188,14 +198,49 @@ most 3.125 mV), a deviation of 0.62 mV and 0.567 mA, with every trim code at
 32. The worst output error, 2.77 mV, and the worst deviation, 1.40 mV, both
 come from sample 70002.
 
-4.3 Sampling error
+4.3 Slice at ss_3v0_m40c
+------------------------
+
+Every trim code of the eight samples lies between 15 and 49, so none reached
+0 or 63. Table 5 summarizes the samples (extracted channel, commit d226331).
+
+.. list-table:: Table 5. Slice Monte Carlo at ss_3v0_m40c, 8 samples
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Figure
+     - Samples
+     - Limit and row
+   * - Largest offset before trim of a sample
+     - 2.54 to 15.4 mV
+     - reported (offset_before_trim)
+   * - Final trim codes
+     - 15 to 49
+     - a code of 0 or 63 is a miss
+   * - Deviation after trim
+     - 1.04 to 1.85 mV
+     - at most 5 mV (deviation), stretch 3 mV
+   * - Worst far-end output error
+     - 1.03 to 2.81 mV
+     - at most 6.25 mV (function)
+   * - Calibration time
+     - 22.9 us
+     - at most 25 us (calibration_time)
+   * - Supply current
+     - 0.537 to 0.578 mA
+     - at most 0.7 mA (supply_current)
+
+The run without mismatch gave an output error of 0.98 mV, with every trim
+code at 31.
+
+4.4 Sampling error
 ------------------
 
 The sampling error with mismatch stays under the 1.5 mV of
-sampling_error_mismatch at the three corners, as Table 5 shows. Each sample
+sampling_error_mismatch at the three corners, as Table 6 shows. Each sample
 is the worst of the five codes and of both lines.
 
-.. list-table:: Table 5. Worst sampling error, 8 samples a corner
+.. list-table:: Table 6. Worst sampling error, 8 samples a corner
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -216,7 +261,7 @@ is the worst of the five codes and of both lines.
      - 0.650 mV (70008)
      - 0.571 to 0.650 mV
 
-4.4 Comparator residual offset
+4.5 Comparator residual offset
 ------------------------------
 
 The comparator_offset bench failed at commit 73adc6b, because it still
@@ -227,10 +272,11 @@ tt_3v3_27c. The residual offset lies between -0.051 and +0.075 mV with a
 sigma of 0.040 mV (row comparator_residual_sigma, at most 0.1 mV), resolved
 to one ramp step of 25 uV. The earlier run at commit ee2ff7c gave 0.047 mV.
 
-4.5 Every run
+4.6 Every run
 -------------
 
-The table below is generated. Every figure comes from the schematic. The
+The table below is generated. Every figure comes from the schematic, except
+the slice at ss_3v0_m40c, which simulates the extracted channel. The
 offsets before trim are in mV, and the trim codes are given for channels 0
 to 3.
 

@@ -23,7 +23,8 @@ module slice_ctrl (
     localparam logic [7:0] MID_CODE     = 8'd128;
     localparam logic [5:0] MID_TRIM     = 6'd32;
     localparam int         SETTLE_STEPS = 12;
-    localparam int         TRIM_STEPS   = 25;
+    localparam int         BIT_CLOCKS   = 3;
+    localparam int         TRIM_STEPS   = 1 + 6 * BIT_CLOCKS;
     localparam logic [4:0] LINE_IDLE    = 5'd31;
 
     typedef enum logic [1:0] {SETTLE, TRIM, DONE, RUN} phase_t;
@@ -79,9 +80,10 @@ module slice_ctrl (
     logic [2:0] bit_index;
     logic       strobe_step;
 
-    // Steps 1, 5, ... 21 open a bit cycle, steps 4, 8, ... 24 strobe.
-    assign bit_index   = 3'd5 - 3'((step - 5'd1) >> 2);
-    assign strobe_step = (step != 5'd0) && (step[1:0] == 2'd0);
+    // Steps 1, 4, ... 16 open a bit cycle, steps 3, 6, ... 18 strobe, so a
+    // trim bit settles for two clocks before the comparator is clocked.
+    assign bit_index   = 3'd5 - 3'((step - 5'd1) / BIT_CLOCKS);
+    assign strobe_step = (step != 5'd0) && (step % BIT_CLOCKS == 0);
 
     always_comb begin
         phase_next      = phase;
@@ -106,8 +108,8 @@ module slice_ctrl (
                     step_next    = 5'd0;
                     channel_next = channel + 2'd1;
                     if (channel == 2'd3) phase_next = DONE;
-                end else if ((step & 5'd3) == 5'd0) begin
-                    trim_next[channel][3'd5 - 3'(step >> 2)] = 1'b1;
+                end else if (step % BIT_CLOCKS == 0) begin
+                    trim_next[channel][3'd5 - 3'(step / BIT_CLOCKS)] = 1'b1;
                 end
             end
 
@@ -162,7 +164,7 @@ module slice_ctrl (
                 code_next    = MID_CODE;
                 cmp_en_next  = 1'b1;
                 cmp_sel_next = 4'b0001 << channel_next;
-                cmp_clk_next = (step_next != 5'd0) && ((step_next & 5'd3) == 5'd0);
+                cmp_clk_next = (step_next != 5'd0) && (step_next % BIT_CLOCKS == 0);
             end
 
             DONE:
