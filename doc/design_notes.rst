@@ -383,10 +383,9 @@ bits from one subcircuit left every printed figure unchanged.
 The calibration took 113 clocks, 22.9 us of the 44 us that the slice bench
 simulates. Each trim bit had four clocks: set, two clocks of settling and
 the strobe, so the amplifier had 600 ns to settle before the comparator
-was clocked. With the amplifier of note 2.11 a trim step settles well
-inside 400 ns, so a bit now takes three clocks (one clock of settling after
-the set clock), and the calibration takes 89 clocks, 18.1 us from reset
-release, with 6.9 us of margin against 25 us. The slice bench starts the
+was clocked. A bit now takes three clocks (one clock of settling after the
+set clock, 400 ns before the strobe), and the calibration takes 89 clocks,
+18.1 us from reset release, with 6.9 us of margin against 25 us. The slice bench starts the
 lines at 19.2 us and ends at 39.2 us. In a slice run at ss_3v0_m40c with two
 mismatch seeds on the extracted channel, every final trim code was the same
 as with four clocks a bit (22, 20, 33, 49 and 28, 40, 34, 38), and the
