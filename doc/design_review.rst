@@ -68,7 +68,7 @@ in the current design. States name the run that gave them.
      - The slice runs seven times in CI, and a circuit fault on a slice row would rerun six more.
      - high
      - Faults aim at short benches only; one slice run at ss_3v0_m40c with sign-off's options is timed.
-     - The planted circuit fault is on the sampling bench and the layout fault on the channel's own bench. The slice bench now runs with ``.options klu xtrtol=7 chgtol=1e-15`` (design note 4.3), which keeps every printed figure within 0.1 mV of a run at trtol = 1. One slice run at ss_3v0_m40c without mismatch took 14.7 CPU minutes on the schematic channel and 15.3 on the extracted channel (signoff sim, eight cores shared with other runs), against 30.9 before. The extracted figure is just over the 15-minute budget, so the row stays in signoff/pending (slice_run_time). The CI run's wall and CPU time are in the README.
+     - The planted circuit fault is on the buffer_loop bench and the layout fault on the channel's own bench. The slice bench now runs with ``.options klu xtrtol=7 chgtol=1e-15`` (design note 4.3), which keeps every printed figure within 0.1 mV of a run at trtol = 1. One slice run at ss_3v0_m40c without mismatch took 14.7 CPU minutes on the schematic channel and 15.3 on the extracted channel with other runs beside it (commit 991cb37), and 16.5 on the extracted channel alone on an idle machine after the calibration was shortened to 89 clocks (commit 200599a), against 30.9 before. That is over the 15-minute budget, so the row stays in signoff/pending (slice_run_time). The CI run's wall and CPU time are in the README.
 
 2. Second reading
 =================

@@ -31,7 +31,7 @@ sky130_fd_sc_hd). The output range is 0.5 to 1.3 V, 3.125 mV a code.
 ## Results
 
 Table 1 gives the figures of one run of `.ci/run` (`make test`) on a clean
-clone of commit d226331: `signoff run signoff/slice.toml` ended in SIGNOFF
+clone of commit 200599a: `signoff run signoff/slice.toml` ended in SIGNOFF
 OPEN, and `signoff run signoff/channel.toml` in SIGNOFF PASS. Each figure
 is the worst over the corners tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c, and
 over two fixed mismatch seeds where the row has samples. In every bench the
@@ -42,9 +42,9 @@ capacitance only, and every other block is the schematic.
 |---|---|---|---|
 | Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 0.94 mV | tt_3v3_27c |
 | Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 1.82 mV | ss_3v0_m40c, seed 1 |
-| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.44 mV | ff_3v6_105c, seed 1 |
+| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.43 mV | ff_3v6_105c, seed 1 |
 | Offset before trim (reported) | none | 16.5 mV | ss_3v0_m40c, seed 1 |
-| Calibration time from reset release | at most 25 us | 22.9 us | every corner |
+| Calibration time from reset release | at most 25 us | 18.1 us | every corner |
 | Analog supply current while driving lines | at most 0.7 mA | 0.569 mA | tt_3v3_27c, seed 2 |
 | Sampling error at codes 0, 64, 128, 192 and 255, previous line at the far end, and with the other capacitor moving | at most 1.5 mV | 0.78 mV | ss_3v0_m40c |
 | Hold droop over 10 us | at most 1.5 mV | 0.11 mV | ff_3v6_105c |
@@ -88,15 +88,16 @@ doc/drift.rst.
 
 ### Simulation time
 
-The clean-clone run of `.ci/run` took 17 min 49 s of wall time and
-117 min 11 s of CPU time (user 116 min 49 s, system 23 s, from bash's
+The clean-clone run of `.ci/run` took 17 min 31 s of wall time and
+115 min 5 s of CPU time (user 114 min 32 s, system 33 s, from bash's
 `time`) on eight cores, with seven slice runs in parallel and one ngspice
 thread each. The slice bench runs with `.options klu xtrtol=7
-chgtol=1e-15` (design note 4.3). Alone at ss_3v0_m40c without mismatch, one
-slice run took 14.7 CPU minutes on the schematic channel and 15.3 on the
-extracted channel, on eight cores shared with other runs, so the extracted
-run is just over the 15 CPU minutes that the plan allows and stands in
-`signoff/pending`. `make typ` took 16 min 39 s of wall time.
+chgtol=1e-15` (design note 4.3). One slice run at ss_3v0_m40c without
+mismatch on the extracted channel took 16.5 CPU minutes alone on the idle
+machine at commit 200599a, over the 15 CPU minutes that the plan allows, so
+it stands in `signoff/pending`. Without the options the same bench took
+30.9 CPU minutes on the first-cut circuit. `make typ` took 16 min 39 s of
+wall time at commit d226331.
 
 ## Set-up and use
 
