@@ -74,13 +74,14 @@ build/slice_ctrl.vvp: rtl/slice_ctrl.sv
 # lists what stands in signoff/pending.
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py
 
 build: netlists build/netlist/channel.spice build/slice_ctrl.vvp layout
 
 test: build
 	@status=0; \
 	echo "== sweep script tests"; \
-	python3 -m unittest tests/sweeps/test_sweep.py tests/sweeps/test_drift.py || status=1; \
+	python3 -m unittest $(SWEEP_TESTS) || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -150,4 +151,4 @@ drift:
 	python3 sweeps/drift.py run --seed "$(SEED)"
 
 sweep-tests:
-	python3 -m unittest tests/sweeps/test_sweep.py tests/sweeps/test_drift.py
+	python3 -m unittest $(SWEEP_TESTS)
