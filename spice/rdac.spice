@@ -43,16 +43,17 @@ xhigh line1 line2 line3 line4 line5 line6 line7 line8
 + l0 l1 l2 l3 l4 l5 l6 l7 lb0 lb1 lb2 lb3 lb4 lb5 lb6 lb7 vh vdda vss mux8
 
 * ---------------------------------------------------------------- estimated wire load
-* Each line runs the height of the string to both stage-2 muxes.
-cline0   line0  vss 40f
-cline1   line1  vss 40f
-cline2   line2  vss 40f
-cline3   line3  vss 40f
-cline4   line4  vss 40f
-cline5   line5  vss 40f
-cline6   line6  vss 40f
-cline7   line7  vss 40f
-cline8   line8  vss 40f
+* Each line runs the height of the string to both stage-2 muxes.  The string
+* of 5.73 um units is about 450 um tall.
+cline0   line0  vss 100f
+cline1   line1  vss 100f
+cline2   line2  vss 100f
+cline3   line3  vss 100f
+cline4   line4  vss 100f
+cline5   line5  vss 100f
+cline6   line6  vss 100f
+cline7   line7  vss 100f
+cline8   line8  vss 100f
 cvl      vl     vss 30f
 cvh      vh     vss 30f
 .ends rdac
