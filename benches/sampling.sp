@@ -110,7 +110,10 @@ ccmp out 0 10f
 .options reltol=1e-4 vntol=1u abstol=1p
 
 .control
-* The bus is read settled at the end of the line in which CX samples.
+* The bus is read settled at the end of the line in which CX samples, and
+* as the sample switch opens at tl3 + 2 periods.  Code 128 after code 0
+* selects the string's mid-scale taps, which have the highest source
+* resistance, as in the first slot of a slice line.
 foreach moved 0 1
   foreach c 0 64 128 192 255
     alterparam code = $c
@@ -119,11 +122,16 @@ foreach moved 0 1
     tran 5n 4.4u
     meas tran held$moved$c find v(xch.gate) at=4.35u
     meas tran settled$moved$c find v(bus) at=1.39u
+    meas tran opening$moved$c find v(bus) at=0.8u
     let gate_level = held$moved$c
     let bus_level = settled$moved$c
     let err = 1000*abs(gate_level - bus_level)
     echo "code $c, other capacitor moved $moved: gate $&gate_level V, settled bus $&bus_level V"
     echo "error_mv = $&err"
+    if $moved eq 0
+      let bus_err = 1000*abs(opening$moved$c - bus_level)
+      echo "bus_error_mv = $&bus_err"
+    end
   end
 end
 .endc
