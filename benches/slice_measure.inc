@@ -90,7 +90,7 @@ vk31 k31 0 {l3c1}
 vk32 k32 0 {l3c2}
 vk33 k33 0 {l3c3}
 
-.save v(vddl) v(rst_n) v(cal_done) v(c31) v(xdut.bus) i(vdda)
+.save v(vddl) v(rst_n) v(cal_done) v(vdda) v(xdut.h19) v(xdut.h23) v(c31) v(xdut.bus) i(vdda)
 .save v(out0) v(out1) v(out2) v(out3) v(far0) v(far1) v(far2) v(far3)
 .save v(c36) v(c37) v(c38) v(c39) v(c40) v(c41) v(c42) v(c43) v(c44) v(c45) v(c46) v(c47) v(c48) v(c49) v(c50) v(c51) v(c52) v(c53) v(c54) v(c55) v(c56) v(c57) v(c58) v(c59)
 .save v(k10) v(k11) v(k12) v(k13) v(k20) v(k21) v(k22) v(k23) v(k30) v(k31) v(k32) v(k33)
@@ -180,6 +180,29 @@ if deviation < 0
   echo "no code of 0, 128 or 255 reaches all four channels, so there is no deviation figure"
 else
   echo "deviation_mv = $&deviation"
+end
+
+* bus in the first slot of the last line
+* Code 128 follows code 0 there, the only step of the run into a mid-scale
+* tap.  The bus is read as channel 0's sample switch (sx0 or sy0) opens and
+* again 0.6 us later, as slot 4 of the same code ends.
+let gate_half = 0.5*vecmax(v(vdda))
+let t_open = 0
+foreach node 19 23
+  let fall$node = 0
+  meas tran fall$node when v(xdut.h$node)=$&gate_half fall=1 td=34.25e-6
+  if fall$node > 34.25e-6
+    let t_open = fall$node
+  end
+end
+if t_open > 0
+  meas tran bus_open find v(xdut.bus) at=$&t_open
+  let t_late = t_open + 0.6e-6
+  meas tran bus_late find v(xdut.bus) at=$&t_late
+  let first_slot = 1000*(bus_open - bus_late)
+  echo "first_slot_bus_mv = $&first_slot"
+else
+  echo "channel 0 never opened its sample switch in the last line"
 end
 
 * supply current over the three driven lines
