@@ -44,16 +44,16 @@ xhigh line1 line2 line3 line4 line5 line6 line7 line8
 
 * ---------------------------------------------------------------- estimated wire load
 * Each line runs the height of the string to both stage-2 muxes.  The string
-* of 5.73 um units is about 450 um tall.
-cline0   line0  vss 100f
-cline1   line1  vss 100f
-cline2   line2  vss 100f
-cline3   line3  vss 100f
-cline4   line4  vss 100f
-cline5   line5  vss 100f
-cline6   line6  vss 100f
-cline7   line7  vss 100f
-cline8   line8  vss 100f
+* of 2.85 um units is about 270 um tall.
+cline0   line0  vss 60f
+cline1   line1  vss 60f
+cline2   line2  vss 60f
+cline3   line3  vss 60f
+cline4   line4  vss 60f
+cline5   line5  vss 60f
+cline6   line6  vss 60f
+cline7   line7  vss 60f
+cline8   line8  vss 60f
 cvl      vl     vss 30f
 cvh      vh     vss 30f
 .ends rdac
