@@ -182,27 +182,28 @@ else
   echo "deviation_mv = $&deviation"
 end
 
-* bus in the first slot of the last line
-* Code 128 follows code 0 there, the only step of the run into a mid-scale
-* tap.  The bus is read as channel 0's sample switch (sx0 or sy0) opens and
-* again 0.6 us later, as slot 4 of the same code ends.
+* bus in the first slot of the third line
+* The third line is converted from 29.4 us, and its code 128 follows code 0
+* of the second, the only step of the run onto the string's mid-scale taps.
+* The bus is read as channel 0's sample switch (sx0 or sy0) opens, and again
+* 0.6 us later as slot 4 of the same code ends.
 let gate_half = 0.5*vecmax(v(vdda))
-let t_open = 0
+let t_open = 1
 foreach node 19 23
-  let fall$node = 0
-  meas tran fall$node when v(xdut.h$node)=$&gate_half fall=1 td=34.25e-6
-  if fall$node > 34.25e-6
+  let fall$node = 1
+  meas tran fall$node when v(xdut.h$node)=$&gate_half fall=1 td=29.45e-6
+  if fall$node < t_open
     let t_open = fall$node
   end
 end
-if t_open > 0
+if t_open < 1
   meas tran bus_open find v(xdut.bus) at=$&t_open
   let t_late = t_open + 0.6e-6
   meas tran bus_late find v(xdut.bus) at=$&t_late
   let first_slot = 1000*(bus_open - bus_late)
   echo "first_slot_bus_mv = $&first_slot"
 else
-  echo "channel 0 never opened its sample switch in the last line"
+  echo "channel 0 never opened its sample switch in the third line"
 end
 
 * supply current over the three driven lines
