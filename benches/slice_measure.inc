@@ -185,13 +185,14 @@ end
 * bus in the first slot of the third line
 * The third line is converted from 29.4 us, and its code 128 follows code 0
 * of the second, the only step of the run onto the string's mid-scale taps.
-* The bus is read as channel 0's sample switch (sx0 or sy0) opens, and again
-* 0.6 us later as slot 4 of the same code ends.
-let gate_half = 0.5*vecmax(v(vdda))
+* The bus is read as the gate of channel 0's sample switch (sx0 or sy0)
+* starts to fall, and again 0.6 us later as slot 4 of the same code ends.
+* Both reads come before the falling gate kicks the bus by about 13 mV.
+let gate_edge = 0.9*vecmax(v(vdda))
 let t_open = 1
 foreach node 19 23
   let fall$node = 1
-  meas tran fall$node when v(xdut.h$node)=$&gate_half fall=1 td=29.45e-6
+  meas tran fall$node when v(xdut.h$node)=$&gate_edge fall=1 td=29.45e-6
   if fall$node < t_open
     let t_open = fall$node
   end
