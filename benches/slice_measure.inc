@@ -187,7 +187,8 @@ end
 * of the second, the only step of the run onto the string's mid-scale taps.
 * The bus is read as the gate of channel 0's sample switch (sx0 or sy0)
 * starts to fall, and again 0.6 us later as slot 4 of the same code ends.
-* Both reads come before the falling gate kicks the bus by about 13 mV.
+* Both reads sit at the same point of the gate's fall, which has already
+* begun to kick the bus, so the kick drops out of the difference.
 let gate_edge = 0.9*vecmax(v(vdda))
 let t_open = 1
 foreach node 19 23

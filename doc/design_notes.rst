@@ -62,25 +62,126 @@ res_high_po resistor between the loop's sense point and the bus keeps that
 load outside the loop. It adds about 2.6 ns to the hold capacitor's time
 constant.
 
-1.7 First slot of a line ends 1.1 mV high at ss (open)
-------------------------------------------------------
+1.7 Mid-scale taps too slow for the first slot of a line
+--------------------------------------------------------
 
-In the slice at ss_3v0_m40c the sample of channel 0 in the first slot of
-the line that converts code 128 after code 0 ends with the bus 1.1 mV above
-its settled value, while the later slots of the same line end within
-0.15 mV. A probe run of the slice deck (extracted channel, no mismatch,
-36 us) read the rdac outputs during that slot. vl rose from 0.5003 V to
-0.9026 V by 145 ns after the code change, 2.6 mV above its settled
-0.9001 V, and was still 0.94 mV high when the sample switch opened 185 ns
-after the change. vh did the same, and the bus followed both. The later
-slots keep code 128, so the rdac is not disturbed there. A reduced bench
-with ideal DAC taps behind 2 kOhm settled within 0.012 mV, which rules out
-the bias block and the buffer alone. The overshoot therefore comes from the
-string taps near mid scale, which have the highest source resistance, being
-kicked as the mux switches and the buffer's input pairs move. It is not
-mended yet. The sampling bench does not show it as strongly (0.55 mV for
-the same step), and the difference between the two benches has not been
-found.
+The string's mid-scale taps were too slow for one slot. Tap 32 sees 16
+units each way, 35.7 kOhm at ss_3v0_m40c with the 2.23 kOhm units of
+res_high_po_1p41 (L = 7.6 um). A code change onto it charges the nine
+stage-1 lines, vl or vh and the interpolating buffer's input gates through
+that resistance. The slice's third line converts code 128 after code 0, the
+only step of the slice pattern onto these taps. Its later slots keep their
+code, and the full-scale steps of the first two lines land on taps next to
+vrefl and vrefh, so only that first slot showed the error.
+
+The candidates were separated in scratch benches at ss_3v0_m40c on commit
+7f61fbb (extracted channel, every other block schematic), each stepping the
+rdac from code 0 to 128 and reading the bus 185 ns later against its settled
+value. The first table lists them. The slice's options (klu, xtrtol = 7,
+chgtol = 1e-15) and reltol = 1e-4 agreed within 0.02 mV, and neither the
+three extra channels, the comparator and the ladders nor the four amplifiers
+slewing 0.8 V from the hand-over moved the figure by more than 0.02 mV. vl,
+the selected line (line0) and tap 32 rose together to 2.2 mV above their
+final value 145 ns after the step and were still 0.72 mV high at 185 ns, and
+vh did the same. The overshoot is charge of the buffer's input pairs (W/L =
+32/4, wells on their sources). While the bus lags vl, the pairs' common
+source stays low, and the charge that vl gave to the input gates returns as
+the bus catches up. With the buffer fed from vl and vh through ideal
+unity-gain sources (a diagnostic only) the overshoot was gone, but vl still
+rose with a time constant of about 26 ns, which is the line load on the tap.
+The mux select edges left no kick that lasted to the end of the slot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Scratch bench
+     - String unit
+     - Bus error
+   * - sampling bench circuit, reltol = 1e-4
+     - res_high_po_1p41, L = 7.6 um
+     - 0.98 mV
+   * - the same with the slice's options
+     - res_high_po_1p41, L = 7.6 um
+     - 0.99 mV
+   * - four channels, comparator, ladders, amplifiers slewing
+     - res_high_po_1p41, L = 7.6 um
+     - 1.00 mV
+   * - the same without slewing
+     - res_high_po_1p41, L = 7.6 um
+     - 0.99 mV
+   * - sampling bench circuit, 60 fF lines
+     - res_high_po_2p85, L = 7.6 um
+     - 0.17 mV
+   * - sampling bench circuit, 60 fF lines
+     - res_high_po_2p85, L = 5.7 um
+     - 0.05 mV
+   * - sampling bench circuit, 100 fF lines
+     - res_high_po_5p73, L = 7.6 um
+     - 0.03 mV
+
+The sampling bench had the same step in its code-128 case, with the bus
+0.77 mV high as the switch opened. Its error_mv compares the held gate with
+the settled bus, and at 0.74 mV it stayed under the 1.5 mV of
+sampling_error, so no row failed.
+
+The string units are now res_high_po_2p85 with L = 5.7 um, 0.875 kOhm each
+at ss_3v0_m40c (56 kOhm and 14.3 uA for the string, 14 kOhm at tap 32). A
+unit has 1.5 times the area of the old one, so the string's mismatch does
+not grow, and its 64 equal units keep the taps linear. The string current
+is outside the supply row. The estimated line load grows from 40 to 60 fF
+with the height of the string. Units of res_high_po_5p73 settled a little
+further, but their 22.5 uA would have dropped 1.1 mV at each end of the
+range across the benches' 50 Ohm reference sources, against 0.71 mV now.
+
+The sampling bench now also prints bus_error_mv, the bus as the sample
+switch opens against its settled value, and the project's row bus_settling
+holds it to the 0.2 mV of bus settling in the sampling budget. With the old
+string the new bench gives 0.77, 0.37 and 0.05 mV at ss_3v0_m40c,
+tt_3v3_27c and ff_3v6_105c (code 128), so the row fails at two corners.
+The slice bench prints first_slot_bus_mv, the bus of that first slot
+against the end of slot 4, both read at the same point of the sample gate's
+fall. The second table gives the figures before and after the change
+(extracted channel, no mismatch). The "after" figures come from sign-off
+benches, the sampling and buffer_loop benches at commit 817c8e1 and the
+slice at 92a2eec. Each "before" figure comes from the same deck with the
+old string and 40 fF lines put back, except sampling error_mv at
+ss_3v0_m40c, which is the sign-off run at 7f61fbb. The error of the first
+slot reached every channel-0 output at code 128, so it set both the output
+error and the deviation before the change. The ends of the range now lose
+0.71 mV each across the 50 Ohm reference sources instead of 0.28 mV, which
+sets the output error at codes 0 and 255.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Corner
+     - Before
+     - After
+   * - sampling bus_error_mv, worst code (mV)
+     - tt / ss / ff
+     - 0.373 / 0.770 / 0.048
+     - 0.008 / 0.027 / 0.005
+   * - sampling error_mv, worst code (mV)
+     - tt / ss / ff
+     - 0.399 / 0.778 / 0.382
+     - 0.414 / 0.423 / 0.381
+   * - buffer_loop phase margin (deg)
+     - tt / ss / ff
+     - 74.7 / 86.4 / 61.2
+     - 75.8 / 87.5 / 61.8
+   * - slice first_slot_bus_mv (mV)
+     - ss
+     - 0.786
+     - 0.017
+   * - slice output_error_mv (mV)
+     - ss
+     - 0.974
+     - 1.331
+   * - slice deviation_mv (mV)
+     - ss
+     - 1.174
+     - 0.345
 
 2. Channel
 ==========
