@@ -98,7 +98,7 @@ vk33 k33 0 {l3c3}
 * ngspice drops trtol to 1 for a deck with XSPICE devices, which more than
 * doubles the run.  xtrtol keeps SPICE's 7, and chgtol is lowered so that the
 * femtocoulomb charges of the sampling switches still bound the time step.
-* The far-end errors then stay within 0.1 mV of a run at trtol 1.
+* The far-end errors then stay within 0.12 mV of a run at trtol 1.
 .options klu xtrtol=7 chgtol=1e-15
 .control
 tran 10n 39.2u

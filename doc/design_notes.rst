@@ -478,6 +478,68 @@ move in any of these runs, and the supply current moved by less than
 0.1 uA. Looping the per-channel reads of the bench and writing the data
 bits from one subcircuit left every printed figure unchanged.
 
+The extracted channel raised the run again, to 16.5 CPU minutes at
+ss_3v0_m40c alone on an idle machine (commit 200599a). Seven more settings
+were tried on the deck of commit 7f61fbb (extracted channel, no mismatch),
+run directly in ngspice with ``rusage all`` added, six to eight runs sharing
+the eight cores. A run at trtol = 1 with chgtol = 1e-15 took 32.7 CPU
+minutes at tt_3v3_27c and served as the reference there. The table gives
+the largest move of any far-end figure and the CPU time. The offsets before
+trim, the trim codes (31 in every run) and the supply current moved in none
+of them, except with bypass.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options, against the bench's ``klu xtrtol=7 chgtol=1e-15``
+     - Largest move against trtol = 1, tt (mV)
+     - Largest move against the bench, ss (mV)
+     - CPU time, ss (min)
+   * - none (the bench)
+     - 0.118
+     - 0
+     - 16.4
+   * - chgtol = 5e-16
+     - 0.086
+     - not run
+     - not run (15.8 at tt)
+   * - chgtol = 2e-15
+     - 0.140
+     - 0.023
+     - 12.5
+   * - chgtol = 3e-15
+     - 0.096
+     - 0.110
+     - 13.4
+   * - largest step 50 ns
+     - 0.121
+     - 0.151
+     - 15.9
+   * - logic bridge edges of 1 ns
+     - not run
+     - 0.191
+     - 16.2
+   * - bypass = 1
+     - 0.389
+     - 0.131, offset before trim 0.16
+     - 9.0
+   * - Gear integration
+     - 0.105
+     - not run
+     - not run (26.7 at tt)
+
+Between chgtol = 5e-16 and 3e-15 the far-end figures scatter within about
+0.14 mV of the run at trtol = 1, while the output error and the deviation
+stay within 0.05 mV of it. The bench's own setting is 0.118 mV off at the
+code-128 outputs, so the figures carry about 0.1 mV of integration error at
+any of these settings. Bypass skips device evaluation and moved the offsets
+and the deviation, so it is not used. The string of design note 1.7, with
+about 0.39 times the old resistance, then took the run to 13.3 CPU minutes
+at ss_3v0_m40c and 12.5 at tt_3v3_27c with the bench's options unchanged
+(signoff sim, commit da85963, eight runs sharing the cores), so the options
+stay as they are. On that circuit chgtol = 2e-15 took 11.9 minutes and
+3e-15 11.3 at ss, and moved far-end figures by up to 0.11 mV at tt.
+
 4.4 Calibration as the largest share of the run
 -----------------------------------------------
 

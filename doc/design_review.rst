@@ -68,7 +68,7 @@ in the current design. States name the run that gave them.
      - The slice runs seven times in CI, and a circuit fault on a slice row would rerun six more.
      - high
      - Faults aim at short benches only; one slice run at ss_3v0_m40c with sign-off's options is timed.
-     - The planted circuit fault is on the buffer_loop bench and the layout fault on the channel's own bench. The slice bench now runs with ``.options klu xtrtol=7 chgtol=1e-15`` (design note 4.3), which keeps every printed figure within 0.1 mV of a run at trtol = 1. One slice run at ss_3v0_m40c without mismatch took 14.7 CPU minutes on the schematic channel and 15.3 on the extracted channel with other runs beside it (commit 991cb37), and 16.5 on the extracted channel alone on an idle machine after the calibration was shortened to 89 clocks (commit 200599a), against 30.9 before. That is over the 15-minute budget, so the row stays in signoff/pending (slice_run_time). The CI run's wall and CPU time are in the README.
+     - The planted circuit fault is on the buffer_loop bench and the layout fault on the channel's own bench. The slice bench runs with ``.options klu xtrtol=7 chgtol=1e-15`` (design note 4.3). On the extracted channel its far-end figures lie within 0.12 mV, and its output error and deviation within 0.05 mV, of a run at trtol = 1 (tt_3v3_27c, commit 7f61fbb). One slice run at ss_3v0_m40c without mismatch took 16.5 CPU minutes at commit 200599a, and 13.3 after the string of design note 1.7 (commit da85963, signoff sim, eight runs sharing the cores), within the 15-minute budget. The CI run's wall and CPU time are in the README.
 
 2. Second reading
 =================
@@ -126,7 +126,7 @@ findings that bear on the channel and the CI budget, with their state.
      - An extraction that lists every unit of the amplifier's m and nf devices grows the slice by 43 % and its run past the budget.
      - high
      - Magic's flattened extraction with equal parallel units merged, given to signoff by its extracted key.
-     - The merged extraction holds 47 devices against 198 unmerged, and LVS matches the schematic. One slice run at ss_3v0_m40c on it took 15.3 CPU minutes (see R9).
+     - The merged extraction holds 47 devices against 198 unmerged, and LVS matches the schematic. One slice run at ss_3v0_m40c on it took 13.3 CPU minutes at commit da85963 (see R9).
    * - D3
      - The model rows pass with an ideal model.
      - medium
