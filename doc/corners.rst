@@ -171,19 +171,23 @@ of signoff/slice.toml judge them. The bench integrates with the Gear method
 4.1 Summary
 -----------
 
-Every bench of signoff/slice.toml met every row at all seven corners, on the
-schematic and without mismatch. The run was ``make corners JOBS=1`` at
-commit 73adc6b, with the 50 runs started between 2026-12-20T23:35Z and
-2026-12-21T00:00Z: the slice once at ss_3v6_m40c and the seven other benches
-at every corner of Table 1. No row was missed and no run failed.
+Every bench of signoff/slice.toml met every row at all seven corners,
+without mismatch. The run was ``make corners JOBS=2`` at commit da85963,
+with the seven benches other than the slice started at
+2026-12-21T04:28Z and the slice at ss_3v6_m40c at 04:36Z (``make corners
+BENCHES=slice``). signoff/slice.toml lists the drawn channel, so every bench
+simulates the extracted channel (capacitance only) and the schematic of
+every other block. No row was missed and no run failed. The first run of
+the sweep, at commit 73adc6b on the schematic channel and the string of
+2 kOhm units, also met every row.
 
 The slice at ss_3v6_m40c gave the figures of Table 4. Only function_typ is
 judged in a run without mismatch, and the other figures are printed for
-comparison. Every trim code came out at 32, as expected without mismatch.
-The run took 15.1 minutes of wall time on one core, with the bench's
-``.options klu xtrtol=7 chgtol=1e-15``.
+comparison. Every trim code came out at 31, as at the locked corners without
+mismatch. The run took 14.2 CPU minutes, with nine other runs sharing the
+eight cores.
 
-.. list-table:: Table 4. Slice at ss_3v6_m40c, schematic, commit 73adc6b
+.. list-table:: Table 4. Slice at ss_3v6_m40c, extracted channel, commit da85963
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -192,33 +196,37 @@ The run took 15.1 minutes of wall time on one core, with the bench's
      - Limit
      - Row
    * - Worst far-end output error
-     - 1.91 mV
+     - 1.02 mV
      - at most 3.125 mV
      - function_typ, met
    * - Calibration time
-     - 22.9 us
+     - 18.1 us
      - at most 25 us
      - calibration_time, not judged
    * - Deviation after trim
-     - 0.98 mV
+     - 0.35 mV
      - at most 5 mV
      - deviation, not judged
    * - Largest offset before trim
-     - 0.018 mV
+     - 0.017 mV
      - none
      - offset_before_trim, not judged
+   * - Bus in the first slot of the third line
+     - 0.016 mV
+     - none
+     - printed only (design note 1.7)
    * - Supply current
-     - 0.599 mA
+     - 0.601 mA
      - at most 0.7 mA at tt
      - supply_current, judged at tt only
 
 4.2 Trim range and step
 -----------------------
 
-The trim now meets its range and step at every corner. Table 5 gives the
-trim_sweep figures.
+The trim meets its range and step at every corner. Table 5 gives the
+trim_sweep figures of the run at da85963.
 
-.. list-table:: Table 5. Trim sweep over the corners, schematic, commit 73adc6b
+.. list-table:: Table 5. Trim sweep over the corners, extracted channel, commit da85963
    :header-rows: 1
    :widths: 28 18 18 18 18
 
@@ -228,47 +236,47 @@ trim_sweep figures.
      - Largest step (mV)
      - Offset at code 32 (mV)
    * - tt_3v3_27c
-     - 28.42
-     - 27.54
+     - 28.43
+     - 27.55
      - 0.889
      - -0.015
    * - ss_3v0_m40c
-     - 28.24
-     - 27.36
-     - 0.883
-     - 0.016
+     - 28.27
+     - 27.40
+     - 0.884
+     - 0.015
    * - ff_3v6_105c
-     - 28.45
-     - 27.57
+     - 28.44
+     - 27.56
      - 0.889
      - -0.051
    * - ss_3v6_m40c
-     - 28.74
-     - 27.85
-     - 0.899
-     - 0.018
+     - 28.78
+     - 27.89
+     - 0.900
+     - 0.016
    * - ff_3v0_105c
      - 28.05
-     - 27.19
+     - 27.18
      - 0.877
      - -0.046
    * - ss_3v0_m40c_rclow
-     - 27.58
-     - 26.73
-     - 0.862
-     - 0.026
+     - 27.60
+     - 26.74
+     - 0.863
+     - 0.024
    * - ff_3v6_105c_rchigh
-     - 29.41
-     - 28.50
-     - 0.920
-     - -0.098
+     - 29.40
+     - 28.48
+     - 0.919
+     - -0.097
 
 The sweep before the trim reference was changed (commit 734f159) ran a trim
 bench of its own and missed two rows at the resistor crossings, as Table 6
 shows. The unit current was then taken from vrefl over a res_high_po (design
-note 2.9), and both corners now meet the rows of signoff/slice.toml. Note
-that the earlier step was the mean from code 0 to code 63, while trim_step
-is the largest single step.
+note 2.9), and both corners have met the rows of signoff/slice.toml since
+commit 73adc6b. Note that the earlier step was the mean from code 0 to code
+63, while trim_step is the largest single step.
 
 .. list-table:: Table 6. Trim rows missed by the earlier sweep
    :header-rows: 1
@@ -277,7 +285,7 @@ is the largest single step.
    * - Row
      - Corner
      - 734f159
-     - 73adc6b
+     - da85963
      - Limit
    * - trim range
      - ss_3v0_m40c_rclow
@@ -296,7 +304,7 @@ is the largest single step.
 The crossings move some figures toward their limits without missing them,
 as Table 7 shows.
 
-.. list-table:: Table 7. Figures that the crossings moved most
+.. list-table:: Table 7. Figures that the crossings moved most, commit da85963
    :header-rows: 1
    :widths: 25 20 20 35
 
@@ -305,36 +313,40 @@ as Table 7 shows.
      - Worst crossing
      - Note
    * - sampling error
-     - 0.62 mV at ff_3v6_105c
-     - 1.11 mV at ff_3v6_105c_rchigh
-     - Limit 1.5 mV. Codes 64 and 128 come out at 0.97 and 1.11 mV. In an earlier scratch run at that corner the rdac output vl was still 0.9 mV from its final value when the sample switch opened at code 128, after the buffer's input pair had kicked it by 3.8 mV, and the bus followed it.
+     - 0.42 mV at ss_3v0_m40c
+     - 0.59 mV at ff_3v0_105c
+     - Limit 1.5 mV. The first run gave 1.11 mV at ff_3v6_105c_rchigh, where the rdac's mid-scale taps were still settling as the sample switch opened. With the string of design note 1.7 that corner gives 0.34 mV.
+   * - bus as the sample switch opens
+     - 0.027 mV at ss_3v0_m40c
+     - 0.056 mV at ff_3v6_105c_rchigh
+     - Project row bus_settling, at most 0.2 mV.
    * - level-shifter drive margin
      - 3.09 at ss_3v0_m40c
      - 2.20 at ss_3v6_m40c
-     - Project row at least 2. The lowest working vddl is 1.23 V there.
+     - Project row at least 2.
    * - buffer phase margin
-     - 61.2 deg at ff_3v6_105c
-     - 60.2 deg at ff_3v0_105c
+     - 61.8 deg at ff_3v6_105c
+     - 60.7 deg at ff_3v0_105c
      - Limit 45 deg.
    * - output amplifier unity-gain frequency
-     - 4.73 MHz at ss_3v0_m40c
-     - 3.83 MHz at ff_3v6_105c_rchigh
-     - No row. Under the 4.5 MHz of the design target, while settling still takes only 0.64 us there.
+     - 4.45 MHz at ss_3v0_m40c
+     - 3.61 MHz at ff_3v6_105c_rchigh
+     - No row. Under the 4.5 MHz of the design target, while settling still takes at most 0.70 us.
    * - interpolating buffer unity-gain frequency with every hold capacitor
-     - 6.23 MHz at ff_3v6_105c
-     - 5.31 MHz at ff_3v6_105c_rchigh
-     - No row. On the bare bus the design target of 16 MHz is met only at ss_3v6_m40c (16.5 MHz). The locked corners give 12.5 to 14.5 MHz there.
+     - 6.54 MHz at ff_3v6_105c
+     - 5.63 MHz at ff_3v6_105c_rchigh
+     - No row. On the bare bus the design target of 16 MHz is met only at ss_3v0_m40c (16.6 MHz) and ss_3v6_m40c (20.1 MHz). The other corners give 13.4 to 15.9 MHz there.
 
 In the sampling bench the second line of every code, in which CY moves full
-scale beside the held CX, gives the held voltage of the first line to within
-1 uV at every corner. The schematic channel holds no capacitance between CX
-and CY, so this line can show such coupling only on the extracted channel.
+scale beside the held CX, gives the held voltage of the first line within
+0.055 mV at every corner on the extracted channel.
 
 4.4 Every run
 -------------
 
-The table below is generated. Figures come from the schematic of every block,
-since signoff/slice.toml does not list the drawn channel yet. A run that
-failed keeps its row with the error.
+The table below is generated. Figures come from the extracted channel and
+the schematic of every other block, although signoff's result lines say
+"on the schematic" for every row. A run that failed keeps its row with the
+error.
 
 .. include:: corners_table.rst
