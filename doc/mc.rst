@@ -49,7 +49,7 @@ bus at the end of the settle phase), the four final trim codes, the deviation
 and the worst far-end output error of each sample. A slice run takes about 15
 minutes of one core at tt_3v3_27c with the bench's options, so ``make mc``
 with the slice at N = 8 and every locked corner costs 27 slice runs. The
-record of section 4 runs the slice at tt_3v3_27c and ss_3v0_m40c.
+record of section 4 runs all of them.
 
 2. Comparator residual offset
 =============================
@@ -85,7 +85,7 @@ puts the smallest trim range of the corner sweep against their sigma.
      - trim_sweep, 20 seeds at tt_3v3_27c, sweeps/output_amp_mc.toml (design note 2.13)
    * - Comparator residual sigma
      - 0.040 mV
-     - comparator_offset, 16 seeds at tt_3v3_27c, commit 179bff0 (section 4.5)
+     - comparator_offset, 16 seeds at tt_3v3_27c, commit 179bff0 (section 4.4)
    * - Combined sigma
      - 5.54 mV
      - root sum of squares
@@ -102,18 +102,21 @@ puts the smallest trim range of the corner sweep against their sigma.
      - 4.5
      - 25.1 mV over the combined sigma
    * - Offset sigma before trim in the slice
-     - 5.92 mV
+     - 6.27 mV
      - 32 channels of the slice samples at tt_3v3_27c (section 4.2)
    * - Range in sigmas
-     - 4.5
-     - 26.7 mV over 5.92 mV
+     - 4.3
+     - 26.7 mV over 6.27 mV
 
 A Gaussian offset falls outside 4.8 sigma in about 1.4 of a million
-channels, and outside 4.5 sigma in about 5.9 of a million. The slice's own
-offset before trim also holds the sample and hand-over injection, and its
-sigma over 32 channels agrees with the trim sweep's within the spread of so
-few draws. Note that both sigmas were taken at tt_3v3_27c only, and that the
-trim range with mismatch was not swept over the corners.
+channels, outside 4.5 sigma in about 5.9 of a million and outside 4.3 sigma
+in about 21 of a million. The slice's own offset before trim also holds the
+sample and hand-over injection, and its sigma over 32 channels lies within
+the spread of so few draws (about 12 %) of the trim sweep's. At
+ss_3v0_m40c the same 32 channels give 6.70 mV, so the 27.4 mV of trim
+there is 4.1 sigma. Note that the amplifier and comparator sigmas were taken
+at tt_3v3_27c only, and that the trim range with mismatch was not swept over
+the corners.
 
 4. Results
 ==========
@@ -121,15 +124,17 @@ trim range with mismatch was not swept over the corners.
 4.1 Runs
 --------
 
-The mismatch runs were made with SEED = 7, as Table 3 lists. The runs at
-commit 73adc6b simulate the schematic of every block. The slice run at
-ss_3v0_m40c was made at commit d226331, where signoff/slice.toml lists the
-drawn channel, so it simulates the extracted channel and the schematic of
-every other block, with the calibration of 4-clock bit cycles. Each slice
-run at tt took 12.3 to 15.7 minutes of wall time on one core. The slice
-Monte Carlo at ff_3v6_105c was started at d226331 and stopped unfinished to
-free the cores, so it gave no figure, and its nine slice runs are still to
-be made.
+The mismatch runs were made with SEED = 7, as Table 3 lists. Every run of
+the slice and sampling benches was made at commit da85963, where
+signoff/slice.toml lists the drawn channel, so it simulates the extracted
+channel (capacitance only) and the schematic of every other block, with the
+89-clock calibration and the string of design note 1.7. The three slice
+corners ran at once, each in a clone of its own, and their logs were put in
+one build/mc before the table was written. Each slice run took 12 to 15
+minutes of one core, with nine runs sharing the eight cores. Every row was
+met at every corner. An earlier record (slice at tt_3v3_27c at commit
+73adc6b on the schematic, and at ss_3v0_m40c at d226331 with the 4-clock
+calibration) also met every row, and is replaced by this one.
 
 .. list-table:: Table 3. Mismatch runs
    :header-rows: 1
@@ -141,19 +146,14 @@ be made.
      - Command
      - Result
    * - slice
-     - tt_3v3_27c
+     - tt_3v3_27c, ss_3v0_m40c, ff_3v6_105c
      - 8
-     - ``make mc SEED=7 N=8 JOBS=2 MC_BENCHES=slice CORNERS=tt_3v3_27c``
+     - ``make mc SEED=7 N=8 JOBS=3 MC_BENCHES=slice CORNERS=C``, once for each corner C
      - every row met
-   * - slice, extracted channel, commit d226331
-     - ss_3v0_m40c
-     - 8
-     - ``make mc SEED=7 N=8 JOBS=9 MC_BENCHES=slice CORNERS="ss_3v0_m40c ff_3v6_105c"``
-     - every row met at ss_3v0_m40c; ff_3v6_105c stopped unfinished
    * - sampling
      - tt_3v3_27c, ss_3v0_m40c, ff_3v6_105c
      - 8
-     - ``make mc SEED=7 N=8 JOBS=1 MC_BENCHES=sampling``
+     - ``make mc SEED=7 N=8 JOBS=3 MC_BENCHES=sampling``
      - every row met
    * - comparator_offset
      - tt_3v3_27c
@@ -161,86 +161,64 @@ be made.
      - ``make mc SEED=7 N=16 JOBS=3 MC_BENCHES=comparator_offset CORNERS=tt_3v3_27c``
      - every row met (at 179bff0, after the bench was mended)
 
-4.2 Slice at tt_3v3_27c
------------------------
+4.2 Slice at the three corners
+------------------------------
 
-Every trim code of the eight samples lies between 22 and 45, so none reached
-0 or 63. Table 4 summarizes the samples, and section 4.6 lists each one.
+Every trim code of the 24 samples lies between 15 and 49, so none reached
+0 or 63. Table 4 summarizes the samples, and section 4.5 lists each one. The
+same seed gives each channel nearly the same offset at every corner, so the
+corners are not independent draws.
 
-.. list-table:: Table 4. Slice Monte Carlo at tt_3v3_27c, 8 samples
+.. list-table:: Table 4. Slice Monte Carlo, 8 samples a corner, extracted channel
    :header-rows: 1
-   :widths: 34 30 36
+   :widths: 28 24 24 24
 
    * - Figure
-     - Samples
-     - Limit and row
+     - tt_3v3_27c
+     - ss_3v0_m40c
+     - ff_3v6_105c
    * - Offset before trim, 32 channels
-     - -11.30 to +9.21 mV, mean 0.26 mV, sigma 5.92 mV
-     - reported (offset_before_trim)
+     - -14.4 to +13.1 mV, sigma 6.27 mV
+     - -15.4 to +13.4 mV, sigma 6.70 mV
+     - -13.7 to +13.1 mV, sigma 5.98 mV
    * - Final trim codes
-     - 22 to 45
-     - a code of 0 or 63 is a miss
-   * - Deviation after trim
-     - 0.63 to 1.40 mV
-     - at most 5 mV (deviation), stretch 3 mV
-   * - Worst far-end output error
-     - 0.66 to 2.77 mV
-     - at most 6.25 mV (function)
-   * - Calibration time
-     - 22.9 us
-     - at most 25 us (calibration_time)
-   * - Supply current
-     - 0.555 to 0.572 mA
-     - at most 0.7 mA (supply_current)
-
-The run without mismatch gave an output error of 0.83 mV (function_typ, at
-most 3.125 mV), a deviation of 0.62 mV and 0.567 mA, with every trim code at
-32. The worst output error, 2.77 mV, and the worst deviation, 1.40 mV, both
-come from sample 70002.
-
-4.3 Slice at ss_3v0_m40c
-------------------------
-
-Every trim code of the eight samples lies between 15 and 49, so none reached
-0 or 63. Table 5 summarizes the samples (extracted channel, commit d226331).
-
-.. list-table:: Table 5. Slice Monte Carlo at ss_3v0_m40c, 8 samples
-   :header-rows: 1
-   :widths: 34 30 36
-
-   * - Figure
-     - Samples
-     - Limit and row
-   * - Largest offset before trim of a sample
-     - 2.54 to 15.4 mV
-     - reported (offset_before_trim)
-   * - Final trim codes
+     - 16 to 47
      - 15 to 49
-     - a code of 0 or 63 is a miss
-   * - Deviation after trim
-     - 1.04 to 1.85 mV
-     - at most 5 mV (deviation), stretch 3 mV
-   * - Worst far-end output error
-     - 1.03 to 2.81 mV
-     - at most 6.25 mV (function)
-   * - Calibration time
-     - 22.9 us
-     - at most 25 us (calibration_time)
-   * - Supply current
+     - 16 to 46
+   * - Deviation after trim (deviation, at most 5 mV, stretch 3 mV)
+     - 0.23 to 1.06 mV
+     - 0.39 to 0.98 mV
+     - 0.52 to 1.28 mV
+   * - Worst far-end output error (function, at most 6.25 mV)
+     - 1.33 to 2.72 mV
+     - 1.47 to 2.59 mV
+     - 1.60 to 2.69 mV
+   * - Calibration time (calibration_time, at most 25 us)
+     - 18.1 us
+     - 18.1 us
+     - 18.1 us
+   * - Supply current (supply_current, at most 0.7 mA at tt)
+     - 0.544 to 0.580 mA
      - 0.537 to 0.578 mA
-     - at most 0.7 mA (supply_current)
+     - 0.556 to 0.588 mA
+   * - Without mismatch: output error, deviation, trim codes
+     - 1.42 mV, 0.34 mV, 31
+     - 1.33 mV, 0.35 mV, 31
+     - 1.15 mV, 0.38 mV, 32
 
-The run without mismatch gave an output error of 0.98 mV, with every trim
-code at 31.
+The worst output error at each corner comes from sample 70003, whose
+channel 0 starts 13.1 to 13.2 mV off before trim.
 
-4.4 Sampling error
+4.3 Sampling error
 ------------------
 
 The sampling error with mismatch stays under the 1.5 mV of
-sampling_error_mismatch at the three corners, as Table 6 shows. Each sample
-is the worst of the five codes and of both lines.
+sampling_error_mismatch at the three corners, as Table 5 shows. Each sample
+is the worst of the five codes and of both lines. The bus as the sample
+switch opens stays within 0.043 mV of its settled value in every sample
+(bus_settling, at most 0.2 mV, judged without mismatch).
 
-.. list-table:: Table 6. Worst sampling error, 8 samples a corner
+.. list-table:: Table 5. Worst sampling error, 8 samples a corner
    :header-rows: 1
    :widths: 25 25 25 25
 
@@ -249,19 +227,19 @@ is the worst of the five codes and of both lines.
      - Worst sample
      - Range of the samples
    * - tt_3v3_27c
-     - 0.501 mV
-     - 0.547 mV (70007)
-     - 0.467 to 0.547 mV
+     - 0.414 mV
+     - 0.456 mV (70006)
+     - 0.352 to 0.456 mV
    * - ss_3v0_m40c
-     - 0.565 mV
-     - 0.613 mV (70007)
-     - 0.506 to 0.613 mV
+     - 0.423 mV
+     - 0.448 mV (70003)
+     - 0.409 to 0.448 mV
    * - ff_3v6_105c
-     - 0.616 mV
-     - 0.650 mV (70008)
-     - 0.571 to 0.650 mV
+     - 0.381 mV
+     - 0.399 mV (70003)
+     - 0.370 to 0.399 mV
 
-4.5 Comparator residual offset
+4.4 Comparator residual offset
 ------------------------------
 
 The comparator_offset bench failed at commit 73adc6b, because it still
@@ -272,12 +250,12 @@ tt_3v3_27c. The residual offset lies between -0.051 and +0.075 mV with a
 sigma of 0.040 mV (row comparator_residual_sigma, at most 0.1 mV), resolved
 to one ramp step of 25 uV. The earlier run at commit ee2ff7c gave 0.047 mV.
 
-4.6 Every run
+4.5 Every run
 -------------
 
-The table below is generated. Every figure comes from the schematic, except
-the slice at ss_3v0_m40c, which simulates the extracted channel. The
-offsets before trim are in mV, and the trim codes are given for channels 0
-to 3.
+The table below is generated. Every figure of the slice and sampling
+benches comes from the extracted channel and the schematic of every other
+block, although signoff's result lines say "on the schematic". The offsets
+before trim are in mV, and the trim codes are given for channels 0 to 3.
 
 .. include:: mc_table.rst
