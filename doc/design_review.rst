@@ -28,7 +28,7 @@ in the current design. States name the run that gave them.
      - At ff_3v6_105c the MIM is 0.89 of nominal. A gate node of 6 to 10 fF shares 1.35 to 2.25 mV from a 0.8 V step, and the mux hand-over injects +0.46 mV with no budget line.
      - high
      - Input Cgd bootstrapped by a cascode that follows the tail, gate wire shielded by out, mux dummies, Cp/Cs below 6.5e-4 at ff.
-     - sampling bench (rdac, buffer, one channel, previous line at the far end) at every corner, sampling_error row: at most 0.63 mV on the schematic (ff_3v6_105c). The gate node is 1.5 to 2.65 fF in scratch .ac runs. On the extracted channel the gate node has 1.75 fF to vss, 0.98 fF to cx and cy and 0.17 fF to the mux controls besides 4.87 fF to out, and the sampling error is at most 0.58 mV in the channel's own bench and 0.78 mV in the sampling bench (ss_3v0_m40c).
+     - sampling bench (rdac, buffer, one channel, previous line at the far end) at every corner, sampling_error row: at most 0.63 mV on the schematic (ff_3v6_105c). The gate node is 1.5 to 2.65 fF in scratch .ac runs. On the extracted channel the gate node has 1.75 fF to vss, 0.98 fF to cx and cy and 0.17 fF to the mux controls besides 4.87 fF to out, and the sampling error is at most 0.58 mV in the channel's own bench and 0.42 mV in the sampling bench (ss_3v0_m40c, commit da85963).
    * - R2
      - Untrimmed comparator and buffer offsets reach every output, and a gm-referred trim shrinks to +-15.5 mV at -40 C.
      - high
@@ -53,7 +53,7 @@ in the current design. States name the run that gave them.
      - The bus had about 50 ns left to settle at ss, and a first-stage-limited buffer left 1.2 mV.
      - medium
      - Class-AB output of at least 400 uA peak, 16 MHz at 60 degrees, Ron Cs at most 8 ns at ss_3v0_m40c.
-     - sampling bench with the real rdac and buffer; buffer_phase_margin. The buffer reaches 12 to 14 MHz on the bus with the real DAC source, under the 16 MHz target, and settles a full step in 166 to 173 ns at ss_3v0_m40c (scratch).
+     - sampling bench with the real rdac and buffer; buffer_phase_margin. The buffer reaches 12 to 14 MHz on the bus with the real DAC source, under the 16 MHz target, and settles a full step in 166 to 173 ns at ss_3v0_m40c (scratch). The string's mid-scale taps then left the bus 0.77 mV high as the switch opened at ss_3v0_m40c, which set the slice's first-slot error. The string units now have 0.39 times the resistance (design note 1.7), and the project row bus_settling holds the bus as the switch opens to 0.2 mV: at most 0.027 mV at the locked corners and 0.056 mV at the crossings (commit da85963, extracted channel).
    * - R7
      - With the same code on all four channels of a line, a sample pulse that ends on clk_late would pass at every corner.
      - medium
@@ -89,7 +89,7 @@ raised three more cases. Each was run on the shortest bench that shows it.
      - Sampling error, hold droop and settling bind on the extracted channel, but the configuration of kind models judges the schematic, so a drawn gate node of 9 fF (1.6 mV of sharing) would pass.
      - high
      - A configuration of kind analog for the drawn channel with the same rows on the extracted netlist.
-     - signoff/channel.toml holds the sampling error of the extracted channel at every corner, and slice.toml lists the drawn channel, so the sampling, droop and settling rows simulate it. The slice bench has not run on it yet (pending channel_extracted).
+     - signoff/channel.toml holds the sampling error of the extracted channel at every corner, and slice.toml lists the drawn channel, so the sampling, droop, settling and slice rows simulate it. CI judges every row of slice.toml on it, and make corners and make mc ran on it at commit da85963 (doc/corners.rst, doc/mc.rst).
    * - S2
      - A trim found cold no longer cancels the offsets when warm, because a gm-referred correction grows 1.4 to 1.6 times from -40 to 105 C.
      - high
@@ -121,7 +121,7 @@ findings that bear on the channel and the CI budget, with their state.
      - Interleaved CX and CY units couple, and no bench moved one capacitor while the other held.
      - high
      - CX and CY as four MIM units each in the row X Y Y X X Y Y X with vss dummy units at its ends, and a vss track on each side of the cx and cy straps. The plan's metal4 guard between adjacent units is not drawn, because the extracted coupling without it is already 0.33 fF.
-     - Both sampling benches have a second line per code in which the other capacitor moves full scale while the tested one holds, and the channel's own bench tests CX and CY in turn. Extracted CX-CY coupling 0.33 fF. Channel bench at most 0.58 mV (ff_3v6_105c, extracted), sampling bench at most 0.78 mV (ss_3v0_m40c, extracted). The planted layout fault removes the shield and reads 4.97 mV.
+     - Both sampling benches have a second line per code in which the other capacitor moves full scale while the tested one holds, and the channel's own bench tests CX and CY in turn. Extracted CX-CY coupling 0.33 fF. Channel bench at most 0.58 mV (ff_3v6_105c, extracted), sampling bench at most 0.42 mV (ss_3v0_m40c, extracted, commit da85963). The planted layout fault removes the shield and reads 4.97 mV.
    * - D2
      - An extraction that lists every unit of the amplifier's m and nf devices grows the slice by 43 % and its run past the budget.
      - high
@@ -136,7 +136,7 @@ findings that bear on the channel and the CI budget, with their state.
      - The trim range was sized only where the resistors are high, and shrinks to about +-21 mV with low resistors when cold.
      - medium
      - The trim unit current is vrefl over a res_high_po of the same type, so 2 R Iu does not follow R (design note 2.9).
-     - trim_sweep bench with rows trim_range_low, trim_range_high (at least 25 mV) and trim_step (at most 1 mV) at the locked corners, and the crossing of ss transistors, -40 C and low resistors in sweeps/corners.toml: range at least 26.7 mV and step 0.86 to 0.89 mV on the schematic, 27.4 mV and 0.89 mV on the extracted channel.
+     - trim_sweep bench with rows trim_range_low, trim_range_high (at least 25 mV) and trim_step (at most 1 mV) at the locked corners, and the crossing of ss transistors, -40 C and low resistors in sweeps/corners.toml: range at least 26.7 mV and step 0.86 to 0.92 mV at all seven corners on the extracted channel (make corners, commit da85963).
    * - D5
      - One shared well for the input pair shorts s1 to s2 and shunts the trim.
      - medium
