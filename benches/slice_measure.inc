@@ -90,7 +90,7 @@ vk31 k31 0 {l3c1}
 vk32 k32 0 {l3c2}
 vk33 k33 0 {l3c3}
 
-.save v(vddl) v(rst_n) v(cal_done) v(vdda) v(xdut.h19) v(xdut.h23) v(c31) v(xdut.bus) i(vdda)
+.save v(vddl) v(rst_n) v(cal_done) v(vdda) v(xdut.h19) v(xdut.h23) v(xdut.h22) v(xdut.h26) v(c31) v(xdut.bus) i(vdda)
 .save v(out0) v(out1) v(out2) v(out3) v(far0) v(far1) v(far2) v(far3)
 .save v(c36) v(c37) v(c38) v(c39) v(c40) v(c41) v(c42) v(c43) v(c44) v(c45) v(c46) v(c47) v(c48) v(c49) v(c50) v(c51) v(c52) v(c53) v(c54) v(c55) v(c56) v(c57) v(c58) v(c59)
 .save v(k10) v(k11) v(k12) v(k13) v(k20) v(k21) v(k22) v(k23) v(k30) v(k31) v(k32) v(k33)
@@ -185,27 +185,37 @@ end
 * bus in the first slot of the third line
 * The third line is converted from 29.4 us, and its code 128 follows code 0
 * of the second, the only step of the run onto the string's mid-scale taps.
-* The bus is read as the gate of channel 0's sample switch (sx0 or sy0)
-* starts to fall, and again 0.6 us later as slot 4 of the same code ends.
-* Both reads sit at the same point of the gate's fall, which has already
-* begun to kick the bus, so the kick drops out of the difference.
+* The bus is read 2 ns before the gate of channel 0's sample switch (sx0
+* or sy0) falls through 90 % of vdda, and again 2 ns before the gate of
+* channel 3 does at the end of slot 4 of the same code.  The reads must
+* come before the fall, since the kick of a falling gate differs from one
+* channel to the next under mismatch by a few millivolts.
 let gate_edge = 0.9*vecmax(v(vdda))
 let t_open = 1
-foreach node 19 23
+let t_late = 1
+foreach node 19 23 22 26
   let fall$node = 1
   meas tran fall$node when v(xdut.h$node)=$&gate_edge fall=1 td=29.45e-6
+end
+foreach node 19 23
   if fall$node < t_open
     let t_open = fall$node
   end
 end
-if t_open < 1
+foreach node 22 26
+  if fall$node < t_late
+    let t_late = fall$node
+  end
+end
+if t_open lt 1 and t_late lt 1
+  let t_open = t_open - 2e-9
+  let t_late = t_late - 2e-9
   meas tran bus_open find v(xdut.bus) at=$&t_open
-  let t_late = t_open + 0.6e-6
   meas tran bus_late find v(xdut.bus) at=$&t_late
   let first_slot = 1000*(bus_open - bus_late)
   echo "first_slot_bus_mv = $&first_slot"
 else
-  echo "channel 0 never opened its sample switch in the third line"
+  echo "channel 0 or channel 3 never opened its sample switch in the third line"
 end
 
 * supply current over the three driven lines

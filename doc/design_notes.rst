@@ -139,8 +139,12 @@ holds it to the 0.2 mV of bus settling in the sampling budget. With the old
 string the new bench gives 0.77, 0.37 and 0.05 mV at ss_3v0_m40c,
 tt_3v3_27c and ff_3v6_105c (code 128), so the row fails at two corners.
 The slice bench prints first_slot_bus_mv, the bus of that first slot
-against the end of slot 4, both read at the same point of the sample gate's
-fall. The second table gives the figures before and after the change
+against the end of slot 4, each read 2 ns before its own sample gate falls.
+A first version read both during the gate's fall, where the kick differs
+from channel to channel under mismatch, and printed -3.3 mV in CI at
+ff_3v6_105c, sample 2, while that sample's deviation was 0.88 mV. Read
+before the fall, the same sample gives 0.003 mV (0.002 and 0.003 mV for
+sample 1 and the run without mismatch). The second table gives the figures before and after the change
 (extracted channel, no mismatch). The "after" figures come from sign-off
 benches, the sampling and buffer_loop benches at commit 817c8e1 and the
 slice at 92a2eec. Each "before" figure comes from the same deck with the
@@ -536,9 +540,17 @@ any of these settings. Bypass skips device evaluation and moved the offsets
 and the deviation, so it is not used. The string of design note 1.7, with
 about 0.39 times the old resistance, then took the run to 13.3 CPU minutes
 at ss_3v0_m40c and 12.5 at tt_3v3_27c with the bench's options unchanged
-(signoff sim, commit da85963, eight runs sharing the cores), so the options
-stay as they are. On that circuit chgtol = 2e-15 took 11.9 minutes and
-3e-15 11.3 at ss, and moved far-end figures by up to 0.11 mV at tt.
+(signoff sim, commit da85963, eight runs sharing the cores), and to 14.7 at
+ss_3v0_m40c with two other runs beside it (commit 156dc69 with the
+first-slot read of design note 1.7 changed), so the options stay as they
+are. The margin is small, and the CPU time of the same deck varies by about
+10 % from run to run (12.5 and 15.1 minutes at tt_3v3_27c). On that
+circuit chgtol = 2e-15 took 11.9 minutes and 3e-15 11.3 at ss, and moved
+far-end figures by up to 0.11 mV at tt. Two runs of one deck and seed
+(ff_3v6_105c, sample 2) that differed only in two saved vectors and in the
+measurements after the run gave far-end figures up to 0.125 mV apart and
+deviations of 0.88 and 0.78 mV, which bounds what a comparison of single
+runs can show.
 
 4.4 Calibration as the largest share of the run
 -----------------------------------------------
