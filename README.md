@@ -31,7 +31,7 @@ sky130_fd_sc_hd). The output range is 0.5 to 1.3 V, 3.125 mV a code.
 ## Results
 
 Table 1 gives the figures of one run of `.ci/run` (`make test`) on a clean
-clone of commit 200599a: `signoff run signoff/slice.toml` ended in SIGNOFF
+clone of commit 3380e09: `signoff run signoff/slice.toml` ended in SIGNOFF
 OPEN, and `signoff run signoff/channel.toml` in SIGNOFF PASS. Each figure
 is the worst over the corners tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c, and
 over two fixed mismatch seeds where the row has samples. In every bench the
@@ -40,16 +40,16 @@ capacitance only, and every other block is the schematic.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 0.94 mV | tt_3v3_27c |
-| Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 1.82 mV | ss_3v0_m40c, seed 1 |
-| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.43 mV | ff_3v6_105c, seed 1 |
+| Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 1.42 mV | tt_3v3_27c |
+| Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 2.31 mV | ff_3v6_105c, seed 1 |
+| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.41 mV | ff_3v6_105c, seed 1 |
 | Offset before trim (reported) | none | 16.5 mV | ss_3v0_m40c, seed 1 |
 | Calibration time from reset release | at most 25 us | 18.1 us | every corner |
 | Analog supply current while driving lines | at most 0.7 mA | 0.569 mA | tt_3v3_27c, seed 2 |
-| Sampling error at codes 0, 64, 128, 192 and 255, previous line at the far end, and with the other capacitor moving | at most 1.5 mV | 0.78 mV | ss_3v0_m40c |
+| Sampling error at codes 0, 64, 128, 192 and 255, previous line at the far end, and with the other capacitor moving | at most 1.5 mV | 0.42 mV | ss_3v0_m40c |
 | Hold droop over 10 us | at most 1.5 mV | 0.11 mV | ff_3v6_105c |
 | Far-end settling, full-scale step | at most 2.5 us (stretch 2.0 us) | 0.70 us | ss_3v0_m40c |
-| Interpolating buffer phase margin | at least 45 deg | 61.2 deg | ff_3v6_105c |
+| Interpolating buffer phase margin | at least 45 deg | 61.8 deg | ff_3v6_105c |
 | Output amplifier phase margin | at least 45 deg | 81.1 deg | ff_3v6_105c |
 | INL from the model, model agreement, logic bench and reset, flow | see limits | not measured | not built yet |
 
@@ -59,10 +59,15 @@ The project holds some figures of its own in the same run (Table 2).
 |---|---|---|---|
 | Trim range, code 32 to 0 and to 63 (trim_range_low, trim_range_high) | at least 25 mV | 27.4 mV | ss_3v0_m40c |
 | Largest single trim step (trim_step) | at most 1 mV | 0.89 mV | ff_3v6_105c |
+| Bus against its settled value as the sample switch opens (bus_settling) | at most 0.2 mV | 0.027 mV | ss_3v0_m40c |
 | Level-shifter pull-down over pull-up current (level_shifter_drive) | at least 2 | 3.09 | ss_3v0_m40c |
 
 The final trim codes of the six mismatch runs lie between 20 and 49, so no
-channel reached the end of the trim range. The planted faults were caught:
+channel reached the end of the trim range. The string of 64 res_high_po
+units draws 14.3 uA from the references at ss_3v0_m40c (outside the supply
+row), and each end of the range loses about 0.7 mV across the benches' 50 Ohm
+reference sources, which sets the output error at codes 0 and 255 (design
+note 1.7). The planted faults were caught:
 the interpolating buffer sensing the bus behind its isolation resistor
 (buffer_phase_margin) and the missing shield between the cx and cy straps
 of the drawn channel (the channel's sampling_error).
@@ -88,16 +93,17 @@ doc/drift.rst.
 
 ### Simulation time
 
-The clean-clone run of `.ci/run` took 17 min 31 s of wall time and
-115 min 5 s of CPU time (user 114 min 32 s, system 33 s, from bash's
-`time`) on eight cores, with seven slice runs in parallel and one ngspice
-thread each. The slice bench runs with `.options klu xtrtol=7
-chgtol=1e-15` (design note 4.3). One slice run at ss_3v0_m40c without
-mismatch on the extracted channel took 16.5 CPU minutes alone on the idle
-machine at commit 200599a, over the 15 CPU minutes that the plan allows, so
-it stands in `signoff/pending`. Without the options the same bench took
-30.9 CPU minutes on the first-cut circuit. `make typ` took 16 min 39 s of
-wall time at commit d226331.
+The clean-clone run of `.ci/run` at commit 3380e09 took 20 min 13 s of
+wall time and 135 min 48 s of CPU time (user 135 min 13 s, system 35 s,
+from bash's `time`) on eight cores, with seven slice runs in parallel and
+one ngspice thread each. The run before it, at 156dc69, took 18 min 8 s
+and 122 min 20 s with the same figures. The slice bench runs with
+`.options klu xtrtol=7 chgtol=1e-15` (design note 4.3). One slice run at
+ss_3v0_m40c without mismatch took 13.3 CPU minutes at commit da85963 with
+seven other runs beside it and 14.7 minutes at 156dc69 with two, within the
+15 CPU minutes that the plan allows but with little margin, since the same
+deck varies by about 10 % from run to run. Without the options the bench
+took 30.9 CPU minutes on the first-cut circuit.
 
 ## Set-up and use
 
