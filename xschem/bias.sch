@@ -6,134 +6,162 @@ S {}
 E {}
 T {* ============================================================================
 * bias.sch                     reference current mirror for every block
-* ============================================================================} -40 -420 0 0 0.3 0.3 {}
-T {long L for output resistance and matching} 60 -160 0 0 0.2 0.2 {}
-T {one output a block, 10 uA each} 300 -160 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -40 -300 0 0 {name=p1 lab=ibias}
-C {devices/iopin.sym} 900 -300 0 0 {name=p2 lab=o0}
-C {devices/iopin.sym} 900 -270 0 0 {name=p3 lab=o1}
-C {devices/iopin.sym} 900 -240 0 0 {name=p4 lab=o2}
-C {devices/iopin.sym} 900 -210 0 0 {name=p5 lab=o3}
-C {devices/iopin.sym} 900 -180 0 0 {name=p6 lab=o4}
-C {devices/iopin.sym} 900 -150 0 0 {name=p7 lab=o5}
-C {devices/ipin.sym} -40 -270 0 0 {name=p10 lab=vrefl}
-C {devices/iopin.sym} 900 -120 0 0 {name=p11 lab=nref0}
-C {devices/iopin.sym} 1000 -120 0 0 {name=p12 lab=nref1}
-C {devices/iopin.sym} 1100 -120 0 0 {name=p13 lab=nref2}
-C {devices/iopin.sym} 1200 -120 0 0 {name=p14 lab=nref3}
-C {devices/iopin.sym} 900 -90 0 0 {name=p8 lab=vdda}
-C {devices/iopin.sym} 900 -60 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 -80 0 0 {name=M0 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 120 -110 0 0 {name=l0d lab=ibias}
-C {devices/lab_pin.sym} 80 -80 0 0 {name=l0g lab=ibias}
-C {devices/lab_pin.sym} 120 -50 0 0 {name=l0s lab=vss}
-C {devices/lab_pin.sym} 120 -80 0 0 {name=l0b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 300 -80 0 0 {name=M1 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -110 0 0 {name=l1d lab=o0}
-C {devices/lab_pin.sym} 280 -80 0 0 {name=l1g lab=ibias}
-C {devices/lab_pin.sym} 320 -50 0 0 {name=l1s lab=vss}
-C {devices/lab_pin.sym} 320 -80 0 0 {name=l1b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 -80 0 0 {name=M2 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 420 -110 0 0 {name=l2d lab=o1}
-C {devices/lab_pin.sym} 380 -80 0 0 {name=l2g lab=ibias}
-C {devices/lab_pin.sym} 420 -50 0 0 {name=l2s lab=vss}
-C {devices/lab_pin.sym} 420 -80 0 0 {name=l2b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -80 0 0 {name=M3 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 520 -110 0 0 {name=l3d lab=o2}
-C {devices/lab_pin.sym} 480 -80 0 0 {name=l3g lab=ibias}
-C {devices/lab_pin.sym} 520 -50 0 0 {name=l3s lab=vss}
-C {devices/lab_pin.sym} 520 -80 0 0 {name=l3b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -80 0 0 {name=M4 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 620 -110 0 0 {name=l4d lab=o3}
-C {devices/lab_pin.sym} 580 -80 0 0 {name=l4g lab=ibias}
-C {devices/lab_pin.sym} 620 -50 0 0 {name=l4s lab=vss}
-C {devices/lab_pin.sym} 620 -80 0 0 {name=l4b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -80 0 0 {name=M5 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -110 0 0 {name=l5d lab=o4}
-C {devices/lab_pin.sym} 680 -80 0 0 {name=l5g lab=ibias}
-C {devices/lab_pin.sym} 720 -50 0 0 {name=l5s lab=vss}
-C {devices/lab_pin.sym} 720 -80 0 0 {name=l5b lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -80 0 0 {name=M6 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 820 -110 0 0 {name=l6d lab=o5}
-C {devices/lab_pin.sym} 780 -80 0 0 {name=l6g lab=ibias}
-C {devices/lab_pin.sym} 820 -50 0 0 {name=l6s lab=vss}
-C {devices/lab_pin.sym} 820 -80 0 0 {name=l6b lab=vss}
-T {trim unit reference, vrefl over res_high_po} 0 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 100 300 0 0 {name=MS L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 120 270 0 0 {name=lmsd lab=pb}
-C {devices/lab_pin.sym} 80 300 0 0 {name=lmsg lab=ibias}
-C {devices/lab_pin.sym} 120 330 0 0 {name=lmss lab=vss}
-C {devices/lab_pin.sym} 120 300 0 0 {name=lmsb lab=vss}
-T {fixed share, also starts the loop} 160 320 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 200 0 0 {name=MPB L=2 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 320 230 0 0 {name=lmpbd lab=pb}
-C {devices/lab_pin.sym} 280 200 0 0 {name=lmpbg lab=pb}
-C {devices/lab_pin.sym} 320 170 0 0 {name=lmpbs lab=vdda}
-C {devices/lab_pin.sym} 320 200 0 0 {name=lmpbb lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 200 0 0 {name=MPA L=2 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 520 230 0 0 {name=lmpad lab=x}
-C {devices/lab_pin.sym} 480 200 0 0 {name=lmpag lab=pb}
-C {devices/lab_pin.sym} 520 170 0 0 {name=lmpas lab=vdda}
-C {devices/lab_pin.sym} 520 200 0 0 {name=lmpab lab=vdda}
-T {half of MS into x} 560 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 700 200 0 0 {name=MPX L=6 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 720 230 0 0 {name=lmpxd lab=x}
-C {devices/lab_pin.sym} 680 200 0 0 {name=lmpxg lab=pd}
-C {devices/lab_pin.sym} 720 170 0 0 {name=lmpxs lab=vdda}
-C {devices/lab_pin.sym} 720 200 0 0 {name=lmpxb lab=vdda}
-T {two copies of the reference into x} 760 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 500 400 0 0 {name=MA L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 520 430 0 0 {name=lmad lab=vss}
-C {devices/lab_pin.sym} 480 400 0 0 {name=lmag lab=vrefl}
-C {devices/lab_pin.sym} 520 370 0 0 {name=lmas lab=x}
-C {devices/lab_pin.sym} 520 400 0 0 {name=lmab lab=x}
-T {twice MC, same current density} 560 420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 700 500 0 0 {name=R3 L=375 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 530 0 0 {name=lr3a lab=x}
-C {devices/lab_pin.sym} 700 470 0 0 {name=lr3b lab=q}
-C {devices/lab_pin.sym} 680 500 0 0 {name=lr3c lab=vss}
-T {same type as the amplifier source resistors} 740 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 900 400 0 0 {name=MC L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 920 430 0 0 {name=lmcd lab=d}
-C {devices/lab_pin.sym} 880 400 0 0 {name=lmcg lab=vss}
-C {devices/lab_pin.sym} 920 370 0 0 {name=lmcs lab=q}
-C {devices/lab_pin.sym} 920 400 0 0 {name=lmcb lab=q}
-T {its Vsg cancels that of MA} 960 420 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1100 500 0 0 {name=MN L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1120 470 0 0 {name=lmnd lab=d}
-C {devices/lab_pin.sym} 1080 500 0 0 {name=lmng lab=d}
-C {devices/lab_pin.sym} 1120 530 0 0 {name=lmns lab=vss}
-C {devices/lab_pin.sym} 1120 500 0 0 {name=lmnb lab=vss}
-T {short, keeps MC saturated at ff} 1160 520 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1300 500 0 0 {name=MNO L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 470 0 0 {name=lmnod lab=pd}
-C {devices/lab_pin.sym} 1280 500 0 0 {name=lmnog lab=d}
-C {devices/lab_pin.sym} 1320 530 0 0 {name=lmnos lab=vss}
-C {devices/lab_pin.sym} 1320 500 0 0 {name=lmnob lab=vss}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 200 0 0 {name=MPD L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 230 0 0 {name=lmpdd lab=pd}
-C {devices/lab_pin.sym} 1280 200 0 0 {name=lmpdg lab=pd}
-C {devices/lab_pin.sym} 1320 170 0 0 {name=lmpds lab=vdda}
-C {devices/lab_pin.sym} 1320 200 0 0 {name=lmpdb lab=vdda}
-T {long, output at any nref voltage} 1360 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1500 200 0 0 {name=MO0 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1520 230 0 0 {name=lmo0d lab=nref0}
-C {devices/lab_pin.sym} 1480 200 0 0 {name=lmo0g lab=pd}
-C {devices/lab_pin.sym} 1520 170 0 0 {name=lmo0s lab=vdda}
-C {devices/lab_pin.sym} 1520 200 0 0 {name=lmo0b lab=vdda}
-T {one channel} 1560 220 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 200 0 0 {name=MO1 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1720 230 0 0 {name=lmo1d lab=nref1}
-C {devices/lab_pin.sym} 1680 200 0 0 {name=lmo1g lab=pd}
-C {devices/lab_pin.sym} 1720 170 0 0 {name=lmo1s lab=vdda}
-C {devices/lab_pin.sym} 1720 200 0 0 {name=lmo1b lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1900 200 0 0 {name=MO2 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 1920 230 0 0 {name=lmo2d lab=nref2}
-C {devices/lab_pin.sym} 1880 200 0 0 {name=lmo2g lab=pd}
-C {devices/lab_pin.sym} 1920 170 0 0 {name=lmo2s lab=vdda}
-C {devices/lab_pin.sym} 1920 200 0 0 {name=lmo2b lab=vdda}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2100 200 0 0 {name=MO3 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
-C {devices/lab_pin.sym} 2120 230 0 0 {name=lmo3d lab=nref3}
-C {devices/lab_pin.sym} 2080 200 0 0 {name=lmo3g lab=pd}
-C {devices/lab_pin.sym} 2120 170 0 0 {name=lmo3s lab=vdda}
-C {devices/lab_pin.sym} 2120 200 0 0 {name=lmo3b lab=vdda}
+* ============================================================================} -240 -520 0 0 0.3 0.3 {}
+T {long L for output resistance and matching} 0 400 0 0 0.2 0.2 {}
+T {one output a block, 10 uA each} 300 400 0 0 0.2 0.2 {}
+T {trim unit reference, vrefl over res_high_po} 900 -420 0 0 0.25 0.25 {}
+T {fixed share, also starts the loop} 970 290 0 0 0.15 0.15 {}
+T {half of MS into x} 1150 -160 0 0 0.15 0.15 {}
+T {two copies of the reference into x} 1330 -160 0 0 0.15 0.15 {}
+T {twice MC, same current density} 1230 80 0 0 0.15 0.15 {}
+T {same type as the amplifier source resistors} 1470 80 0 0 0.15 0.15 {}
+T {its Vsg cancels that of MA} 1670 140 0 0 0.15 0.15 {}
+T {short, keeps MC saturated at ff} 1670 290 0 0 0.15 0.15 {}
+T {long, output at any nref voltage} 1850 -160 0 0 0.15 0.15 {}
+T {one channel} 2030 -160 0 0 0.15 0.15 {}
+N 960 -230 960 -300 {lab=vdda}
+N 960 -200 960 -300 {lab=vdda}
+N 1140 -230 1140 -300 {lab=vdda}
+N 1140 -200 1140 -300 {lab=vdda}
+N 1320 -230 1320 -300 {lab=vdda}
+N 1320 -200 1320 -300 {lab=vdda}
+N 1840 -230 1840 -300 {lab=vdda}
+N 1840 -200 1840 -300 {lab=vdda}
+N 2020 -230 2020 -300 {lab=vdda}
+N 2020 -200 2020 -300 {lab=vdda}
+N 2180 -230 2180 -300 {lab=vdda}
+N 2180 -200 2180 -300 {lab=vdda}
+N 2340 -230 2340 -300 {lab=vdda}
+N 2340 -200 2340 -300 {lab=vdda}
+N 2500 -230 2500 -300 {lab=vdda}
+N 2500 -200 2500 -300 {lab=vdda}
+N -200 -300 960 -300 {lab=vdda}
+N 960 -300 1140 -300 {lab=vdda}
+N 1140 -300 1320 -300 {lab=vdda}
+N 1320 -300 1840 -300 {lab=vdda}
+N 1840 -300 2020 -300 {lab=vdda}
+N 2020 -300 2180 -300 {lab=vdda}
+N 2180 -300 2340 -300 {lab=vdda}
+N 2340 -300 2500 -300 {lab=vdda}
+N 20 280 20 360 {lab=vss}
+N 20 250 20 360 {lab=vss}
+N 140 280 140 360 {lab=vss}
+N 140 250 140 360 {lab=vss}
+N 260 280 260 360 {lab=vss}
+N 260 250 260 360 {lab=vss}
+N 380 280 380 360 {lab=vss}
+N 380 250 380 360 {lab=vss}
+N 500 280 500 360 {lab=vss}
+N 500 250 500 360 {lab=vss}
+N 620 280 620 360 {lab=vss}
+N 620 250 620 360 {lab=vss}
+N 740 280 740 360 {lab=vss}
+N 740 250 740 360 {lab=vss}
+N 960 280 960 360 {lab=vss}
+N 960 250 960 360 {lab=vss}
+N 1220 70 1220 360 {lab=vss}
+N 1460 40 1460 360 {lab=vss}
+N 1620 100 1600 100 {lab=vss}
+N 1600 100 1600 360 {lab=vss}
+N 1660 280 1660 360 {lab=vss}
+N 1660 250 1660 360 {lab=vss}
+N 1840 280 1840 360 {lab=vss}
+N 1840 250 1840 360 {lab=vss}
+N -200 360 20 360 {lab=vss}
+N 20 360 140 360 {lab=vss}
+N 140 360 260 360 {lab=vss}
+N 260 360 380 360 {lab=vss}
+N 380 360 500 360 {lab=vss}
+N 500 360 620 360 {lab=vss}
+N 620 360 740 360 {lab=vss}
+N 740 360 960 360 {lab=vss}
+N 960 360 1220 360 {lab=vss}
+N 1220 360 1460 360 {lab=vss}
+N 1460 360 1600 360 {lab=vss}
+N 1600 360 1660 360 {lab=vss}
+N 1660 360 1840 360 {lab=vss}
+N -200 200 920 200 {lab=ibias}
+N -200 120 -200 200 {lab=ibias}
+N -20 250 -20 200 {lab=ibias}
+N 20 220 20 200 {lab=ibias}
+N 100 250 100 200 {lab=ibias}
+N 220 250 220 200 {lab=ibias}
+N 340 250 340 200 {lab=ibias}
+N 460 250 460 200 {lab=ibias}
+N 580 250 580 200 {lab=ibias}
+N 700 250 700 200 {lab=ibias}
+N 920 250 920 200 {lab=ibias}
+N 1280 -130 2460 -130 {lab=pd}
+N 1280 -200 1280 -130 {lab=pd}
+N 1800 -200 1800 -130 {lab=pd}
+N 1840 -170 1840 -130 {lab=pd}
+N 1840 220 1840 -130 {lab=pd}
+N 1980 -200 1980 -130 {lab=pd}
+N 2140 -200 2140 -130 {lab=pd}
+N 2300 -200 2300 -130 {lab=pd}
+N 2460 -200 2460 -130 {lab=pd}
+N 1220 -170 1220 40 {lab=x}
+N 1140 -170 1220 -170 {lab=x}
+N 1320 -170 1220 -170 {lab=x}
+N 1440 10 1220 10 {lab=x}
+N 920 -170 1100 -170 {lab=pb}
+N 920 -200 920 -170 {lab=pb}
+N 960 220 960 -170 {lab=pb}
+N 1100 -200 1100 -170 {lab=pb}
+N 1620 220 1800 220 {lab=d}
+N 1620 250 1620 220 {lab=d}
+N 1660 130 1660 220 {lab=d}
+N 1800 250 1800 220 {lab=d}
+N 1440 70 1660 70 {lab=q}
+N 1660 100 1660 70 {lab=q}
+N 140 120 140 220 {lab=o0}
+N 260 120 260 220 {lab=o1}
+N 380 120 380 220 {lab=o2}
+N 500 120 500 220 {lab=o3}
+N 620 120 620 220 {lab=o4}
+N 740 120 740 220 {lab=o5}
+N 1040 40 1180 40 {lab=vrefl}
+N 2020 -170 2020 -60 {lab=nref0}
+N 2180 -170 2180 -60 {lab=nref1}
+N 2340 -170 2340 -60 {lab=nref2}
+N 2500 -170 2500 -60 {lab=nref3}
+C {devices/ipin.sym} -200 120 0 0 {name=p1 lab=ibias}
+C {devices/iopin.sym} 140 120 0 0 {name=p2 lab=o0}
+C {devices/iopin.sym} 260 120 0 0 {name=p3 lab=o1}
+C {devices/iopin.sym} 380 120 0 0 {name=p4 lab=o2}
+C {devices/iopin.sym} 500 120 0 0 {name=p5 lab=o3}
+C {devices/iopin.sym} 620 120 0 0 {name=p6 lab=o4}
+C {devices/iopin.sym} 740 120 0 0 {name=p7 lab=o5}
+C {devices/ipin.sym} 1040 40 0 0 {name=p10 lab=vrefl}
+C {devices/iopin.sym} 2020 -60 0 0 {name=p11 lab=nref0}
+C {devices/iopin.sym} 2180 -60 0 0 {name=p12 lab=nref1}
+C {devices/iopin.sym} 2340 -60 0 0 {name=p13 lab=nref2}
+C {devices/iopin.sym} 2500 -60 0 0 {name=p14 lab=nref3}
+C {devices/iopin.sym} -200 -300 0 0 {name=p8 lab=vdda}
+C {devices/iopin.sym} -200 360 0 0 {name=p9 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 250 0 0 {name=M0 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 120 250 0 0 {name=M1 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 240 250 0 0 {name=M2 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 250 0 0 {name=M3 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 480 250 0 0 {name=M4 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 250 0 0 {name=M5 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 250 0 0 {name=M6 L=4 W=4 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 940 250 0 0 {name=MS L=8 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 940 -200 0 0 {name=MPB L=2 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1120 -200 0 0 {name=MPA L=2 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1300 -200 0 0 {name=MPX L=6 W=1.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 40 0 0 {name=MA L=2 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1440 40 2 0 {name=R3 L=375 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1640 100 0 0 {name=MC L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1640 250 0 0 {name=MN L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1820 250 0 0 {name=MNO L=2 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1820 -200 0 0 {name=MPD L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 -200 0 0 {name=MO0 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2160 -200 0 0 {name=MO1 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2320 -200 0 0 {name=MO2 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2480 -200 0 0 {name=MO3 L=6 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {devices/lab_wire.sym} 1490 -130 0 0 {name=l1 sig_type=std_logic lab=pd}
+C {devices/lab_wire.sym} 1380 10 0 0 {name=l2 sig_type=std_logic lab=x}
+C {devices/lab_wire.sym} 950 -170 0 0 {name=l3 sig_type=std_logic lab=pb}
+C {devices/lab_wire.sym} 1650 220 0 0 {name=l4 sig_type=std_logic lab=d}
+C {devices/lab_wire.sym} 1590 70 0 0 {name=l5 sig_type=std_logic lab=q}
