@@ -74,7 +74,7 @@ build/slice_ctrl.vvp: rtl/slice_ctrl.sv
 # lists what stands in signoff/pending.
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py
+SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py tests/datasheet/test_datasheet.py
 
 build: netlists build/netlist/channel.spice build/slice_ctrl.vvp layout
 
@@ -128,7 +128,7 @@ SEED         ?=
 N            ?= 8
 MC_BENCHES   ?= slice sampling
 
-.PHONY: corners mc drift sweep-tests
+.PHONY: corners mc drift sweep-tests datasheet
 
 corners:
 	python3 sweeps/sweep.py corners $(SWEEP) --check --benches "$(BENCHES)" --corners "$(CORNERS)" --slice-corner "$(SLICE_CORNER)" --jobs "$(JOBS)"
@@ -152,3 +152,17 @@ drift:
 
 sweep-tests:
 	python3 -m unittest $(SWEEP_TESTS)
+
+# ---------------------------------------------------------------- datasheet
+# make datasheet writes doc/datasheet.md and its plots from the last signoff
+# run of the slice, which make test leaves in build/signoff/slice. Its plots
+# need matplotlib, which goes into a virtual environment under build/.
+DATASHEET_RUN ?= build/signoff/slice
+PLOT_PYTHON   := build/venv/bin/python
+
+$(PLOT_PYTHON):
+	python3 -m venv build/venv
+	build/venv/bin/pip install --quiet matplotlib
+
+datasheet: $(PLOT_PYTHON)
+	$(PLOT_PYTHON) doc/datasheet.py $(DATASHEET_RUN) --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo '-modified')"

@@ -60,6 +60,7 @@ cmux   out   0 10f
 .control
 set num_threads=1
 run
+wrdata settling_far.txt v(far)
 
 * up: hand-over at 3.005 us, final value 6 us later
 meas tran final_up find v(far) at = 9.0u
