@@ -152,3 +152,17 @@ drift:
 
 sweep-tests:
 	python3 -m unittest $(SWEEP_TESTS)
+
+# ---------------------------------------------------------------- model
+# make model runs the model bench at tt_3v3_27c: block runs for the model's
+# parameters, the model over every code, and the comparison with the
+# transistors. Its parameter file becomes model/params/tt_3v3_27c.txt.
+MODEL_OUT := build/model
+MODEL_RUN := $(MODEL_OUT)/spec/model/tt_3v3_27c
+
+.PHONY: model model-mc
+
+model: build
+	signoff sim signoff/slice.toml model --corner tt_3v3_27c --out $(MODEL_OUT)
+	@grep -E '^(inl_lsb|dnl_lsb|agreement_mv|trim_agreement_mv) = ' $(MODEL_RUN)/command.log
+	cp $(MODEL_RUN)/model_params.txt model/params/tt_3v3_27c.txt

@@ -19,24 +19,31 @@ module sampler (
     // Parameters
     // ------------------------------------------------------------------------
 
-    real level_v    [levels];
-    real pedestal_v [levels];
-    real tau_s;
-    real share;
-    real handover_v;
-    real handover_per_v;
-    real droop_v_per_s;
+    // The drawn CX and CY differ in their injection and coupling, so each
+    // capacitor has its own set: index 0 is CX, 1 is CY.
+    localparam int CX = 0, CY = 1;
+
+    string name [2] = '{"cx", "cy"};
+    real   level_v    [levels];
+    real   pedestal_v [2][levels];
+    real   share      [2];
+    real   handover_v [2];
+    real   handover_per_v [2];
+    real   tau_s;
+    real   droop_v_per_s;
 
     initial begin
-        for (int i = 0; i < levels; i++) begin
-            level_v[i]    = value($sformatf("level_v_%0d", i));
-            pedestal_v[i] = value($sformatf("sample_pedestal_v_%0d", i));
+        for (int i = 0; i < levels; i++)
+            level_v[i] = value($sformatf("level_v_%0d", i));
+        for (int cap = CX; cap <= CY; cap++) begin
+            for (int i = 0; i < levels; i++)
+                pedestal_v[cap][i] = value($sformatf("%s_pedestal_v_%0d", name[cap], i));
+            share[cap]          = value({name[cap], "_share_ratio"});
+            handover_v[cap]     = value({name[cap], "_handover_v"});
+            handover_per_v[cap] = value({name[cap], "_handover_per_v"});
         end
-        tau_s          = value("sample_tau_s");
-        share          = value("share_ratio");
-        handover_v     = value("handover_pedestal_v");
-        handover_per_v = value("handover_pedestal_per_v");
-        droop_v_per_s  = value("droop_v_per_s");
+        tau_s         = value("sample_tau_s");
+        droop_v_per_s = value("droop_v_per_s");
     end
 
     // ------------------------------------------------------------------------
@@ -45,17 +52,19 @@ module sampler (
 
     // Injection left on a capacitor by its sample switch and dummy as the
     // switch opens, against the level held
-    function automatic real sample_pedestal(input real held_v);
+    function automatic real sample_pedestal(input int cap, input real held_v);
         int i;
         i = 0;
         while (i < levels - 2 && held_v > level_v[i + 1]) i++;
-        return between(held_v, level_v[i], level_v[i + 1], pedestal_v[i], pedestal_v[i + 1]);
+        return between(held_v, level_v[i], level_v[i + 1], pedestal_v[cap][i], pedestal_v[cap][i + 1]);
     endfunction
 
     // The gate node (Cp) meets the capacitor (Cs) as its mux switch closes:
-    // share = Cp / (Cs + Cp), and the two mux switches inject around mid level.
-    function automatic real handover(input real gate_before_v, input real held_v);
-        return held_v + share * (gate_before_v - held_v) + handover_v + handover_per_v * (held_v - level_v[2]);
+    // share = Cp / (Cs + Cp), and the two mux switches inject a pedestal that
+    // moves with the level about mid level.
+    function automatic real handover(input int cap, input real gate_before_v, input real held_v);
+        return held_v + share[cap] * (gate_before_v - held_v)
+             + handover_v[cap] + handover_per_v[cap] * (held_v - level_v[2]);
     endfunction
 
     // ------------------------------------------------------------------------
@@ -70,16 +79,16 @@ module sampler (
         gate_v = 0.0;
     end
 
-    always @(negedge sx) if (sx === 1'b0) cx_v = cx_v + sample_pedestal(cx_v);
-    always @(negedge sy) if (sy === 1'b0) cy_v = cy_v + sample_pedestal(cy_v);
+    always @(negedge sx) if (sx === 1'b0) cx_v = cx_v + sample_pedestal(CX, cx_v);
+    always @(negedge sy) if (sy === 1'b0) cy_v = cy_v + sample_pedestal(CY, cy_v);
 
     always @(posedge mx) if (mx === 1'b1) begin
-        cx_v   = handover(gate_v, cx_v);
+        cx_v   = handover(CX, gate_v, cx_v);
         gate_v = cx_v;
     end
 
     always @(posedge my) if (my === 1'b1) begin
-        cy_v   = handover(gate_v, cy_v);
+        cy_v   = handover(CY, gate_v, cy_v);
         gate_v = cy_v;
     end
 
