@@ -75,13 +75,14 @@ build/slice_ctrl.vvp: rtl/slice_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py
+SCRIPT_TESTS    := $(SWEEP_TESTS) tests/model/test_model_measure.py
 
 build: netlists build/netlist/channel.spice build/slice_ctrl.vvp layout
 
 test: build
 	@status=0; \
-	echo "== sweep script tests"; \
-	python3 -m unittest $(SWEEP_TESTS) || status=1; \
+	echo "== script tests"; \
+	python3 -m unittest $(SCRIPT_TESTS) || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

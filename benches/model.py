@@ -190,6 +190,8 @@ def dynamic_parameters(columns, nodes):
 # far end and the bus are read 3 us into that line.
 CASE_S = 5.7e-6
 LEAD_S = 2e-6
+# Reads after the hand-over that show the model's timing, reported only
+EARLY_READS_S = [0.5e-6, 1e-6]
 
 
 def compare_cases():
@@ -211,6 +213,8 @@ def compare_sequence():
         sequence.at(start + 2 * PERIOD_S, sx=0)
         sequence.at(start + 1e-6, my=0)
         sequence.at(start + 1e-6 + LATE_S, mx=1)
+        for after in EARLY_READS_S:
+            sequence.read(start + 1e-6 + after, f"code{code}_trim{trim}_after{round(after * 1e9)}ns")
         sequence.read(start + 4e-6, f"code{code}_trim{trim}")
     return sequence
 
@@ -400,20 +404,27 @@ def main():
         label, far, bus = line.split()
         model[label] = (float(far), float(bus))
     columns = measure.waveforms((folder / "compare.txt").read_text())
-    agreement, trim_agreement = [], []
+    agreement, trim_agreement, early = [], [], {round(after * 1e9): [] for after in EARLY_READS_S}
     for time, label in compare.reads:
         if label not in model:
             raise MeasureError(f"the model read no {label}")
         far = measure.value_at(columns["time"], columns["v(far)"], time)
         bus = measure.value_at(columns["time"], columns["v(bus)"], time)
         model_far, model_bus = model[label]
-        code, trim = map(int, re.findall(r"\d+", label))
+        code, trim, *after = map(int, re.findall(r"\d+", label))
+        if after:
+            early[after[0]].append((label, model_far - far))
+            continue
         print(f"{label}: far end {far:.6f} V on transistors, {model_far:.6f} V in the model; "
               f"out minus bus {1e3 * (far - bus):.3f} and {1e3 * (model_far - model_bus):.3f} mV")
         if trim == 32:
             agreement.append((label, model_far - far))
         if code == TRIM_CODE:
             trim_agreement.append((label, (model_far - model_bus) - (far - bus)))
+    for after, differences in early.items():
+        label, volts = measure.worst(differences)
+        print(f"far end {after} ns after the hand-over: model and transistors differ by up to "
+              f"{1e3 * volts:.2f} mV ({label}, reported only)")
     worst_label, worst_v = measure.worst(agreement)
     print(f"worst far-end difference at {worst_label}")
     print(f"agreement_mv = {1e3 * worst_v:.6g}")

@@ -114,23 +114,26 @@ def last_crossing_or_none(times, values, level, start, stop):
 
 
 def step_response(times, values, start, stop):
-    """Slew rate (V/s, positive) over 20 to 80 % of a step that begins at
-    start and has settled by stop, and the time constant of its tail from
-    the last exits of 10 mV and 1 mV about the final value."""
+    """Slew rate (V/s, positive) over 20 to 50 % of a step that begins at
+    start and has settled by stop, and the time constant of its approach from
+    the last exits of 10 % and 1 % of the step about the final value. The
+    first half of a full-scale step of the amplifier and the buffer is
+    slew-limited, and the last millivolts of the amplifier's step follow the
+    ladder's slowest mode, which the model's ladder carries itself."""
     initial = value_at(times, values, start)
     final = value_at(times, values, stop)
     swing = final - initial
     if abs(swing) < 0.1:
         raise MeasureError(f"step of {swing:g} V is too small to time")
     t20 = last_crossing(times, values, initial + 0.2 * swing, start, stop)
-    t80 = last_crossing(times, values, initial + 0.8 * swing, start, stop)
-    if t80 <= t20:
-        raise MeasureError("the step reaches 80 % before 20 %")
-    slew = 0.6 * abs(swing) / (t80 - t20)
-    t10 = last_outside(times, values, final, 10e-3, start, stop)
-    t1 = last_outside(times, values, final, 1e-3, start, stop)
+    t50 = last_crossing(times, values, initial + 0.5 * swing, start, stop)
+    if t50 <= t20:
+        raise MeasureError("the step reaches 50 % before 20 %")
+    slew = 0.3 * abs(swing) / (t50 - t20)
+    t10 = last_outside(times, values, final, 0.1 * abs(swing), start, stop)
+    t1 = last_outside(times, values, final, 0.01 * abs(swing), start, stop)
     if t1 <= t10:
-        raise MeasureError("the tail leaves 1 mV before 10 mV")
+        raise MeasureError("the step is within 1 % before it is within 10 %")
     return slew, (t1 - t10) / math.log(10.0)
 
 
