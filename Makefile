@@ -75,7 +75,7 @@ build/slice_ctrl.vvp: rtl/slice_ctrl.sv
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py
-SCRIPT_TESTS    := $(SWEEP_TESTS) tests/model/test_model_measure.py
+SCRIPT_TESTS    := $(SWEEP_TESTS) tests/model/test_model_measure.py tests/model/test_model_params.py
 
 build: netlists build/netlist/channel.spice build/slice_ctrl.vvp layout
 
@@ -167,3 +167,12 @@ model: build
 	signoff sim signoff/slice.toml model --corner tt_3v3_27c --out $(MODEL_OUT)
 	@grep -E '^(inl_lsb|dnl_lsb|agreement_mv|trim_agreement_mv) = ' $(MODEL_RUN)/command.log
 	cp $(MODEL_RUN)/model_params.txt model/params/tt_3v3_27c.txt
+
+# make model-mc SEED=7 N=4 runs the model bench on N mismatch samples of
+# SEED at tt_3v3_27c, one sample at a time, since each runs two ngspice
+# processes. It stays outside CI, and its result is recorded in
+# doc/model.rst.
+model-mc: build
+	@echo "$(SEED)" | grep -qx '[1-9][0-9]*' || { echo "make model-mc: SEED must be a whole number from 1, not '$(SEED)'"; exit 1; }
+	@echo "$(N)" | grep -qx '[1-9][0-9]*' || { echo "make model-mc: N must be a whole number from 1, not '$(N)'"; exit 1; }
+	signoff sim sweeps/model_mc.toml model --corner tt_3v3_27c --samples $(N) --seed $(SEED) -j 1 --out build/model_mc

@@ -59,7 +59,10 @@ module interp_buffer (
     // Slew and settling of the bus
     // ------------------------------------------------------------------------
 
-    real reach_bus, rise_step_v, fall_step_v;
+    // The target is evaluated again only when an input moves.
+    real        reach_bus, rise_step_v, fall_step_v;
+    real        goal_v, vl_seen_v, vh_seen_v;
+    logic [2:0] interp_seen;
 
     initial begin
         bus_v = 0.0;
@@ -67,8 +70,18 @@ module interp_buffer (
         reach_bus   = reach(tau_s);
         rise_step_v = rise_v_per_s * step_s;
         fall_step_v = fall_v_per_s * step_s;
+        vl_seen_v   = vl_v;
+        vh_seen_v   = vh_v;
+        interp_seen = interp;
+        goal_v      = target_v();
         forever begin
-            bus_v = follow(bus_v, target_v(), reach_bus, rise_step_v, fall_step_v);
+            if (vl_v != vl_seen_v || vh_v != vh_seen_v || interp !== interp_seen) begin
+                vl_seen_v   = vl_v;
+                vh_seen_v   = vh_v;
+                interp_seen = interp;
+                goal_v      = target_v();
+            end
+            bus_v = follow(bus_v, goal_v, reach_bus, rise_step_v, fall_step_v);
             #(step_ns);
         end
     end

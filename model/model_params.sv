@@ -17,13 +17,17 @@ package model_params;
     // Parameter file
     // ------------------------------------------------------------------------
 
-    // Every call reads the whole file, so a garbled line anywhere stops the
-    // first block that asks for a parameter. Icarus mishandles continue inside
-    // this loop, so the line checks are nested instead.
-    function automatic real value(input string name);
+    // The file is read whole on the first call, so a garbled line anywhere
+    // stops the first block that asks for a parameter. Icarus mishandles
+    // continue inside this loop, so the line checks are nested instead.
+    string names   [$];
+    real   numbers [$];
+    bit    loaded = 1'b0;
+
+    function automatic void load();
         string path, line, key, extra;
         real   number;
-        int    file, count, found, cut;
+        int    file, count, cut;
 
         if (!$value$plusargs("model_params=%s", path))
             $fatal(1, "model: no +model_params=PATH given");
@@ -31,8 +35,6 @@ package model_params;
         if (file == 0)
             $fatal(1, "model: can't open the parameter file %s", path);
 
-        found = 0;
-        value = 0.0;
         while ($fgets(line, file)) begin
             cut = line.len();
             for (int i = line.len() - 1; i >= 0; i--)
@@ -43,18 +45,23 @@ package model_params;
             if (count > 0) begin
                 if (count != 2)
                     $fatal(1, "model: %s: unparsed line '%s'", path, line);
-                if (key == name) begin
-                    found++;
-                    value = number;
-                end
+                foreach (names[i])
+                    if (names[i] == key)
+                        $fatal(1, "model: %s gives %s twice", path, key);
+                names.push_back(key);
+                numbers.push_back(number);
             end
         end
         $fclose(file);
+        loaded = 1'b1;
+    endfunction
 
-        if (found == 0)
-            $fatal(1, "model: %s has no parameter %s", path, name);
-        if (found > 1)
-            $fatal(1, "model: %s gives %s %0d times", path, name, found);
+    function automatic real value(input string name);
+        if (!loaded) load();
+        foreach (names[i])
+            if (names[i] == name) return numbers[i];
+        $fatal(1, "model: the parameter file has no parameter %s", name);
+        return 0.0;
     endfunction
 
     // ------------------------------------------------------------------------

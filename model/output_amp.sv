@@ -48,20 +48,26 @@ module output_amp (
     // Equation
     // ------------------------------------------------------------------------
 
-    // An unknown trim bit counts as low.
-    function automatic real target_v();
+    // out = gate + offset(gate) + (trim - 32) trim_step + extra offset. An
+    // unknown trim bit counts as low.
+    function automatic real trim_offset_v();
         int code;
         code = 0;
         for (int bit_index = 0; bit_index < 6; bit_index++)
             if (trim[bit_index] === 1'b1) code += 1 << bit_index;
-        return gate_v + offset_at(gate_v) + (code - mid_trim) * trim_step_v + extra_offset_v;
+        return (code - mid_trim) * trim_step_v + extra_offset_v;
     endfunction
 
     // ------------------------------------------------------------------------
     // Slew and settling of the near end
     // ------------------------------------------------------------------------
 
-    real reach_amp, rise_step_v, fall_step_v;
+    // The offset terms are evaluated again only when their inputs move, since
+    // the solver step is the model's run time. A microvolt of gate movement
+    // changes the level-dependent offset by far less than a microvolt.
+    real        reach_amp, rise_step_v, fall_step_v;
+    real        gate_offset_v, trim_part_v, gate_seen_v, extra_seen_v;
+    logic [5:0] trim_seen;
 
     initial begin
         out_v = 0.0;
@@ -69,8 +75,22 @@ module output_amp (
         reach_amp   = reach(tau_s);
         rise_step_v = rise_v_per_s * step_s;
         fall_step_v = fall_v_per_s * step_s;
+        gate_seen_v   = gate_v;
+        gate_offset_v = offset_at(gate_v);
+        trim_seen     = trim;
+        extra_seen_v  = extra_offset_v;
+        trim_part_v   = trim_offset_v();
         forever begin
-            out_v = follow(out_v, target_v(), reach_amp, rise_step_v, fall_step_v);
+            if ($abs(gate_v - gate_seen_v) > 1e-6) begin
+                gate_seen_v   = gate_v;
+                gate_offset_v = offset_at(gate_v);
+            end
+            if (trim !== trim_seen || extra_offset_v != extra_seen_v) begin
+                trim_seen    = trim;
+                extra_seen_v = extra_offset_v;
+                trim_part_v  = trim_offset_v();
+            end
+            out_v = follow(out_v, gate_v + gate_offset_v + trim_part_v, reach_amp, rise_step_v, fall_step_v);
             #(step_ns);
         end
     end
