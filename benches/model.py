@@ -220,15 +220,15 @@ def compare_sequence():
 
 
 # ---------------------------------------------------------------- decks
-def deck(name, body_path, header, netlist, extra="", control=""):
+def deck(body_path, header, netlist, extra="", control=""):
     lines = pathlib.Path(body_path).read_text().split("\n")
     body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
     return (f"{lines[0]}\n.include \"{header}\"\n.include \"{netlist}\"\n{extra}{body}\n{control}.end\n")
 
 
 def run_child(command, folder, name):
-    """Run a tool with its output in NAME.log. Returns its exit code and the
-    CPU seconds that it used."""
+    """Run a tool with its output in NAME.log, keep the CPU seconds that it
+    used in CPU_SECONDS, and return its exit code."""
     with open(folder / f"{name}.log", "w") as log:
         child = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(child.pid, 0)
@@ -354,11 +354,11 @@ def main():
     dynamic, compare = dynamic_sequence(), compare_sequence()
     (folder / "compare_sequence.txt").write_text(compare.played())
     decks = {
-        "static": deck("static", ROOT / "benches/model_static.sp", header, netlist),
-        "comparator": deck("comparator", ROOT / "benches/comparator_offset.sp", header, netlist),
-        "dynamic": deck("dynamic", ROOT / "benches/model_slice.sp", header, netlist, dynamic.stimulus(vdd),
+        "static": deck(ROOT / "benches/model_static.sp", header, netlist),
+        "comparator": deck(ROOT / "benches/comparator_offset.sp", header, netlist),
+        "dynamic": deck(ROOT / "benches/model_slice.sp", header, netlist, dynamic.stimulus(vdd),
                         transient_control(dynamic.stop(), nodes, "dynamic.txt", 5e-9)),
-        "compare": deck("compare", ROOT / "benches/model_slice.sp", header, netlist, compare.stimulus(vdd),
+        "compare": deck(ROOT / "benches/model_slice.sp", header, netlist, compare.stimulus(vdd),
                         transient_control(compare.stop(), nodes, "compare.txt", 10e-9)),
     }
     with concurrent.futures.ThreadPoolExecutor(SIMULTANEOUS) as pool:
