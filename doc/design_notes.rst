@@ -749,3 +749,51 @@ resistor RFB out instead of drv, so the buffer senses the bus behind its
 signoff sim on the patched copy). The drawn sampler keeps its own planted
 fault, the missing shield between the cx and cy straps.
 
+
+7. Model
+========
+
+7.1 DC sweep that needed gmin stepping at every point
+-----------------------------------------------------
+
+The first parameter run was a five-point .dc sweep of four buffers, one for
+each interpolation step, and three channels at trims 24, 32 and 40. Every
+point began with gmin stepping, so the sweep took 9,109 iterations and
+21.6 s at tt_3v3_27c, and 140 s in steps of 25 mV. The run is now a stepped
+transient with one buffer that takes the four steps in turn and one channel
+whose trim moves at 0.9 V. It reads the same levels to within 1.2 uV in
+4.0 s (5,836 iterations).
+
+7.2 One pedestal table for CX and CY
+------------------------------------
+
+The first dynamic run sampled 0.5 and 0.7 V on CY and 0.9 to 1.3 V on CX,
+and the model took one pedestal table for both capacitors. The drawn CY
+leaves about 0.45 mV less than CX (-0.51 against -0.08 mV at 0.5 V), so
+the table stepped by 0.62 mV between 0.7 and 0.9 V, and the model missed
+the comparison run by up to 0.43 mV at the codes below mid-scale, which CX
+samples. Each capacitor now has its own pedestal table, share ratio and
+hand-over pedestal, and the dynamic run has ten phases, so that each
+capacitor samples every level and meets the gate from above and from below.
+The worst far-end difference fell to 0.03 mV at tt_3v3_27c.
+
+7.3 Amplifier time constant read from the ladder's tail
+-------------------------------------------------------
+
+The amplifier's time constant was first read from the last exits of 10 mV
+and 1 mV of the near end. That tail follows the ladder's slowest mode, which
+the model's ladder adds again, so amp_tau_s came to 87 ns and the model's
+far end ran 37 mV from the transistors 0.5 us after a hand-over and 0.37 mV
+after 1 us. The time constant is now read from 10 to 1 % of the step
+(30 ns at tt_3v3_27c), and the differences are 17.7 mV and 0.20 mV. The
+settled figures moved by less than 2 uV.
+
+7.4 Model run time in the parameter reader
+------------------------------------------
+
+The first model read its parameter file once for every parameter, about
+240 times, which took 1.7 s of every run before time zero, and evaluated the
+amplifier's and buffer's targets at every solver step. The file is now read
+once into the package, and the offset terms are evaluated again only when
+their inputs move. The bench's two model runs fell from 26 s to 12 s of CPU
+time at tt_3v3_27c, and the outputs of the 256 lines stayed within 1 nV.

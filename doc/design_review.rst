@@ -131,7 +131,7 @@ findings that bear on the channel and the CI budget, with their state.
      - The model rows pass with an ideal model.
      - medium
      - A row of the project's own compares the model with the transistors on the channel's offset at trim 0, 32 and 63.
-     - The model is not built yet (signoff/pending).
+     - Project row model_trim_agreement (at most 1 mV) of the model bench: 0.016, 0.073 and 0.028 mV at tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c, with agreement_mv 0.032, 0.113 and 0.036 mV (signoff sim, commit 55fbac5, extracted channel). The planted fault string_unit_length raises inl_lsb to 1.67 LSB at tt_3v3_27c and ss_3v0_m40c (doc/model.rst).
    * - D4
      - The trim range was sized only where the resistors are high, and shrinks to about +-21 mV with low resistors when cold.
      - medium

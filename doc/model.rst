@@ -12,13 +12,25 @@ lladrv real-number model
 The model in model/ is a timed real-number SystemVerilog model of the analog
 part of the slice. It is driven by the control word of rtl/slice_ctrl.sv, so
 the calibration runs in it as on the transistors. Each block of the slice is
-one module, named after the circuit block. The model runs in Icarus Verilog
-(``iverilog -g2012``), with the sources in the order of model/sources.f.
+one module named after its circuit block, and the top module
+``slice_model`` connects them as spice/slice.spice connects the circuits.
+The model runs in Icarus Verilog 13 (``iverilog -g2012``) with the sources
+in the order of model/sources.f, of which model_params.sv comes first.
+
+Switch events act at once: a sample switch that opens leaves its pedestal on
+its capacitor, and a mux switch that closes shares the gate node with its
+capacitor. Between events every node moves in solver steps of 10 ns. The bus
+and the amplifier's near end approach their targets with a time constant and
+a slew limit, a closed sample switch pulls its capacitor towards the bus, a
+held capacitor droops, and each column ladder is solved exactly over a step.
+A line that is read before it has settled is therefore wrong in the model as
+on the transistors. The model runs the calibration and 256 lines in 8 to 12 s
+of CPU time.
 
 2. Interface
 ============
 
-The top module is ``slice_model``. Its ports are given in the table below.
+The ports of ``slice_model`` are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -30,11 +42,11 @@ The top module is ``slice_model``. Its ports are given in the table below.
    * - ctl
      - in
      - logic [59:0]
-     - control word of slice_ctrl
+     - control word of slice_ctrl, bit map as in rtl/slice_ctrl.sv
    * - cmp
      - out
      - logic
-     - comparator decision
+     - comparator decision, low from time zero until the first strobe
    * - bus_v
      - out
      - real
@@ -47,8 +59,9 @@ The top module is ``slice_model``. Its ports are given in the table below.
 The parameters are read from a text file given by the plusarg
 ``+model_params=PATH``, one ``name value`` pair a line in SI units, with ``#``
 comments. A missing file, a missing name, a name given twice or a line that
-cannot be read stops the simulation with ``$fatal``.
-model/params/tt_3v3_27c.txt holds the parameters at tt_3v3_27c.
+cannot be read stops the simulation with ``$fatal``. The model bench writes
+such a file at every corner that it runs, and model/params/tt_3v3_27c.txt
+holds the one at tt_3v3_27c, copied there by ``make model``.
 
 A testbench can reach the following variables by hierarchical name.
 
@@ -70,3 +83,279 @@ A testbench can reach the following variables by hierarchical name.
      - V
      - comparator offset after auto-zero: cmp is high when the selected
        output exceeds the bus by more than this
+
+3. Equations
+============
+
+Each block of the model follows one equation in a few lines of its module.
+The table gives the equations. Tables over the input level hold five
+points at the levels level_v_0 to level_v_4 (0.5, 0.7, 0.9, 1.1 and 1.3 V)
+and are interpolated linearly.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Block
+     - Equation
+     - Parameters
+   * - rstring
+     - tap k = tap_v_k
+     - tap_v_0 to tap_v_64 (V)
+   * - mux8, both stages
+     - line j = tap (8 msb + j), vl = line lsb, vh = line (lsb + 1); no
+       input selected holds the line
+     - none
+   * - interp_buffer
+     - bus target = vl + w(interp) (vh - vl) + buffer_offset(vl), with w(0)
+       = 0 and w the number of pairs on vh
+     - interp_weight_1 to _3, buffer_offset_v_0 to _4 (V),
+       buffer_rise_v_per_s, buffer_fall_v_per_s (V/s), buffer_tau_s (s)
+   * - sampler, switch closed
+     - capacitor approaches the bus with sample_tau_s
+     - sample_tau_s (s)
+   * - sampler, switch opens
+     - capacitor += pedestal(capacitor), for CX and CY apart
+     - cx_pedestal_v_0 to _4, cy_pedestal_v_0 to _4 (V)
+   * - sampler, held
+     - capacitor += droop_v_per_s x time
+     - droop_v_per_s (V/s)
+   * - sampler, mux closes
+     - gate = held + share (gate - held) + handover_v + handover_per_v
+       (held - 0.9 V), and the gate follows the capacitor while the mux is
+       closed
+     - cx_share_ratio, cy_share_ratio, cx_handover_v, cy_handover_v (V),
+       cx_handover_per_v, cy_handover_per_v (V/V)
+   * - output_amp
+     - near-end target = gate + amp_offset(gate) + (trim - 32)
+       trim_step_v + channel_offset_v
+     - amp_offset_v_0 to _4 (V), trim_step_v (V), amp_rise_v_per_s,
+       amp_fall_v_per_s (V/s), amp_tau_s (s)
+   * - ladder
+     - C dv/dt of five equal RC sections driven by the near end
+     - ladder_section_r_ohm (Ohm), ladder_section_c_f (F)
+   * - comparator
+     - on a rising cmp_clk with cmp_en high and cmp_az low, cmp = (selected
+       near end - bus > offset_v); the latch holds otherwise
+     - comparator_offset_v (V)
+
+CX and CY have parameters of their own because the drawn channel injects
+and couples differently on the two capacitors (design note 7.2).
+
+4. Parameter runs
+=================
+
+The model bench (``model`` in signoff/slice.toml, benches/model.py) runs
+three block simulations at the corner through the corner's models and the
+project's cells, with the drawn channel from its extraction (capacitance
+only). The table gives each run and the parameters that it gives.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Run
+     - Circuit and sequence
+     - Parameters
+   * - static (benches/model_static.sp)
+     - rstring between the 1.3 V and 0.5 V references, each behind the
+       benches' 50 Ohm; interp_buffer with vl at each level and vh one unit
+       of 12.5 mV above it, through the four interpolation steps; the
+       channel with CX on the gate and its ladder, at trim 32 at each level
+       and at trims 24 and 40 at 0.9 V. A stepped transient, read at the
+       end of every 0.5 us dwell.
+     - the 65 taps, the interpolation weights (mean over the five levels),
+       buffer_offset (bus - vl), amp_offset (out - vl), trim_step_v (out at
+       trim 40 less out at trim 24, over 16)
+   * - dynamic (benches/model_slice.sp with a played sequence)
+     - rdac, interp_buffer, the channel and its ladder, with every control
+       from vdda through 1 kOhm. Ten phases of 1.6 us, CX and CY in turn
+       sampling codes 255, 0, 128, 64, 0, 255, 192, 128, 64 and 192 in the
+       first slot and taking over the gate 0.6 us into the phase.
+     - pedestals (capacitor 150 ns after its switch opens less the bus
+       before), share ratio and hand-over pedestal of each capacitor (least
+       squares over its five hand-overs), bus and near-end slew over 20 to
+       50 % of the full-scale steps and time constants from 10 to 1 % of
+       the step, sample_tau_s (how much later the capacitor than the bus
+       stays within 1 mV), droop of each capacitor while idle
+   * - comparator (benches/comparator_offset.sp)
+     - the comparator after auto-zero with input 0 ramped across the bus
+     - comparator_offset_v
+
+The ladder's section values are read from spice/ladder.spice. The INL
+(inl_lsb, with dnl_lsb beside it) is read from the model run with
+slice_ctrl: calibration, then 256 lines in which line n drives code
+(n + 64 k) mod 256 on channel k. Each far end is read 120 ns before the end
+of the line in which it is driven, and the 256 outputs of every channel go
+to model_lines.csv in the run folder. The INL of a channel is the largest
+distance of an output from the straight line through its outputs at codes
+0 and 255, in LSB of 3.125 mV. The DNL is the largest distance of one step
+from that line's step, in the same LSB. The bench prints the worst channel.
+
+The comparison runs rdac, interp_buffer, the channel and its ladder on
+their own in one transient, through ten cases of 5.7 us. In each case both
+capacitors track the far end of the range (code 255 for codes below 128,
+code 0 above) with CY on the gate, CX samples the code in the first slot of
+the next line, takes over the gate 1 us later, and the far end and the bus
+are read 3 us after that. The model plays the same control words
+(benches/model_player.sv). The cases are codes 0, 37, 66, 103, 128, 161, 222
+and 255 at trim 32, which cover both ends, mid-scale and every
+interpolation step, and code 128 at trims 0 and 63. agreement_mv is the
+worst far-end difference of the eight codes. trim_agreement_mv is the worst
+difference of out minus bus at code 128 and trims 0, 32 and 63, held to
+1.0 mV by the project row model_trim_agreement.
+
+5. Figures
+==========
+
+The table gives the figures of the model bench at the three corners, from
+``signoff sim signoff/slice.toml model --corner C`` at commit 55fbac5
+(``make model`` at tt_3v3_27c). The INL comes from the model with this
+corner's parameters. The agreement figures compare the model with the
+extracted channel and the schematic string, muxes and buffer. The CPU time
+is that of the whole ``signoff sim`` from /usr/bin/time, user and system,
+and the ngspice share of it is what the bench prints for its four ngspice
+processes, two of which run at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_3v3_27c
+     - ss_3v0_m40c
+     - ff_3v6_105c
+   * - inl_lsb
+     - at most 1 LSB
+     - 0.234
+     - 0.197
+     - 0.268
+   * - dnl_lsb
+     - reported
+     - 0.234
+     - 0.197
+     - 0.268
+   * - agreement_mv
+     - at most 2 mV
+     - 0.032
+     - 0.113
+     - 0.036
+   * - trim_agreement_mv
+     - at most 1 mV
+     - 0.016
+     - 0.073
+     - 0.028
+   * - far-end difference 0.5 us after the hand-over
+     - reported
+     - 17.7 mV
+     - 14.3 mV
+     - 21.5 mV
+   * - far-end difference 1 us after the hand-over
+     - reported
+     - 0.20 mV
+     - 0.21 mV
+     - 0.26 mV
+   * - CPU time of signoff sim
+     - at most 4 min at ss_3v0_m40c (ngspice)
+     - 108 s
+     - 104 s
+     - 91 s
+   * - of which ngspice
+     -
+     - 86 s
+     - 87 s
+     - 73 s
+
+The INL of every corner is set by CX and CY. Consecutive lines of a channel
+alternate between the two capacitors, and at tt_3v3_27c the drawn CY
+samples 0.45 mV lower than CX at mid-scale (cx_pedestal_v_2 = +0.23 mV,
+cy_pedestal_v_2 = -0.22 mV), so odd and even codes lie on two lines about
+0.45 mV apart. The calibration hands over to CX, so the trim cancels the
+pedestal of CX and not that of CY. At tt_3v3_27c the model trims every
+channel to code 31.
+
+6. Mismatch record
+==================
+
+``make model-mc SEED=7 N=4`` runs the model bench on four mismatch samples
+at tt_3v3_27c (sweeps/model_mc.toml). In each sample the string, the
+buffer's pairs and the channel take the sample's mismatch in the static run,
+so the model's taps, weights and offsets carry it. Each ngspice process draws
+its own devices, so the comparison run of a sample does not meet the same
+mismatch as its static run, and the agreement figures of a mismatch sample
+compare two different draws. Only the INL of these runs is recorded.
+
+The table gives the INL of each sample from ``make model-mc SEED=7 N=4`` at
+commit 55fbac5 (model with the parameters of each sample's block runs,
+extracted channel). All four samples meet 1 LSB, and the trim codes show
+how far each sample's channel offset moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - inl_lsb
+     - dnl_lsb
+     - Trim code after calibration
+   * - none (tt_3v3_27c)
+     - 0.234
+     - 0.234
+     - 31
+   * - 70001
+     - 0.279
+     - 0.258
+     - 15
+   * - 70002
+     - 0.261
+     - 0.248
+     - 23
+   * - 70003
+     - 0.229
+     - 0.229
+     - 28
+   * - 70004
+     - 0.259
+     - 0.234
+     - 31
+
+The run took 546 s of CPU time (540 s user, 6 s system) for the nominal run
+and the four samples.
+
+7. Planted fault
+================
+
+tests/faults/string_unit_length.patch draws string unit R31, between taps 31
+and 32, at 11.4 um instead of 5.7 um. The [[fault]] entry of
+signoff/slice.toml expects it to fail the row inl, which the model bench
+moves through the taps that it extracts. Applied to a copy of commit
+55fbac5 and run with ``signoff sim`` at one corner, it gave inl_lsb =
+1.666 LSB at ss_3v0_m40c (0.197 LSB without it), while agreement_mv and
+trim_agreement_mv stayed at 0.089 and 0.074 mV, so the model follows the
+circuit that it is given. An earlier run of the same patch at tt_3v3_27c
+gave 1.666 LSB. ``signoff run`` was not run with the fault.
+
+8. Limits of the model
+======================
+
+The model leaves out the following, each small against the limits that it
+serves or outside them.
+
+- The level shifters' delay and the logic's edges: a control word acts at
+  once.
+- The settling of the string and the mux lines: vl and vh move at once, and
+  the bus carries all of the DAC's timing.
+- The bus load of the other channels: every bus step is timed as in the
+  dynamic run, with one channel's capacitor on the bus.
+- The pedestal of a capacitor that opens while its mux is closed (the end of
+  the settle phase): it is taken as that of the capacitor alone, which
+  differs by Cp/Cs, about 6e-4 of the pedestal.
+- The comparator's timing, hysteresis and offset before auto-zero.
+- Noise, and the droop's level dependence.
+- Mismatch between the four channels, which take the parameters of the one
+  drawn channel. A testbench seeds channel offsets through
+  channel_offset_v.
+
+The near end approaches its target as one time constant with a slew limit,
+so the model's far end runs up to 22 mV from the transistors' 0.5 us after a
+hand-over and within 0.3 mV after 1 us (section 5). A read is settled in both
+well before the end of a 5 us line.
