@@ -271,8 +271,9 @@ alternate between the two capacitors, and at tt_3v3_27c the drawn CY
 samples 0.45 mV lower than CX at mid-scale (cx_pedestal_v_2 = +0.23 mV,
 cy_pedestal_v_2 = -0.22 mV), so odd and even codes lie on two lines about
 0.45 mV apart. The calibration hands over to CX, so the trim cancels the
-pedestal of CX and not that of CY. At tt_3v3_27c the model trims every
-channel to code 31.
+pedestal of CX and not that of CY. The model trims every channel to code
+31 at tt_3v3_27c and ss_3v0_m40c and to code 32 at ff_3v6_105c, the codes
+that the transistor slice bench gives without mismatch (doc/mc.rst).
 
 6. Mismatch record
 ==================
