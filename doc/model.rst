@@ -24,8 +24,8 @@ and the amplifier's near end approach their targets with a time constant and
 a slew limit, a closed sample switch pulls its capacitor towards the bus, a
 held capacitor droops, and each column ladder is solved exactly over a step.
 A line that is read before it has settled is therefore wrong in the model as
-on the transistors. The model runs the calibration and 256 lines in 8 to 12 s
-of CPU time.
+on the transistors. The calibration and 256 lines take about 8 s of CPU time
+in the model.
 
 2. Interface
 ============
