@@ -269,9 +269,11 @@ processes, two of which run at once.
 The INL of every corner is set by CX and CY. Consecutive lines of a channel
 alternate between the two capacitors, and at tt_3v3_27c the drawn CY
 samples 0.45 mV lower than CX at mid-scale (cx_pedestal_v_2 = +0.23 mV,
-cy_pedestal_v_2 = -0.22 mV), so odd and even codes lie on two lines about
-0.45 mV apart. The calibration hands over to CX, so the trim cancels the
-pedestal of CX and not that of CY. The model trims every channel to code
+cy_pedestal_v_2 = -0.22 mV), of which the hand-over of CX takes back
+0.14 mV. Odd codes, which CY drives in the INL run, therefore lie 0.26 to
+0.36 mV below the even ones from code 0 to code 255, and the line through
+code 0 (CX) and code 255 (CY) tilts between the two. The calibration hands
+over to CX, so the trim cancels the pedestals of CX and not those of CY. The model trims every channel to code
 31 at tt_3v3_27c and ss_3v0_m40c and to code 32 at ff_3v6_105c, the codes
 that the transistor slice bench gives without mismatch (doc/mc.rst).
 
