@@ -74,14 +74,16 @@ build/slice_ctrl.vvp: rtl/slice_ctrl.sv
 # lists what stands in signoff/pending.
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py tests/datasheet/test_datasheet.py
+SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py
+SCRIPT_TESTS    := $(SWEEP_TESTS) tests/model/test_model_measure.py tests/model/test_model_params.py \
+                   tests/datasheet/test_datasheet.py
 
 build: netlists build/netlist/channel.spice build/slice_ctrl.vvp layout
 
 test: build
 	@status=0; \
-	echo "== sweep script tests"; \
-	python3 -m unittest $(SWEEP_TESTS) || status=1; \
+	echo "== script tests"; \
+	python3 -m unittest $(SCRIPT_TESTS) || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \
@@ -152,6 +154,29 @@ drift:
 
 sweep-tests:
 	python3 -m unittest $(SWEEP_TESTS)
+
+# ---------------------------------------------------------------- model
+# make model runs the model bench at tt_3v3_27c: block runs for the model's
+# parameters, the model over every code, and the comparison with the
+# transistors. Its parameter file becomes model/params/tt_3v3_27c.txt.
+MODEL_OUT := build/model
+MODEL_RUN := $(MODEL_OUT)/spec/model/tt_3v3_27c
+
+.PHONY: model model-mc
+
+model: build
+	signoff sim signoff/slice.toml model --corner tt_3v3_27c --out $(MODEL_OUT)
+	@grep -E '^(inl_lsb|dnl_lsb|agreement_mv|trim_agreement_mv) = ' $(MODEL_RUN)/command.log
+	cp $(MODEL_RUN)/model_params.txt model/params/tt_3v3_27c.txt
+
+# make model-mc SEED=7 N=4 runs the model bench on N mismatch samples of
+# SEED at tt_3v3_27c, one sample at a time, since each runs two ngspice
+# processes. It stays outside CI, and its result is recorded in
+# doc/model.rst.
+model-mc: build
+	@echo "$(SEED)" | grep -qx '[1-9][0-9]*' || { echo "make model-mc: SEED must be a whole number from 1, not '$(SEED)'"; exit 1; }
+	@echo "$(N)" | grep -qx '[1-9][0-9]*' || { echo "make model-mc: N must be a whole number from 1, not '$(N)'"; exit 1; }
+	signoff sim sweeps/model_mc.toml model --corner tt_3v3_27c --samples $(N) --seed $(SEED) -j 1 --out build/model_mc
 
 # ---------------------------------------------------------------- datasheet
 # make datasheet writes doc/datasheet.md and its plots from the last signoff
