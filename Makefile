@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CODES    ?= 0 255 128 37
 CORNER   ?= tt_3v3_27c
 
-.PHONY: all build netlists layout layout-png drc lvs pex typ test clean
+.PHONY: all build netlists layout layout-png drc lvs pex typ logic test clean
 
 all: netlists
 
@@ -68,6 +68,10 @@ drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice
 build/slice_ctrl.vvp: rtl/slice_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# The reset test and the bench around the model, as sign-off runs them
+logic:
+	signoff sim signoff/slice.toml logic --corner tt_3v3_27c --out build/logic
 
 # ---------------------------------------------------------------- sign-off
 # Every configuration in signoff/ is run whole; SIGNOFF OPEN exits 0 and
