@@ -30,7 +30,7 @@ summary() {
 if iverilog -g2012 -s slice_ctrl_reset_tb -o "$out/reset.vvp" \
         rtl/slice_ctrl.sv benches/slice_ctrl_reset_tb.sv >"$out/reset_build.log" 2>&1; then
     vvp -n "$out/reset.vvp" >"$out/reset.log" 2>&1 || fail "reset test stopped, see $out/reset.log"
-    grep '^FAIL' "$out/reset.log"
+    grep -E '^(FAIL|reset )' "$out/reset.log"
     summary unknown_outputs "$out/reset.log"
 else
     cat "$out/reset_build.log" >&2
@@ -38,17 +38,16 @@ else
 fi
 
 # ---------------------------------------------------------------- bench with the model
-# The model's own files are listed by the folder, one module a file.
-models=$(ls model/*.sv 2>/dev/null)
-if [ -z "$models" ]; then
-    fail "no model in model/"
+# model/sources.f lists the model's files in compile order, package first.
+if [ ! -f model/sources.f ]; then
+    fail "no model file list in model/sources.f"
 elif [ ! -f "$params" ]; then
     fail "no model parameters in $params"
 elif iverilog -g2012 -s slice_ctrl_tb -o "$out/bench.vvp" \
-        rtl/slice_ctrl.sv $models benches/slice_ctrl_tb.sv >"$out/bench_build.log" 2>&1; then
+        rtl/slice_ctrl.sv -c model/sources.f benches/slice_ctrl_tb.sv >"$out/bench_build.log" 2>&1; then
     vvp -n "$out/bench.vvp" +model_params="$params" >"$out/bench.log" 2>&1 ||
         fail "bench stopped, see $out/bench.log"
-    grep -E '^(FAIL|case |calibration )' "$out/bench.log"
+    grep -E '^(FAIL|case |calibration |reset |worst: )' "$out/bench.log"
     summary failures "$out/bench.log"
 else
     cat "$out/bench_build.log" >&2

@@ -169,10 +169,16 @@ module slice_ctrl_reset_tb;
         clocks(2);
     endtask
 
+    task automatic show_state(input string what);
+        $display("%s at %0.1f ns: phase %s, channel %0d, step %0d, line clock %0d",
+                 what, $realtime, dut.phase.name(), dut.channel, dut.step, dut.line_clock);
+    endtask
+
     // Reset asserted a given time after a falling clock edge, away from every
     // clock edge, and released as far from one.
     task automatic reset_pulse(input real offset_ns, input int held_clocks);
-        #(offset_ns) rst_n = 1'b0;
+        #(offset_ns) show_state("reset asserted");
+        rst_n = 1'b0;
         clocks(held_clocks);
         #(offset_ns) rst_n = 1'b1;
     endtask
@@ -200,25 +206,31 @@ module slice_ctrl_reset_tb;
         line(4, 0, 1);
         normal_lines(2);
 
-        // Reset in the middle of a line
-        clocks(12);
+        // Reset in the second slot of a line
+        strobe();
+        clocks(2);
         reset_pulse(37.0, 2);
         busy_calibration(60);
         wait_calibration;
         normal_lines(2);
 
-        // Reset in the middle of calibration
+        // Reset between lines, then in the settle phase, then in the trim
+        // of channel 1
         clocks(7);
         reset_pulse(61.0, 3);
-        busy_calibration(50);
+        busy_calibration(8);
         reset_pulse(23.0, 1);
+        busy_calibration(45);
+        reset_pulse(71.0, 2);
         busy_calibration(30);
         wait_calibration;
         normal_lines(2);
 
-        // Reset shorter than a clock, in a slot
-        clocks(3);
-        #55 rst_n = 1'b0;
+        // Reset shorter than a clock, in the first slot of a line
+        strobe();
+        clocks(1);
+        #55 show_state("reset asserted");
+        rst_n = 1'b0;
         #20 rst_n = 1'b1;
         wait_calibration;
 

@@ -13,6 +13,7 @@ module slice_ctrl_tb;
     localparam real PERIOD_NS      = 200.0;
     localparam int  LINE_CLOCKS    = 25;
     localparam int  FIRST_BYTE     = 6;
+    localparam int  LAST_BYTES     = LINE_CLOCKS - 4;
     localparam real CAL_LIMIT_NS   = 25000.0;
     localparam int  CAL_CLOCKS_MAX = 150;
     localparam real TRIM_READ_NS   = 3000.0;
@@ -20,6 +21,7 @@ module slice_ctrl_tb;
     localparam real LSB_V          = 3.125e-3;
     localparam real BOTTOM_V       = 0.5;
     localparam real OUT_TOL_V      = 1.5e-3;
+    localparam real LEVEL_TOL_V    = 3.125e-3;
     localparam int  MAX_LINES      = 200;
 
     real    clock_delay_ns = 5.0;
@@ -77,18 +79,20 @@ module slice_ctrl_tb;
     // Model figures read by name
     // ------------------------------------------------------------------------
 
-    function automatic real trim_step_v;
-        trim_step_v = model.trim_step_v;
+    // Output change for one trim code, positive when a higher code raises
+    // the output
+    function automatic real trim_step_v(input int channel);
+        case (channel)
+            0:       trim_step_v = model.xch[0].xamp.trim_step_v;
+            1:       trim_step_v = model.xch[1].xamp.trim_step_v;
+            2:       trim_step_v = model.xch[2].xamp.trim_step_v;
+            default: trim_step_v = model.xch[3].xamp.trim_step_v;
+        endcase
     endfunction
 
+    // cmp is high when the selected output exceeds the bus by more than this.
     function automatic real cmp_offset_v;
-        cmp_offset_v = model.cmp_offset_v;
-    endfunction
-
-    // Channel offset that puts the trim's balance point at trim code
-    // position, with the model's own offset at mid trim taken out.
-    function automatic real offset_for(input int channel, input real position);
-        offset_for = (32.0 - position) * trim_step_v() - model.base_offset_v[channel];
+        cmp_offset_v = model.xcmp.offset_v;
     endfunction
 
     // ------------------------------------------------------------------------
@@ -199,6 +203,7 @@ module slice_ctrl_tb;
     int  pulse_bit     [$];
     int  pulse_code    [$];
     bit  pulse_moved   [$];
+    real pulse_bus_v   [$];
 
     int  code_now       = -1;
     int  code_before    = -1;
@@ -206,8 +211,11 @@ module slice_ctrl_tb;
     real rise_ns [8];
     real move_ns [8];
 
+    // The selects are three assignments and may pass through a mixed code
+    // within one time step, so code_before keeps the last code of an
+    // earlier time step.
     always @(ctl[18:0]) begin
-        code_before    = code_now;
+        if ($realtime != code_change_ns) code_before = code_now;
         code_now       = ctl_code(ctl);
         code_change_ns = $realtime;
         for (int b = 0; b < 8; b++)
@@ -228,6 +236,7 @@ module slice_ctrl_tb;
                 pulse_bit.push_back(b);
                 pulse_code.push_back(code_change_ns == $realtime ? code_before : code_now);
                 pulse_moved.push_back(move_ns[b] >= 0.0 && move_ns[b] < $realtime);
+                pulse_bus_v.push_back(bus_v);
                 rise_ns[b] = -1.0;
             end
     end
@@ -238,6 +247,7 @@ module slice_ctrl_tb;
         pulse_bit.delete();
         pulse_code.delete();
         pulse_moved.delete();
+        pulse_bus_v.delete();
     endtask
 
     real cal_done_ns = -1.0;
@@ -256,6 +266,7 @@ module slice_ctrl_tb;
     bit         line_is_cal  [MAX_LINES];
     int         line_bytes   [MAX_LINES];
     logic [7:0] line_code    [MAX_LINES][4];
+    real        line_bus_v   [MAX_LINES][4];
 
     function automatic bit converts(input int n);
         converts = n >= 1 && !line_is_cal[n] && line_started[n] && line_clean[n] &&
@@ -274,7 +285,20 @@ module slice_ctrl_tb;
         near = time_ns > expected_ns - EDGE_TOL_NS && time_ns < expected_ns + EDGE_TOL_NS;
     endfunction
 
-    int cal_trim [4];
+    int  cal_trim     [4];
+    real cal_offset_v [4];
+
+    // Worst figures of the run, for the summary
+    real worst_model_v    = 0.0;
+    real worst_ideal_v    = 0.0;
+    real worst_residual   = 0.0;
+    real worst_cal_ns     = 0.0;
+    int  lowest_trim      = 63;
+    int  highest_trim     = 0;
+
+    function automatic real magnitude(input real x);
+        magnitude = x < 0.0 ? -x : x;
+    endfunction
 
     // ------------------------------------------------------------------------
     // Checks of a line
@@ -291,26 +315,34 @@ module slice_ctrl_tb;
 
         t0       = line_t0[n];
         sample_x = ctl[28] === 1'b1;
-        for (int k = 0; k < 4; k++) found[k] = 0;
+        for (int k = 0; k < 4; k++) begin
+            found[k]         = 0;
+            line_bus_v[n][k] = -1.0;
+        end
         if (n - 1 >= recovery_from) case_converts[current_case]++;
 
-        for (int i = 0; i < pulse_bit.size(); i++) begin
-            if (pulse_rise_ns[i] < t0 || pulse_rise_ns[i] >= t0 + LINE_CLOCKS * PERIOD_NS) continue;
-            channel = pulse_bit[i] % 4;
-            found[channel]++;
-            where = $sformatf("line %0d slot %0d", n, channel);
-            rise_expected = t0 + (channel + 1) * PERIOD_NS + clock_delay_ns;
-            fall_expected = t0 + (channel + 2) * PERIOD_NS;
-            check((pulse_bit[i] < 4) == sample_x, "sample_capacitor",
-                  $sformatf("%s samples on %s while it drives", where, pulse_bit[i] < 4 ? "CX" : "CY"));
-            check(near(pulse_rise_ns[i], rise_expected), "sample_rise", $sformatf("%s pulse rises at %0.3f ns, expected %0.3f ns (clk_late)",
-                                           where, pulse_rise_ns[i], rise_expected));
-            check(near(pulse_fall_ns[i], fall_expected), "sample_fall", $sformatf("%s pulse falls at %0.3f ns, expected %0.3f ns (clk)",
-                                           where, pulse_fall_ns[i], fall_expected));
-            check(pulse_code[i] == line_code[n - 1][channel], "slot_code",
-                  $sformatf("%s samples code %0d, written %0d", where, pulse_code[i], line_code[n - 1][channel]));
-            check(!pulse_moved[i], "code_steady", $sformatf("%s selects move while the switch is closed", where));
-        end
+        for (int i = 0; i < pulse_bit.size(); i++)
+            if (pulse_rise_ns[i] >= t0 && pulse_rise_ns[i] < t0 + LINE_CLOCKS * PERIOD_NS) begin
+                channel = pulse_bit[i] % 4;
+                found[channel]++;
+                line_bus_v[n][channel] = pulse_bus_v[i];
+                where         = $sformatf("line %0d slot %0d", n, channel);
+                rise_expected = t0 + (channel + 1) * PERIOD_NS + clock_delay_ns;
+                fall_expected = t0 + (channel + 2) * PERIOD_NS;
+
+                check((pulse_bit[i] < 4) == sample_x, "sample_capacitor",
+                      $sformatf("%s samples on %s while it drives", where, pulse_bit[i] < 4 ? "CX" : "CY"));
+                check(near(pulse_rise_ns[i], rise_expected), "sample_rise",
+                      $sformatf("%s pulse rises at %0.3f ns, expected %0.3f ns (clk_late)",
+                                where, pulse_rise_ns[i], rise_expected));
+                check(near(pulse_fall_ns[i], fall_expected), "sample_fall",
+                      $sformatf("%s pulse falls at %0.3f ns, expected %0.3f ns (clk)",
+                                where, pulse_fall_ns[i], fall_expected));
+                check(pulse_code[i] == line_code[n - 1][channel], "slot_code",
+                      $sformatf("%s samples code %0d, written %0d", where, pulse_code[i], line_code[n - 1][channel]));
+                check(!pulse_moved[i], "code_steady",
+                      $sformatf("%s selects move while the switch is closed", where));
+            end
 
         for (int k = 0; k < 4; k++)
             check(found[k] == 1, "slot_count", $sformatf("line %0d channel %0d has %0d sample pulses", n, k, found[k]));
@@ -332,13 +364,25 @@ module slice_ctrl_tb;
                             n, my_fall_ns, mx_rise_ns, t0));
     endtask
 
-    // Far ends at the end of the line in which the codes are driven
+    // Far ends at the end of the line in which the codes are driven. The
+    // model's prediction is the bus as the slot's switch opened plus the
+    // channel's offset left by calibration. Its tolerance is under half an
+    // LSB, so a neighbouring code falls outside it, and above the pedestals
+    // and offsets that change with the level. The ideal voltage of the code
+    // is held to the slice's output error limit at typical.
     task automatic check_drive(input int n);
-        real error_v;
+        real error_v, predicted_v;
         if (n - 2 >= recovery_from) case_drives[current_case]++;
         for (int k = 0; k < 4; k++) begin
+            predicted_v = line_bus_v[n - 1][k] + cal_offset_v[k];
+            error_v     = out_v[k] - predicted_v;
+            if (magnitude(error_v) > worst_model_v) worst_model_v = magnitude(error_v);
+            check(line_bus_v[n - 1][k] > 0.0 && error_v < OUT_TOL_V && error_v > -OUT_TOL_V, "driven_output",
+                  $sformatf("line %0d out%0d at %0.5f V for code %0d, %0.3f mV from the model's %0.5f V",
+                            n, k, out_v[k], line_code[n - 2][k], error_v * 1e3, predicted_v));
             error_v = out_v[k] - ideal_v(line_code[n - 2][k]);
-            check(error_v < OUT_TOL_V && error_v > -OUT_TOL_V, "driven_output",
+            if (magnitude(error_v) > worst_ideal_v) worst_ideal_v = magnitude(error_v);
+            check(error_v < LEVEL_TOL_V && error_v > -LEVEL_TOL_V, "driven_level",
                   $sformatf("line %0d out%0d at %0.5f V for code %0d, %0.3f mV from its ideal voltage",
                             n, k, out_v[k], line_code[n - 2][k], error_v * 1e3));
         end
@@ -365,6 +409,11 @@ module slice_ctrl_tb;
         repeat (count) @(negedge clk);
     endtask
 
+    task automatic show_state(input string what);
+        $display("%s at %0.1f ns: phase %s, channel %0d, step %0d, line clock %0d",
+                 what, $realtime, dut.phase.name(), dut.channel, dut.step, dut.line_clock);
+    endtask
+
     function automatic logic [3:0][7:0] random_codes;
         for (int k = 0; k < 4; k++) random_codes[k] = 8'($random(seed));
     endfunction
@@ -376,11 +425,15 @@ module slice_ctrl_tb;
 
     // One line, from the falling edge before the clock that samples stb to
     // the last falling edge of the line, where the outputs are read. Inputs
-    // move on the falling edge of clk, as in the slice bench. With
-    // reset_at >= 0 the reset is asserted that many clocks into the line,
-    // 37 ns after a falling edge.
+    // move on the falling edge of clk, as in the slice bench. The bytes are
+    // sampled from clock byte_clock of the line on. With reset_at >= 0 the
+    // reset is asserted that many clocks into the line, 37 ns after a
+    // falling edge.
+    int byte_clock = FIRST_BYTE;
+
     task automatic line(input int stb_mode, input int bytes, input logic [3:0][7:0] codes, input int reset_at);
         int n, written;
+        if (lines >= MAX_LINES) $fatal(1, "more than %0d line records", MAX_LINES);
         n = lines++;
         line_is_cal[n]  = 1'b0;
         line_started[n] = stb_mode != STB_NONE;
@@ -389,14 +442,17 @@ module slice_ctrl_tb;
         for (int k = 0; k < 4; k++) line_code[n][k] = codes[k];
         written = 0;
 
-        stb = stb_mode != STB_NONE;
+        stb       = stb_mode != STB_NONE;
+        din_valid = byte_clock == 0 && bytes > 0;
+        din       = din_valid ? codes[0] : 8'd0;
+        if (din_valid) written++;
         @(posedge clk) line_t0[n] = $realtime;
         if (stb_mode == STB_NONE) line_t0[n] = -1.0;
 
         for (int c = 0; c < LINE_CLOCKS - 1; c++) begin
             @(negedge clk);
             stb = (stb_mode == STB_LONG && c < 2) || (stb_mode == STB_DOUBLED && c == 1);
-            if (c + 1 >= FIRST_BYTE && written < bytes) begin
+            if (c + 1 >= byte_clock && written < bytes) begin
                 din       = written < 4 ? codes[written] : 8'($random(seed));
                 din_valid = 1'b1;
                 written++;
@@ -405,7 +461,8 @@ module slice_ctrl_tb;
                 din_valid = 1'b0;
             end
             if (c == reset_at) begin
-                #37 rst_n = 1'b0;
+                #37 show_state("reset asserted");
+                rst_n = 1'b0;
                 line_clean[n] = 1'b0;
                 clocks(2);
                 check_defined($sformatf("line %0d in reset", n));
@@ -437,10 +494,16 @@ module slice_ctrl_tb;
 
     int calibrations = 0;
 
+    // The balance point of a channel is the trim code, as a real number,
+    // at which its output meets the bus plus the comparator offset. The
+    // power-up calibration measures it without an added offset, and every
+    // later calibration adds the offset that moves it to position.
     real position [4];
+    real balance  [4];
 
     task automatic set_offsets;
-        for (int k = 0; k < 4; k++) model.channel_offset_v[k] = offset_for(k, position[k]);
+        for (int k = 0; k < 4; k++)
+            model.channel_offset_v[k] = (balance[k] - position[k]) * trim_step_v(k);
     endtask
 
     // Reset is released 37 ns after a falling edge of clk. The first line's
@@ -464,7 +527,8 @@ module slice_ctrl_tb;
             din_valid = c >= 40 && c < 44;
             din       = din_valid ? codes[c - 40] : 8'd0;
             if (c == abort_at) begin
-                #23 rst_n = 1'b0;
+                #23 show_state("reset asserted");
+                rst_n = 1'b0;
                 clocks(3);
                 check_defined($sformatf("calibration %0d in reset", calibrations));
                 clear_pulses();
@@ -477,23 +541,32 @@ module slice_ctrl_tb;
         check(cal_done_ns > 0.0 && cal_done_ns - release_ns <= CAL_LIMIT_NS, "calibration_time",
               $sformatf("%s: cal_done %0.1f ns after reset release", where, cal_done_ns - release_ns));
         $display("%s: cal_done %0.3f us after reset release", where, (cal_done_ns - release_ns) / 1000.0);
+        if (cal_done_ns - release_ns > worst_cal_ns) worst_cal_ns = cal_done_ns - release_ns;
 
         // Residual against the comparator's own offset, once every output
         // has settled on its trim
         while ($realtime < cal_done_ns + TRIM_READ_NS) @(negedge clk);
         for (int k = 0; k < 4; k++) begin
-            cal_trim[k] = trim_of(k);
-            residual_v  = out_v[k] - bus_v - cmp_offset_v();
-            check(residual_v <= trim_step_v() && residual_v >= -trim_step_v(), "trim_residual",
+            cal_trim[k]     = trim_of(k);
+            cal_offset_v[k] = out_v[k] - bus_v;
+            residual_v      = cal_offset_v[k] - cmp_offset_v();
+            check(residual_v <= trim_step_v(k) && residual_v >= -trim_step_v(k), "trim_residual",
                   $sformatf("%s channel %0d: trim %0d leaves %0.3f mV, step %0.3f mV",
-                            where, k, cal_trim[k], residual_v * 1e3, trim_step_v() * 1e3));
-            $display("%s channel %0d: offset %8.3f mV, trim %2d, residual %7.3f mV (%6.3f steps)",
-                     where, k, model.channel_offset_v[k] * 1e3, cal_trim[k], residual_v * 1e3,
-                     residual_v / trim_step_v());
+                            where, k, cal_trim[k], residual_v * 1e3, trim_step_v(k) * 1e3));
+            $display("%s channel %0d: balance at %6.2f, offset %8.3f mV, trim %2d, residual %7.3f mV (%6.3f steps)",
+                     where, k, cal_trim[k] - residual_v / trim_step_v(k), model.channel_offset_v[k] * 1e3,
+                     cal_trim[k], residual_v * 1e3, residual_v / trim_step_v(k));
+            if (magnitude(residual_v / trim_step_v(k)) > worst_residual)
+                worst_residual = magnitude(residual_v / trim_step_v(k));
+            if (cal_trim[k] < lowest_trim)  lowest_trim  = cal_trim[k];
+            if (cal_trim[k] > highest_trim) highest_trim = cal_trim[k];
+            if (calibrations == 0)
+                balance[k] = cal_trim[k] - residual_v / trim_step_v(k) + model.channel_offset_v[k] / trim_step_v(k);
         end
         check_defined(where);
         clear_pulses();
 
+        if (lines >= MAX_LINES) $fatal(1, "more than %0d line records", MAX_LINES);
         n = lines++;
         line_is_cal[n]  = 1'b1;
         line_started[n] = 1'b1;
@@ -516,20 +589,23 @@ module slice_ctrl_tb;
     // Sequence
     // ------------------------------------------------------------------------
 
-    // Trim balance points of the calibrations, in trim codes: both ends of
-    // the range, its middle, and random points drawn with the fixed seed.
+    // Balance points after power-up are placed at both ends of the trim
+    // range, next to them, and at points drawn with the fixed seed. The
+    // check holds for any point from code 0 to 64, since the search keeps
+    // the highest code whose output stays at or below its threshold.
     initial begin
         if ($value$plusargs("clock_delay_ns=%f", clock_delay_ns))
             $display("clock delay %0.2f ns", clock_delay_ns);
 
-        // Power-up calibration
+        // Power-up calibration. The model's own offsets at mid trim are not
+        // known yet, so each added offset is a fraction of a step, which
+        // keeps an ideal model's balance point off a whole code.
         current_case = CASE_CALIBRATION;
-        position[0] = 0.0;
-        position[1] = 63.0;
-        position[2] = 32.0;
-        position[3] = 0.3;
-        set_offsets();
         clocks(3);
+        model.channel_offset_v[0] =  0.37 * trim_step_v(0);
+        model.channel_offset_v[1] = -0.29 * trim_step_v(1);
+        model.channel_offset_v[2] =  0.13 * trim_step_v(2);
+        model.channel_offset_v[3] = -0.41 * trim_step_v(3);
         armed = 1'b1;
         calibrate({8'd255, 8'd0, 8'd255, 8'd0}, 1'b0, -1);
 
@@ -537,7 +613,16 @@ module slice_ctrl_tb;
         current_case = CASE_LINES;
         line(STB_SINGLE, 4, {8'd0, 8'd255, 8'd0, 8'd255}, -1);
         line(STB_SINGLE, 4, {8'd128, 8'd128, 8'd128, 8'd128}, -1);
-        normal_lines(6);
+        normal_lines(4);
+
+        // The first byte with the line's own stb, then the last byte on the
+        // clock before the next stb
+        byte_clock = 0;
+        normal_lines(2);
+        byte_clock = LAST_BYTES;
+        normal_lines(3);
+        byte_clock = FIRST_BYTE;
+        normal_lines(1);
 
         // Bad input, each followed by complete lines
         current_case = CASE_SHORT;
@@ -570,20 +655,21 @@ module slice_ctrl_tb;
         normal_lines(3);
         check_recovery();
 
-        // Reset in slot 2 of a line, then a new calibration
+        // Reset in the second slot of a line, then a new calibration
         current_case = CASE_RESET_LINE;
         line(STB_SINGLE, 4, random_codes(), 2);
         recovery_from = lines;
-        position[0] = 62.7;
-        position[1] = 1.0;
-        position[2] = 47.5;
-        position[3] = 12.2;
+        position[0] = 0.4;
+        position[1] = 63.6;
+        position[2] = 1.5;
+        position[3] = 62.5;
         set_offsets();
         calibrate(random_codes(), 1'b0, -1);
         normal_lines(3);
         check_recovery();
 
-        // Reset during the trim of channel 1, then a new calibration
+        // Reset in the settle phase and in the trim of channel 1, then a
+        // whole calibration
         current_case  = CASE_RESET_CAL;
         recovery_from = lines;
         #37 rst_n = 1'b0;
@@ -593,8 +679,9 @@ module slice_ctrl_tb;
         position[2] = 10.0;
         position[3] = 50.0;
         set_offsets();
+        calibrate(random_codes(), 1'b0, 8);
         calibrate(random_codes(), 1'b0, 45);
-        for (int k = 0; k < 4; k++) position[k] = $dist_uniform(seed, 0, 6300) / 100.0;
+        for (int k = 0; k < 4; k++) position[k] = $dist_uniform(seed, 0, 6399) / 100.0;
         set_offsets();
         calibrate(random_codes(), 1'b0, -1);
         normal_lines(3);
@@ -605,7 +692,7 @@ module slice_ctrl_tb;
         recovery_from = lines;
         #37 rst_n = 1'b0;
         clocks(2);
-        for (int k = 0; k < 4; k++) position[k] = $dist_uniform(seed, 0, 6300) / 100.0;
+        for (int k = 0; k < 4; k++) position[k] = $dist_uniform(seed, 0, 6399) / 100.0;
         set_offsets();
         calibrate(random_codes(), 1'b1, -1);
         normal_lines(3);
@@ -613,6 +700,10 @@ module slice_ctrl_tb;
 
         for (int i = 0; i < CASES; i++)
             $display("case %-22s checks %5d  failures %3d", case_name[i], case_checks[i], case_failures[i]);
+        $display("worst: calibration %0.3f us, residual %0.3f trim steps, trim codes %0d to %0d",
+                 worst_cal_ns / 1000.0, worst_residual, lowest_trim, highest_trim);
+        $display("worst: driven output %0.3f mV from the model's prediction, %0.3f mV from the ideal voltage",
+                 worst_model_v * 1e3, worst_ideal_v * 1e3);
         $display("failures = %0d", failures);
         $finish;
     end
