@@ -101,8 +101,8 @@ of a step to each channel and measures where the balance points lie. Each
 later calibration sets ``channel_offset_v`` before reset release so that
 they move to positions 0.4, 63.6, 1.5 and 62.5 (both ends of the trim range
 and next to them), and then to eight positions drawn from 0 to 64 with the
-fixed seed. With the trim step of the parameter file (0.88 mV) the added
-offsets reach 27.8 mV either way.
+fixed seed. With the trim step of the parameter file (0.889 mV) the added
+offsets reach 28.1 mV either way.
 
 3. Cases
 ========
@@ -159,11 +159,11 @@ lines of random inputs.
 ==========
 
 The figures below come from ``signoff sim signoff/slice.toml logic --corner
-tt_3v3_27c`` at commit 67fdef2, on the model with its provisional parameter
-file for tt_3v3_27c. That file holds design-target values that no block
-simulation has made yet (ideal taps, zero offsets and pedestals), so the
-analog figures of Table 4 are those of an ideal slice. The run took 9.4 s of
-CPU time. Every case passed, as the table below shows.
+tt_3v3_27c`` at commit d4d53d6. The model read the parameter file that the
+model bench made at tt_3v3_27c from block simulations (schematic blocks and
+the extracted channel), so every analog figure of Table 4 comes from the
+model and not from the transistors. The run took 9.2 s of CPU time. Every
+case passed, as the table below shows.
 
 .. list-table:: Table 3. Checks and failures by case
    :header-rows: 1
@@ -217,28 +217,30 @@ figures of the bench are given in the next table.
      - 18.063 us
      - 25 us
    * - Trim residual, sixteen channel calibrations
-     - 0.87 steps
+     - 0.83 steps
      - 1 step
    * - Final trim codes
      - 0 to 63
      -
    * - Driven far end against the model's prediction
-     - 0.481 mV
+     - 0.502 mV
      - 1.5 mV
    * - Driven far end against the ideal voltage
-     - 1.249 mV
+     - 1.279 mV
      - 3.125 mV
 
-The 0.48 mV against the prediction is the charge shared between the
-amplifier gate and the hold capacitor at the hand-over, which the
-parameter file sets to 6e-4 of the step between the two levels.
+Most of the 0.50 mV against the prediction is the charge shared between the
+amplifier gate and the hold capacitor at the hand-over. The parameter file
+gives CX a share of 6.0e-4 of the step between the two levels, 0.48 mV for
+a full-scale step.
 
 The same build was also run by hand with ``+clock_delay_ns=3`` and
 ``+clock_delay_ns=10``, the ends of the clock_delay cell's range, and both
-testbenches gave zero at both delays. A scratch parameter file with
-non-zero offsets, pedestals, string errors and droop also gave zero
-failures, with 0.93 mV against the prediction and 2.62 mV against the ideal
-voltage. Neither of these runs is part of the logic bench.
+testbenches gave zero at both delays. A scratch parameter file with larger
+offsets, pedestals, string errors and droop than the model bench found gave
+zero failures at an earlier commit (67fdef2), with 0.93 mV against the
+prediction and 2.62 mV against the ideal voltage. None of these runs is part
+of the logic bench.
 
 5. Planted fault
 ================
@@ -246,7 +248,7 @@ voltage. Neither of these runs is part of the logic bench.
 tests/faults/sample_pulse_late_end.patch takes the sample pulses from their
 clk_late registers alone, so every pulse ends on clk_late as the codes of
 the next slot arrive. The [[fault]] entry of signoff/slice.toml holds it to
-logic_bench. On a copy of commit 67fdef2 with the patch applied, the bench
+logic_bench. On a copy of commit d4d53d6 with the patch applied, the bench
 gave 140 failures, all of them sample_fall, and logic_reset stayed at zero.
 In the model the switch opens in the same time step as the next code
 arrives, and the bus moves only at its next 10 ns solver step, so the driven
