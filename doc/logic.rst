@@ -97,11 +97,12 @@ The trim search of slice_ctrl keeps the highest code whose output stays at
 or below the bus plus the comparator offset. The bench therefore places
 each channel's balance point, the trim code at which the output meets that
 threshold, at a chosen position. The power-up calibration adds a fraction
-of a step to each channel and measures where the balance points lie. Each
-later calibration sets ``channel_offset_v`` before reset release so that
-they move to positions 0.4, 63.6, 1.5 and 62.5 (both ends of the trim range
-and next to them), and then to eight positions drawn from 0 to 64 with the
-fixed seed. With the trim step of the parameter file (0.889 mV) the added
+of a step to each channel and measures where the balance points lie. The
+later calibrations set ``channel_offset_v`` before reset release. The one
+after reset_in_line moves the balance points to 0.4, 63.6, 1.5 and 62.5
+(both ends of the trim range and next to them), and the two whole
+calibrations after it move them to eight positions drawn from 0 to 64 with
+the fixed seed. With the trim step of the parameter file (0.889 mV) the added
 offsets reach 28.1 mV either way.
 
 3. Cases
@@ -193,14 +194,14 @@ case passed, as the table below shows.
    * - long_stb
      - 185
      - 0
-   * - stb_in_calibration
-     - 143
-     - 0
    * - reset_in_line
      - 151
      - 0
    * - reset_in_calibration
      - 157
+     - 0
+   * - stb_in_calibration
+     - 143
      - 0
 
 The reset test made 2,753 output checks and found no unknown bit. The worst
