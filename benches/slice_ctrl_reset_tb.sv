@@ -51,8 +51,8 @@ module slice_ctrl_reset_tb;
     // ------------------------------------------------------------------------
 
     // The comparator output is random while it is enabled and unknown while
-    // it is off, so a decision taken outside the trim strobe shows up as an
-    // unknown trim bit.
+    // it is off, so a decision taken while it is off shows up as an unknown
+    // trim bit.
     always @(negedge clk)
         cmp <= ctl[30] === 1'b1 ? 1'($random(seed)) : 1'bx;
 
