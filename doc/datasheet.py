@@ -150,23 +150,25 @@ def read_mc_table(path):
     return samples, (runs or "").replace("Runs:", "").strip()
 
 
-def read_model_codes(path):
-    """Far-end output against code from the model bench: code, out_v."""
-    codes, volts = [], []
-    with open(path) as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"code", "out_v"} <= set(reader.fieldnames):
-            raise DataError(f"{path}: needs code and out_v columns")
-        for row in reader:
-            try:
-                codes.append(int(row["code"]))
-                volts.append(float(row["out_v"]))
-            except ValueError:
-                raise DataError(f"{path}: unparsed row {row}")
-    if sorted(codes) != list(range(256)):
-        raise DataError(f"{path}: codes are not exactly 0 to 255")
-    order = sorted(range(256), key=lambda i: codes[i])
-    return [volts[i] for i in order]
+def read_model_lines(path):
+    """Far-end outputs of the four channels against code, from the model bench."""
+    lines = [l for l in open(path).read().splitlines() if l.strip()]
+    if not lines or lines[0] != "code_ch0,out0_v,code_ch1,out1_v,code_ch2,out2_v,code_ch3,out3_v":
+        raise DataError(f"{path}: not the model's CSV of driven lines")
+    channels = [{} for _ in range(4)]
+    for line in lines[1:]:
+        words = line.split(",")
+        if len(words) != 8:
+            raise DataError(f"{path}: row of {len(words)} fields: {line}")
+        try:
+            for ch in range(4):
+                channels[ch][int(words[2 * ch])] = float(words[2 * ch + 1])
+        except ValueError:
+            raise DataError(f"{path}: row is not numbers: {line}")
+    for ch, outputs in enumerate(channels):
+        if sorted(outputs) != list(range(256)):
+            raise DataError(f"{path}: channel {ch} does not hold exactly codes 0 to 255")
+    return [[outputs[code] for code in range(256)] for outputs in channels]
 
 
 def inl_dnl(volts):
@@ -186,18 +188,19 @@ def plots(run, out, commit, mc_samples, mc_runs, plt):
 
     # model linearity
     fig, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
-    for corner in CORNERS:
-        found = sorted(glob.glob(os.path.join(spec, "model", corner, "**", "model_codes.csv"), recursive=True))
+    for colour, corner in zip(("C0", "C1", "C2"), CORNERS):
+        found = sorted(glob.glob(os.path.join(spec, "model", corner, "**", "model_lines.csv"), recursive=True))
         if not found:
-            raise DataError(f"no model_codes.csv for {corner} under {spec}/model")
-        inl, dnl = inl_dnl(read_model_codes(found[0]))
-        top.plot(range(256), inl, lw=0.9, label=corner)
-        bottom.plot(range(1, 256), dnl, lw=0.9, label=corner)
+            raise DataError(f"no model_lines.csv for {corner} under {spec}/model")
+        for ch, volts in enumerate(read_model_lines(found[0])):
+            inl, dnl = inl_dnl(volts)
+            top.plot(range(256), inl, lw=0.6, color=colour, label=corner if ch == 0 else None)
+            bottom.plot(range(1, 256), dnl, lw=0.6, color=colour)
     top.set_ylabel("INL (LSB)")
     bottom.set_ylabel("DNL (LSB)")
     bottom.set_xlabel("code")
     top.legend(fontsize=7, ncol=3)
-    top.set_title(f"Model, nominal devices, signoff run at {commit}", fontsize=9)
+    top.set_title(f"Model, nominal devices, four channels a corner, signoff run at {commit}", fontsize=9)
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     fig.tight_layout()
@@ -326,10 +329,13 @@ RTL and its routed netlist.
 
 ## 4. Linearity
 
-Figure 1 shows the INL and DNL of the model over all 256 codes at the
-three corners, with each corner's string taps, interpolation weights and
-offsets taken from that corner's block simulations in the same run.
-INL is measured against the line through codes 0 and 255.
+Figure 1 shows the INL and DNL of the model's four channels over all 256
+codes at the three corners, with each corner's string taps, interpolation
+weights, pedestals and offsets taken from that corner's block simulations in
+the same run. INL is measured against the line through the far-end outputs
+at codes 0 and 255. Odd codes are sampled on CY and even codes on CX in this
+run, and the drawn CY holds 0.3 to 0.6 mV lower than CX, which shows as the
+fine comb of the DNL.
 
 ![INL and DNL](inl_dnl.png)
 

@@ -99,16 +99,26 @@ class Readers(unittest.TestCase):
         with self.assertRaises(datasheet.DataError):
             datasheet.read_wave(write(self.folder, "w.txt", text))
 
-    def test_model_codes_need_every_code(self):
-        text = "code,out_v\n" + "".join(f"{c},{0.5 + c * 0.003125}\n" for c in range(255))
-        with self.assertRaises(datasheet.DataError):
-            datasheet.read_model_codes(write(self.folder, "m.csv", text))
+    HEADER = "code_ch0,out0_v,code_ch1,out1_v,code_ch2,out2_v,code_ch3,out3_v\n"
 
-    def test_model_codes_in_any_order(self):
-        text = "code,out_v\n" + "".join(f"{c},{0.5 + c * 0.003125}\n" for c in reversed(range(256)))
-        volts = datasheet.read_model_codes(write(self.folder, "m.csv", text))
-        self.assertAlmostEqual(volts[0], 0.5)
-        self.assertAlmostEqual(volts[255], 0.5 + 255 * 0.003125)
+    def lines_csv(self, codes):
+        return self.HEADER + "".join(
+            ",".join(f"{(c + ch) % 256},{0.5 + ((c + ch) % 256) * 0.003125}" for ch in range(4)) + "\n" for c in codes)
+
+    def test_model_lines_need_every_code(self):
+        with self.assertRaises(datasheet.DataError):
+            datasheet.read_model_lines(write(self.folder, "m.csv", self.lines_csv(range(255))))
+
+    def test_model_lines_by_channel_in_any_order(self):
+        channels = datasheet.read_model_lines(write(self.folder, "m.csv", self.lines_csv(reversed(range(256)))))
+        self.assertEqual(len(channels), 4)
+        self.assertAlmostEqual(channels[3][0], 0.5)
+        self.assertAlmostEqual(channels[2][255], 0.5 + 255 * 0.003125)
+
+    def test_model_lines_garbled_fails(self):
+        text = self.lines_csv(range(256)).replace("0.5,", "0.5x,", 1)
+        with self.assertRaises(datasheet.DataError):
+            datasheet.read_model_lines(write(self.folder, "m.csv", text))
 
     def test_mc_table(self):
         samples, runs = datasheet.read_mc_table(os.path.join(os.path.dirname(__file__), "..", "..", "doc", "mc_table.rst"))
