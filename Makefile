@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CODES    ?= 0 255 128 37
 CORNER   ?= tt_3v3_27c
 
-.PHONY: all build netlists layout layout-png drc lvs pex typ test clean
+.PHONY: all build netlists layout layout-png drc lvs pex flow flow-png typ test clean
 
 all: netlists
 
@@ -69,12 +69,28 @@ build/slice_ctrl.vvp: rtl/slice_ctrl.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# ---------------------------------------------------------------- flow
+# slice_ctrl through OpenROAD-flow-scripts into build/flow. Sign-off runs
+# the same script as its flow bench.
+FLOW_GDS := build/flow/results/sky130hd/slice_ctrl/base/6_final.gds
+
+flow:
+	flow/flow.sh
+
+# The committed picture of the routed logic is made from the flow's GDS.
+flow-png: $(FLOW_GDS) layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/slice_ctrl_layout.png -rd width=640
+
+$(FLOW_GDS):
+	flow/flow.sh
+
 # ---------------------------------------------------------------- sign-off
 # Every configuration in signoff/ is run whole; SIGNOFF OPEN exits 0 and
 # lists what stands in signoff/pending.
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py
+FLOW_TESTS      := tests/flow/test_reports.py
 
 build: netlists build/netlist/channel.spice build/slice_ctrl.vvp layout
 
@@ -82,6 +98,8 @@ test: build
 	@status=0; \
 	echo "== sweep script tests"; \
 	python3 -m unittest $(SWEEP_TESTS) || status=1; \
+	echo "== flow report tests"; \
+	python3 -m unittest $(FLOW_TESTS) || status=1; \
 	for config in $(SIGNOFF_CONFIGS); do \
 	    echo "== signoff run $$config"; \
 	    signoff run $$config || status=1; \

@@ -749,3 +749,46 @@ resistor RFB out instead of drv, so the buffer senses the bus behind its
 signoff sim on the patched copy). The drawn sampler keeps its own planted
 fault, the missing shield between the cx and cy straps.
 
+9. Logic flow
+=============
+
+The notes below come from runs of flow/flow.sh (doc/flow.rst), which times
+the routed slice_ctrl at ss_100C_1v60 and ff_n40C_1v95 with 5 % derates.
+
+9.1 Pulse budget missed by 0.9 ns at the slow corner
+----------------------------------------------------
+
+The first constraints held every ctl bit within 2 ns of its clock pin, which
+is less than the least clk_late offset. At ss_100C_1v60 the sample pulses
+and mux controls took 2.70 ns from the clk pin (1.02 ns of clock tree,
+1.21 ns from clock to output of dfstp_1, then the AND gate and the port
+buffer), and the routed block ended at -0.90 ns of setup slack. One bound
+for every corner compares slow logic with the offset of the fast corner,
+where the same bits settle in about 1 ns. The constraints now hold a window
+instead: a pulse that falls on clk settles within 3.0 ns of the clk pin, and
+no bit that moves on clk_late changes within 0.5 ns of the clk_late pin.
+The least offset of 2.5 ns then keeps the two apart at any pair of corners,
+and the routed block closes at 0.15 ns of setup and 0.17 ns of hold slack.
+
+9.2 Flow over its CPU time
+--------------------------
+
+The first complete run took 538 s of CPU time. Pin access ran twice (in
+global and in detailed routing) at 112 and 117 s, and detailed routing
+needed four passes for 183 s more. A profile of pin access showed glibc's
+malloc and free in about half of the samples. The script now preloads
+jemalloc, which alone cut pin access from 109 to 59 s on one thread. A
+placement density of 0.45 and free sites beside every cell (two in global
+and one in detailed placement) brought pin access to 29 and 36 s and the
+four routing passes to 100 s. The whole flow now takes 5.4 to 6.2 CPU
+minutes, depending on the load of the machine.
+
+9.3 Least clk_late offset below the planned 3 ns
+------------------------------------------------
+
+The plan gives clock_delay 3 to 10 ns over corners. Timed from Liberty with
+the MIM loads lumped on its taps (flow/clock_delay.tcl), the chain gives
+2.84 ns at ff_n40C_1v95 with 130 fF a tap, and 2.65 ns with the MIM at 0.89
+of nominal. The flow therefore times clk_late 2.5 ns after clk. The chain
+itself was not changed, and its transistor-level delay has not been
+simulated.

@@ -1,7 +1,7 @@
 # ============================================================================
-# render.py                    channel layout picture for the datasheet
+# render.py                    layout picture for the datasheet
 # ============================================================================
-# klayout -zz -r layout/render.py -rd gds=... -rd lyp=... -rd png=...
+# klayout -zz -r layout/render.py -rd gds=... -rd lyp=... -rd png=... [-rd width=...]
 
 import klayout.db as db
 import klayout.lay as lay
@@ -17,6 +17,6 @@ view.zoom_fit()
 
 # The picture keeps the cell's aspect ratio
 box = view.cellview(0).layout().top_cell().dbbox()
-width = 1600
+width = int(globals().get("width", 1600))
 height = max(120, int(width * box.height() / box.width()) + 20)
 view.save_image(png, width, height)

@@ -1,0 +1,7 @@
+# ============================================================================
+# padding.tcl                  keep a site free beside each tie cell
+# ============================================================================
+
+# conb_1 beside some cells breaks npc.2, so it gets one free site on either
+# side before every legalisation.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -126,6 +126,11 @@ configurations are in `sweeps/`, and their results are recorded in
 and `make drc`, `make lvs` and `make pex` run those checks of
 signoff/channel.toml alone. `make layout-png` redraws doc/channel_layout.png.
 
+`make flow` takes slice_ctrl through OpenROAD-flow-scripts (`$FLOW_HOME`,
+sky130hd) into build/flow and prints its worst slacks and violations, as the
+flow bench of signoff/slice.toml does (`doc/flow.rst`). `make flow-png`
+redraws doc/slice_ctrl_layout.png from its GDS.
+
 `make typ CODES="0 255 128 37"` drives the given codes on the first line, and
 the same codes turned by one and by two channels on the next two lines.
 `make test` is the command that CI runs (`.ci/run`).
@@ -137,8 +142,9 @@ each figure to the specification, and prints the open items of
 SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 Other tools: ngspice 45 (with XSPICE d_cosim and its Icarus bridge), xschem,
-Icarus Verilog 13, Magic 8.3, netgen, KLayout, and the sky130A PDK under
-`$PDK_ROOT`.
+Icarus Verilog 13, Magic 8.3, netgen, KLayout, Yosys with read_slang,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Debian's time and
+libjemalloc2, and the sky130A PDK under `$PDK_ROOT`.
 
 ## Files
 
@@ -148,8 +154,10 @@ Icarus Verilog 13, Magic 8.3, netgen, KLayout, and the sky130A PDK under
 | spice/ | rdac, channel and slice subcircuits above the leaves, and the column ladder |
 | layout/ | the Magic script that draws the channel, its extraction script and the KLayout script that draws doc/channel_layout.png |
 | rtl/ | slice_ctrl, the control and calibration logic |
+| flow/ | the OpenROAD flow script for slice_ctrl, its settings, constraints and report readers |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | sweeps/ | corner, crossed-corner, mismatch and cold-to-hot configurations that CI does not run, and the scripts that run and tabulate them |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
-| doc/ | design review, design notes, sweep records and the channel layout picture |
+| tests/flow/, tests/cases/flow/ | tests of the flow report readers and the reports they read |
+| doc/ | design review, design notes, sweep records, the logic flow and the layout pictures |
