@@ -566,6 +566,24 @@ mismatch seeds on the extracted channel, every final trim code was the same
 as with four clocks a bit (22, 20, 33, 49 and 28, 40, 34, 38), and the
 deviation and output error moved by at most 0.007 mV.
 
+4.5 CI over its CPU time on a slower machine
+-------------------------------------------
+
+The clean-clone run of .ci/run at commit 7f36a8b took 217 CPU minutes and
+31.5 minutes of wall time, against 135 CPU minutes at 3380e09. One slice run
+at ss_3v0_m40c without mismatch, alone on the idle machine, took 24.4 CPU
+minutes at 7f36a8b (signoff sim), against 13.3 minutes at da85963 on the
+machine of the earlier runs, and printed the same output error (1.331 mV),
+so the deck is unchanged and this machine runs it about 1.8 times slower.
+The seven slice runs of sign-off then take about 171 CPU minutes alone. The
+parts added since 3380e09 take about 19 minutes here: the model bench about
+2.1 minutes at each corner and again for its planted fault (12.6 in all), the
+flow 6.2 and the logic bench and its fault under a minute. No fix has been
+made. A shorter calibration would shorten every slice run, but one clock of
+settling a trim bit leaves the ladder's slow mode in the decision (design
+note 7.3 gives 87 ns for it), so that change needs its own runs. The figure
+stands in signoff/pending as ci_cpu_time.
+
 5. Crossed corners
 ==================
 
