@@ -202,8 +202,9 @@ model-mc: build
 
 # ---------------------------------------------------------------- datasheet
 # make datasheet writes doc/datasheet.md and its plots from the last signoff
-# run of the slice, which make test leaves in build/signoff/slice. Its plots
-# need matplotlib, which goes into a virtual environment under build/.
+# run of the slice, which make test leaves in build/signoff/slice, and names
+# the commit of the checkout that holds the run. Its plots need matplotlib,
+# which goes into a virtual environment under build/.
 DATASHEET_RUN ?= build/signoff/slice
 PLOT_PYTHON   := build/venv/bin/python
 
@@ -212,4 +213,4 @@ $(PLOT_PYTHON):
 	build/venv/bin/pip install --quiet matplotlib
 
 datasheet: $(PLOT_PYTHON)
-	$(PLOT_PYTHON) doc/datasheet.py $(DATASHEET_RUN) --commit "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . ':!doc' || echo '-modified')"
+	$(PLOT_PYTHON) doc/datasheet.py $(DATASHEET_RUN) --commit "$$(git -C $(DATASHEET_RUN) rev-parse --short HEAD)$$(git -C $(DATASHEET_RUN) diff --quiet HEAD -- || echo '-modified')"
