@@ -99,7 +99,7 @@ vk33 k33 0 {l3c3}
 * doubles the run.  xtrtol keeps SPICE's 7, and chgtol is lowered so that the
 * femtocoulomb charges of the sampling switches still bound the time step.
 * The far-end errors then stay within 0.12 mV of a run at trtol 1.
-.options klu xtrtol=7 chgtol=1e-15
+.options klu xtrtol=7 chgtol=3e-15
 .control
 tran 10n 39.2u
 let half = 0.5*vecmax(v(vddl))

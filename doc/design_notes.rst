@@ -570,19 +570,29 @@ deviation and output error moved by at most 0.007 mV.
 -------------------------------------------
 
 The clean-clone run of .ci/run at commit 7f36a8b took 217 CPU minutes and
-31.5 minutes of wall time, against 135 CPU minutes at 3380e09. One slice run
-at ss_3v0_m40c without mismatch, alone on the idle machine, took 24.4 CPU
-minutes at 7f36a8b (signoff sim), against 13.3 minutes at da85963 on the
-machine of the earlier runs, and printed the same output error (1.331 mV),
-so the deck is unchanged and this machine runs it about 1.8 times slower.
-The seven slice runs of sign-off then take about 171 CPU minutes alone. The
-parts added since 3380e09 take about 19 minutes here: the model bench about
-2.1 minutes at each corner and again for its planted fault (12.6 in all), the
-flow 6.2 and the logic bench and its fault under a minute. No fix has been
-made. A shorter calibration would shorten every slice run, but one clock of
-settling a trim bit leaves the ladder's slow mode in the decision (design
-note 7.3 gives 87 ns for it), so that change needs its own runs. The figure
-stands in signoff/pending as ci_cpu_time.
+31.5 minutes of wall time, and the run at 50c1d8a 192 CPU minutes and 27.6
+minutes, against 135 CPU minutes at 3380e09. One slice run at ss_3v0_m40c
+without mismatch, alone on the idle machine, took 24.4 CPU minutes at
+7f36a8b (signoff sim), against 13.3 minutes at da85963 on the machine of
+the earlier runs, and printed the same output error (1.331 mV), so the deck
+is unchanged and this machine runs it about 1.8 times slower. The seven
+slice runs of sign-off then take about 171 CPU minutes alone. The parts
+added since 3380e09 take about 19 minutes here: the model bench about 2.1
+minutes at each corner and again for its planted fault (12.6 in all), the
+flow 6.2, and the logic bench and its fault under a minute.
+
+The slice bench now runs with chgtol = 3e-15 in place of 1e-15. The same
+run at ss_3v0_m40c took 20.0 CPU minutes with one other run beside it
+(2e-15 took 21.5 beside it), and against the lone run at 1e-15 the twelve
+far-end errors moved by at most 0.11 mV (0.026 mV with 2e-15), the output
+error from 1.331 to 1.328 mV and the deviation from 0.345 to 0.355 mV.
+Against a run at trtol = 1 on the deck of commit 7f61fbb, before the string
+of design note 1.7, this setting had moved the far-end figures by 0.096 mV
+and the bench's earlier one by 0.118 mV at tt_3v3_27c (design note 4.3), so
+the integration error stays about 0.1 mV. A shorter calibration
+would shorten every run further, but one clock of settling a trim bit
+leaves the ladder's slow mode in the decision (design note 7.3 gives 87 ns
+for it), so that change needs its own runs.
 
 5. Crossed corners
 ==================

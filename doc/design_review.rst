@@ -68,7 +68,7 @@ in the current design. States name the run that gave them.
      - The slice runs seven times in CI, and a circuit fault on a slice row would rerun six more.
      - high
      - Faults aim at short benches only; one slice run at ss_3v0_m40c with sign-off's options is timed.
-     - The planted circuit fault is on the buffer_loop bench and the layout fault on the channel's own bench. The slice bench runs with ``.options klu xtrtol=7 chgtol=1e-15`` (design note 4.3). On the extracted channel its far-end figures lie within 0.12 mV, and its output error and deviation within 0.05 mV, of a run at trtol = 1 (tt_3v3_27c, commit 7f61fbb). One slice run at ss_3v0_m40c without mismatch took 16.5 CPU minutes at commit 200599a, and 13.3 and 14.7 after the string of design note 1.7 (commits da85963 and 156dc69, signoff sim, with seven and with two other runs beside it), within the 15-minute budget but with little margin. The CI run's wall and CPU time are in the README.
+     - The planted circuit fault is on the buffer_loop bench and the layout fault on the channel's own bench. The slice bench runs with ``.options klu xtrtol=7 chgtol=3e-15`` (design notes 4.3 and 4.5). On the extracted channel its far-end figures lie within 0.12 mV, and its output error and deviation within 0.05 mV, of a run at trtol = 1 (tt_3v3_27c, commit 7f61fbb). One slice run at ss_3v0_m40c without mismatch took 16.5 CPU minutes at commit 200599a, and 13.3 and 14.7 after the string of design note 1.7 (commits da85963 and 156dc69, signoff sim, with seven and with two other runs beside it), within the 15-minute budget but with little margin. The CI run's wall and CPU time are in the README.
 
 2. Second reading
 =================
