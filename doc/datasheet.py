@@ -292,7 +292,13 @@ def markdown_table(head, rows):
 def write_datasheet(run, out, commit, verdict, head, rows, pending, mc_runs):
     table = markdown_table(head, [[r[h] for h in head] for r in rows])
     pending_rows = [l for l in pending if l.strip() and not l.startswith("#")]
-    pending_text = "\n".join(f"    {l.rstrip()}" for l in pending_rows) or "    (empty)"
+    if pending_rows:
+        pending_text = ("The pending list committed with this datasheet (signoff/pending) holds the\n"
+                        "following rows, which stand open:\n\n"
+                        + "\n".join(f"    {l.rstrip()}" for l in pending_rows))
+    else:
+        pending_text = ("The pending list committed with this datasheet (signoff/pending) holds no\n"
+                        "rows: every row of the specification is built and met in the run above.")
     text = f"""<!-- ========================================================================
      datasheet.md              lladrv slice datasheet
      ======================================================================== -->
@@ -390,9 +396,6 @@ ABBA islands.
 ![Channel layout](channel_layout.png)
 
 ## 9. Open items
-
-The pending list committed with this datasheet (signoff/pending) holds the
-following rows, which stand open:
 
 {pending_text}
 """

@@ -589,7 +589,10 @@ error from 1.331 to 1.328 mV and the deviation from 0.345 to 0.355 mV.
 Against a run at trtol = 1 on the deck of commit 7f61fbb, before the string
 of design note 1.7, this setting had moved the far-end figures by 0.096 mV
 and the bench's earlier one by 0.118 mV at tt_3v3_27c (design note 4.3), so
-the integration error stays about 0.1 mV. A shorter calibration
+the integration error stays about 0.1 mV. The clean-clone run of
+.ci/run at commit a437f47, with this setting, took 165.6 CPU minutes (164.3
+user and 1.2 system) and 23 minutes 57 seconds of wall time, within the 180
+minutes allowed, and met every row at every corner. A shorter calibration
 would shorten every run further, but one clock of settling a trim bit
 leaves the ladder's slow mode in the decision (design note 7.3 gives 87 ns
 for it), so that change needs its own runs.

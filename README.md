@@ -31,19 +31,23 @@ sky130_fd_sc_hd). The output range is 0.5 to 1.3 V, 3.125 mV a code.
 ## Results
 
 Table 1 gives the figures of one run of `.ci/run` (`make test`) on a clean
-clone of commit 3380e09: `signoff run signoff/slice.toml` ended in SIGNOFF
-OPEN, and `signoff run signoff/channel.toml` in SIGNOFF PASS. Each figure
-is the worst over the corners tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c, and
-over two fixed mismatch seeds where the row has samples. In every bench the
-channel (sampler, 2:1 mux and output amplifier) is the extracted layout,
-capacitance only, and every other block is the schematic.
+clone of commit a437f47: `signoff run signoff/slice.toml` ended in SIGNOFF
+PASS, and `signoff run signoff/channel.toml` in SIGNOFF PASS. Each
+figure is the worst over the corners tt_3v3_27c, ss_3v0_m40c and
+ff_3v6_105c, and over two fixed mismatch seeds where the row has samples.
+In every transistor bench the channel (sampler, 2:1 mux and output
+amplifier) is the extracted layout, capacitance only, and every other block
+is the schematic. The INL comes from the real-number model with each
+corner's block parameters, the logic rows from the RTL in Icarus, and the
+flow rows from the routed slice_ctrl. doc/datasheet.md is drawn from the
+same run.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 1.42 mV | tt_3v3_27c |
-| Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 2.31 mV | ff_3v6_105c, seed 1 |
-| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.41 mV | ff_3v6_105c, seed 1 |
-| Offset before trim (reported) | none | 16.5 mV | ss_3v0_m40c, seed 1 |
+| Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 1.46 mV | tt_3v3_27c |
+| Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 2.49 mV | ss_3v0_m40c, seed 1 |
+| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.32 mV | ff_3v6_105c, seed 1 |
+| Offset before trim (reported) | none | 16.5 mV | largest of the six samples |
 | Calibration time from reset release | at most 25 us | 18.1 us | every corner |
 | Analog supply current while driving lines | at most 0.7 mA | 0.569 mA | tt_3v3_27c, seed 2 |
 | Sampling error at codes 0, 64, 128, 192 and 255, previous line at the far end, and with the other capacitor moving | at most 1.5 mV | 0.42 mV | ss_3v0_m40c |
@@ -51,7 +55,13 @@ capacitance only, and every other block is the schematic.
 | Far-end settling, full-scale step | at most 2.5 us (stretch 2.0 us) | 0.70 us | ss_3v0_m40c |
 | Interpolating buffer phase margin | at least 45 deg | 61.8 deg | ff_3v6_105c |
 | Output amplifier phase margin | at least 45 deg | 81.1 deg | ff_3v6_105c |
-| INL from the model, model agreement, logic bench and reset, flow | see limits | not measured | not built yet |
+| INL over all 256 codes, model | at most 1 LSB | 0.273 LSB | ff_3v6_105c |
+| Model against transistors, settled far end at eight codes | at most 2 mV | 0.111 mV | ss_3v0_m40c |
+| Logic bench failures | 0 | 0 | RTL |
+| Unknown outputs after reset release (reset test) | 0 | 0 | RTL |
+| Setup slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.15 ns | routed slice_ctrl |
+| Hold slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.17 ns | routed slice_ctrl |
+| Routing, antenna and DRC violations | 0 | 0 | routed slice_ctrl |
 
 The project holds some figures of its own in the same run (Table 2).
 
@@ -61,16 +71,20 @@ The project holds some figures of its own in the same run (Table 2).
 | Largest single trim step (trim_step) | at most 1 mV | 0.89 mV | ff_3v6_105c |
 | Bus against its settled value as the sample switch opens (bus_settling) | at most 0.2 mV | 0.027 mV | ss_3v0_m40c |
 | Level-shifter pull-down over pull-up current (level_shifter_drive) | at least 2 | 3.09 | ss_3v0_m40c |
+| Model against transistors on out minus bus at trims 0, 32 and 63 (model_trim_agreement) | at most 1 mV | 0.071 mV | ss_3v0_m40c |
 
-The final trim codes of the six mismatch runs lie between 20 and 49, so no
-channel reached the end of the trim range. The string of 64 res_high_po
+In the mismatch runs of `make mc SEED=7 N=8` (doc/mc.rst, commit da85963)
+the final trim codes lie between 15 and 49, so no channel reached the end of
+the trim range. The string of 64 res_high_po
 units draws 14.3 uA from the references at ss_3v0_m40c (outside the supply
 row), and each end of the range loses about 0.7 mV across the benches' 50 Ohm
 reference sources, which sets the output error at codes 0 and 255 (design
-note 1.7). The planted faults were caught:
-the interpolating buffer sensing the bus behind its isolation resistor
-(buffer_phase_margin) and the missing shield between the cx and cy straps
-of the drawn channel (the channel's sampling_error).
+note 1.7). The four planted faults were caught: the interpolating buffer
+sensing the bus behind its isolation resistor (buffer_phase_margin), the
+missing shield between the cx and cy straps of the drawn channel (the
+channel's sampling_error), one string unit drawn at twice its length (the
+model's INL, read through the taps that the model bench extracts), and
+sample pulses that end on clk_late (the logic bench).
 
 The drawn channel passes on its own in signoff/channel.toml (Table 3):
 zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS
@@ -89,21 +103,23 @@ and with CX and CY tested in turn. Its layout is in doc/channel_layout.png.
 What is not met or not built is listed in `signoff/pending`, which
 `make test` prints. The corner sweeps, the crossings, the mismatch runs and
 the cold-to-hot trim run are recorded in doc/corners.rst, doc/mc.rst and
-doc/drift.rst.
+doc/drift.rst, the model in doc/model.rst, the logic bench in doc/logic.rst
+and the flow in doc/flow.rst.
 
 ### Simulation time
 
-The clean-clone run of `.ci/run` at commit 3380e09 took 20 min 13 s of
-wall time and 135 min 48 s of CPU time (user 135 min 13 s, system 35 s,
-from bash's `time`) on eight cores, with seven slice runs in parallel and
-one ngspice thread each. The run before it, at 156dc69, took 18 min 8 s
-and 122 min 20 s with the same figures. The slice bench runs with
-`.options klu xtrtol=7 chgtol=1e-15` (design note 4.3). One slice run at
-ss_3v0_m40c without mismatch took 13.3 CPU minutes at commit da85963 with
-seven other runs beside it and 14.7 minutes at 156dc69 with two, within the
-15 CPU minutes that the plan allows but with little margin, since the same
-deck varies by about 10 % from run to run. Without the options the bench
-took 30.9 CPU minutes on the first-cut circuit.
+The clean-clone run of `.ci/run` at commit a437f47 took 23 min 57 s of
+wall time and 165 min 35 s of CPU time (user 164 min 21 s, system 1 min
+14 s, from bash's `time`) on eight cores, with seven slice runs in parallel
+and one ngspice thread each. The slice bench runs with `.options klu
+xtrtol=7 chgtol=3e-15` (design notes 4.3 and 4.5). This machine runs the
+slice deck about 1.8 times slower than the one of the earlier runs: one
+slice run at ss_3v0_m40c without mismatch took 24.4 CPU minutes alone with
+chgtol = 1e-15, against 13.3 minutes at da85963 there, and 20.0 with
+3e-15. The run before the change of chgtol, at 50c1d8a, took 27 min 38 s and
+192 min 2 s, over the 180 CPU minutes allowed. The model bench takes about
+2.1 CPU minutes at each corner and again for its planted fault, and the flow
+6.2 (design note 4.5).
 
 ## Set-up and use
 
@@ -113,23 +129,38 @@ listed below:
 ```
 make typ                    # calibrate, then drive three lines at tt_3v3_27c
 make test                   # build everything, run signoff on every configuration
-make corners                # every bench at the locked and crossed corners
-make mc SEED=7 N=8          # mismatch samples of the slice and sampling benches
-make drift SEED=7           # trims found at -40 C, deviation read at 105 C
 ```
 
-`make corners`, `make mc` and `make drift` stay outside CI. Their
-configurations are in `sweeps/`, and their results are recorded in
-`doc/corners.rst`, `doc/mc.rst` and `doc/drift.rst`, failures included.
+The other targets are listed below. Those marked as outside CI record their
+results in doc/, failures included.
 
-`make layout` draws the channel into build/layout/channel.gds with Magic,
-and `make drc`, `make lvs` and `make pex` run those checks of
-signoff/channel.toml alone. `make layout-png` redraws doc/channel_layout.png.
+```
+make corners                # every bench at the locked and crossed corners (outside CI)
+make mc SEED=7 N=8          # mismatch samples of the slice and sampling benches (outside CI)
+make drift SEED=7           # trims found at -40 C, deviation read at 105 C (outside CI)
+make layout                 # draw and extract the channel with Magic
+make drc lvs pex            # those checks of signoff/channel.toml alone
+make layout-png             # redraw doc/channel_layout.png
+make model                  # the model bench at tt_3v3_27c, against the transistors
+make model-mc SEED=7 N=4    # the model's INL with mismatch (outside CI)
+make logic                  # the logic bench and the reset test
+make flow                   # slice_ctrl through the OpenROAD flow
+make flow-png               # redraw doc/slice_ctrl_layout.png
+make datasheet              # doc/datasheet.md and its plots from the last make test
+```
 
-`make flow` takes slice_ctrl through OpenROAD-flow-scripts (`$FLOW_HOME`,
-sky130hd) into build/flow and prints its worst slacks and violations, as the
-flow bench of signoff/slice.toml does (`doc/flow.rst`). `make flow-png`
-redraws doc/slice_ctrl_layout.png from its GDS.
+The configurations of the sweeps are in `sweeps/`, and their results in
+`doc/corners.rst`, `doc/mc.rst`, `doc/drift.rst` and `doc/model.rst`.
+`make model` prints the model's INL, its agreement with the transistors at
+eight codes and on the channel's offset at trims 0, 32 and 63, and copies
+the parameters of tt_3v3_27c to model/params (doc/model.rst). `make logic`
+runs the self-checking bench around the model and the Icarus reset test of
+slice_ctrl (doc/logic.rst). `make flow` takes slice_ctrl through
+OpenROAD-flow-scripts (`$FLOW_HOME`, sky130hd) into build/flow and prints
+its worst slacks and violations, as the flow bench of signoff/slice.toml
+does (`doc/flow.rst`). `make datasheet` reads build/signoff/slice, which
+`make test` leaves, and installs matplotlib into a virtual environment under
+build/ for its plots.
 
 `make typ CODES="0 255 128 37"` drives the given codes on the first line, and
 the same codes turned by one and by two channels on the next two lines.
@@ -144,7 +175,8 @@ SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 Other tools: ngspice 45 (with XSPICE d_cosim and its Icarus bridge), xschem,
 Icarus Verilog 13, Magic 8.3, netgen, KLayout, Yosys with read_slang,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Debian's time and
-libjemalloc2, and the sky130A PDK under `$PDK_ROOT`.
+libjemalloc2, and the sky130A PDK under `$PDK_ROOT`. `make datasheet` also
+needs Python's venv and matplotlib from PyPI.
 
 ## Files
 
@@ -154,10 +186,13 @@ libjemalloc2, and the sky130A PDK under `$PDK_ROOT`.
 | spice/ | rdac, channel and slice subcircuits above the leaves, and the column ladder |
 | layout/ | the Magic script that draws the channel, its extraction script and the KLayout script that draws doc/channel_layout.png |
 | rtl/ | slice_ctrl, the control and calibration logic |
+| model/ | the real-number SystemVerilog model, one module a block, and its parameters at tt_3v3_27c |
 | flow/ | the OpenROAD flow script for slice_ctrl, its settings, constraints and report readers |
-| benches/ | ngspice decks that signoff runs |
+| benches/ | ngspice decks that signoff runs, the model bench and its decks, and the SystemVerilog logic benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | sweeps/ | corner, crossed-corner, mismatch and cold-to-hot configurations that CI does not run, and the scripts that run and tabulate them |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | tests/flow/, tests/cases/flow/ | tests of the flow report readers and the reports they read |
-| doc/ | design review, design notes, sweep records, the logic flow and the layout pictures |
+| tests/model/, tests/cases/model/ | tests of the model bench's measurements and parameter files |
+| tests/datasheet/ | tests of the datasheet generator's readers |
+| doc/ | datasheet and its generator and plots, design review, design notes, sweep records, the model, logic bench and flow, and the layout pictures |
