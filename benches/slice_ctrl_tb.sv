@@ -585,6 +585,15 @@ module slice_ctrl_tb;
                         case_converts[current_case], case_drives[current_case]));
     endtask
 
+    // One bad line, then three complete lines that must come out right
+    task automatic bad_line(input int which, input int stb_mode, input int bytes);
+        current_case = which;
+        line(stb_mode, bytes, random_codes(), -1);
+        recovery_from = lines;
+        normal_lines(3);
+        check_recovery();
+    endtask
+
     // ------------------------------------------------------------------------
     // Sequence
     // ------------------------------------------------------------------------
@@ -625,35 +634,11 @@ module slice_ctrl_tb;
         normal_lines(1);
 
         // Bad input, each followed by complete lines
-        current_case = CASE_SHORT;
-        line(STB_SINGLE, 2, random_codes(), -1);
-        recovery_from = lines;
-        normal_lines(3);
-        check_recovery();
-
-        current_case = CASE_EXTRA;
-        line(STB_SINGLE, 6, random_codes(), -1);
-        recovery_from = lines;
-        normal_lines(3);
-        check_recovery();
-
-        current_case = CASE_MISSING;
-        line(STB_NONE, 4, random_codes(), -1);
-        recovery_from = lines;
-        normal_lines(3);
-        check_recovery();
-
-        current_case = CASE_DOUBLED;
-        line(STB_DOUBLED, 4, random_codes(), -1);
-        recovery_from = lines;
-        normal_lines(3);
-        check_recovery();
-
-        current_case = CASE_LONG;
-        line(STB_LONG, 4, random_codes(), -1);
-        recovery_from = lines;
-        normal_lines(3);
-        check_recovery();
+        bad_line(CASE_SHORT, STB_SINGLE, 2);
+        bad_line(CASE_EXTRA, STB_SINGLE, 6);
+        bad_line(CASE_MISSING, STB_NONE, 4);
+        bad_line(CASE_DOUBLED, STB_DOUBLED, 4);
+        bad_line(CASE_LONG, STB_LONG, 4);
 
         // Reset in the second slot of a line, then a new calibration
         current_case = CASE_RESET_LINE;
