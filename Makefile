@@ -49,11 +49,14 @@ build/layout/channel.gds: layout/channel.tcl
 	@test -s $@
 
 # The flattened extraction merges equal parallel units, and sign-off
-# simulates it in place of its own unmerged one.
-build/layout/channel_extracted.spice: build/layout/channel.gds layout/extract.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log 2>&1
-	@grep -q '^extracted: ' build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
-	sed 's/\bchannel_flat\b/channel/' build/layout/channel_flat.spice >$@
+# simulates it in place of its own unmerged one. ext2spice writes the
+# capacitors in a different order on every run, so the elements are sorted
+# to give the same netlist, and the same simulation, from every build.
+build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl layout/sort_netlist.py
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/$*_extract.log 2>&1
+	@grep -q '^extracted: ' build/layout/$*_extract.log || { tail -20 build/layout/$*_extract.log; exit 1; }
+	sed 's/\b$*_flat\b/$*/' build/layout/$*_flat.spice >build/layout/$*_named.spice
+	python3 layout/sort_netlist.py build/layout/$*_named.spice $@
 
 # The committed picture of the channel is made from the layout by KLayout.
 KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
@@ -95,7 +98,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py
 SCRIPT_TESTS    := $(SWEEP_TESTS) tests/model/test_model_measure.py tests/model/test_model_params.py \
-                   tests/datasheet/test_datasheet.py
+                   tests/datasheet/test_datasheet.py tests/layout/test_sort_netlist.py
 FLOW_TESTS      := tests/flow/test_reports.py
 
 build: netlists build/netlist/channel.spice build/slice_ctrl.vvp layout

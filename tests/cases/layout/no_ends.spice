@@ -1,0 +1,2 @@
+.subckt pair a b vss
+C0 a vss 1f

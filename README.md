@@ -184,7 +184,7 @@ needs Python's venv and matplotlib from PyPI.
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each |
 | spice/ | rdac, channel and slice subcircuits above the leaves, and the column ladder |
-| layout/ | the Magic script that draws the channel, its extraction script and the KLayout script that draws doc/channel_layout.png |
+| layout/ | the Magic script that draws the channel, its extraction script, the script that puts the extracted netlist in a fixed order, and the KLayout script that draws doc/channel_layout.png |
 | rtl/ | slice_ctrl, the control and calibration logic |
 | model/ | the real-number SystemVerilog model, one module a block, and its parameters at tt_3v3_27c |
 | flow/ | the OpenROAD flow script for slice_ctrl, its settings, constraints and report readers |
@@ -195,4 +195,5 @@ needs Python's venv and matplotlib from PyPI.
 | tests/flow/, tests/cases/flow/ | tests of the flow report readers and the reports they read |
 | tests/model/, tests/cases/model/ | tests of the model bench's measurements and parameter files |
 | tests/datasheet/ | tests of the datasheet generator's readers |
+| tests/layout/, tests/cases/layout/ | tests of the extracted netlist's fixed order and the netlists they read |
 | doc/ | datasheet and its generator and plots, design review, design notes, sweep records, the model, logic bench and flow, and the layout pictures |
