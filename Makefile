@@ -118,6 +118,8 @@ test: build
 
 # make typ drives CODES on line 1, then the same codes turned by one
 # channel on line 2 and by two on line 3, at CORNER without mismatch.
+# Channels 0 and 3 of line 3 then hold the third and second codes, and the
+# bench prints first_slot_bus_mv only where the two are equal.
 code = $(word $(1),$(CODES))
 TYP_AT = $(foreach line,1 2 3,$(foreach ch,0 1 2 3,--at l$(line)c$(ch)=$(call code,$(shell echo $$(( ($(line) + $(ch) - 1) % 4 + 1 ))))))
 

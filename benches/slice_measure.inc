@@ -187,35 +187,43 @@ end
 * of the second, the only step of the run onto the string's mid-scale taps.
 * The bus is read 2 ns before the gate of channel 0's sample switch (sx0
 * or sy0) falls through 90 % of vdda, and again 2 ns before the gate of
-* channel 3 does at the end of slot 4 of the same code.  The reads must
-* come before the fall, since the kick of a falling gate differs from one
-* channel to the next under mismatch by a few millivolts.
-let gate_edge = 0.9*vecmax(v(vdda))
-let t_open = 1
-let t_late = 1
-foreach node 19 23 22 26
-  let fall$node = 1
-  meas tran fall$node when v(xdut.h$node)=$&gate_edge fall=1 td=29.45e-6
-end
-foreach node 19 23
-  if fall$node < t_open
-    let t_open = fall$node
-  end
-end
-foreach node 22 26
-  if fall$node < t_late
-    let t_late = fall$node
-  end
-end
-if t_open lt 1 and t_late lt 1
-  let t_open = t_open - 2e-9
-  let t_late = t_late - 2e-9
-  meas tran bus_open find v(xdut.bus) at=$&t_open
-  meas tran bus_late find v(xdut.bus) at=$&t_late
-  let first_slot = 1000*(bus_open - bus_late)
-  echo "first_slot_bus_mv = $&first_slot"
+* channel 3 does at the end of slot 4.  The reads must come before the
+* fall, since the kick of a falling gate differs from one channel to the
+* next under mismatch by a few millivolts.  The two reads compare only
+* where channels 0 and 3 hold the same code in that line, so other codes
+* (make typ) give no figure rather than the step between two codes.
+let first_code = codes[8]
+let last_code = codes[11]
+if first_code ne last_code
+  echo "channels 0 and 3 hold codes $&first_code and $&last_code in the third line, so there is no first-slot figure"
 else
-  echo "channel 0 or channel 3 never opened its sample switch in the third line"
+  let gate_edge = 0.9*vecmax(v(vdda))
+  let t_open = 1
+  let t_late = 1
+  foreach node 19 23 22 26
+    let fall$node = 1
+    meas tran fall$node when v(xdut.h$node)=$&gate_edge fall=1 td=29.45e-6
+  end
+  foreach node 19 23
+    if fall$node < t_open
+      let t_open = fall$node
+    end
+  end
+  foreach node 22 26
+    if fall$node < t_late
+      let t_late = fall$node
+    end
+  end
+  if t_open lt 1 and t_late lt 1
+    let t_open = t_open - 2e-9
+    let t_late = t_late - 2e-9
+    meas tran bus_open find v(xdut.bus) at=$&t_open
+    meas tran bus_late find v(xdut.bus) at=$&t_late
+    let first_slot = 1000*(bus_open - bus_late)
+    echo "first_slot_bus_mv = $&first_slot"
+  else
+    echo "channel 0 or channel 3 never opened its sample switch in the third line"
+  end
 end
 
 * supply current over the three driven lines

@@ -164,6 +164,9 @@ build/ for its plots.
 
 `make typ CODES="0 255 128 37"` drives the given codes on the first line, and
 the same codes turned by one and by two channels on the next two lines.
+The deviation is printed only where a code of 0, 128 or 255 reaches all four
+channels, and first_slot_bus_mv only where channels 0 and 3 hold the same
+code on the third line (the second and third codes of CODES are equal).
 `make test` is the command that CI runs (`.ci/run`).
 
 The project needs `signoff`, the sign-off command installed on this machine
