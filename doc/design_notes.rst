@@ -567,7 +567,7 @@ as with four clocks a bit (22, 20, 33, 49 and 28, 40, 34, 38), and the
 deviation and output error moved by at most 0.007 mV.
 
 4.5 CI over its CPU time on a slower machine
--------------------------------------------
+--------------------------------------------
 
 The clean-clone run of .ci/run at commit 7f36a8b took 217 CPU minutes and
 31.5 minutes of wall time, and the run at 50c1d8a 192 CPU minutes and 27.6
@@ -780,9 +780,43 @@ resistor RFB out instead of drv, so the buffer senses the bus behind its
 signoff sim on the patched copy). The drawn sampler keeps its own planted
 fault, the missing shield between the cx and cy straps.
 
+6.8 Figures that moved from one build to the next
+-------------------------------------------------
+
+Magic's ext2spice wrote the channel's 347 coupling capacitors in a different
+order, and under different names, on every run, while the devices and the
+capacitor values stayed the same. ngspice's solution depends on the order of
+the elements within its tolerances, so every fresh build moved the figures
+slightly, while a rerun in one build repeated them exactly. The model bench
+at ff_3v6_105c on two clean clones of commit eea9bf1 (extracted channel)
+printed inl_lsb 0.2624 and 0.2728, agreement_mv 0.0318 and 0.0329, and
+trim_agreement_mv 0.0280 and 0.0276. Its static block run (taps and
+offsets) was the same in both, and its dynamic run moved the pedestals,
+share ratios and hand-over terms by up to 21 uV. The second clone, given the
+first clone's extracted netlist, printed the first clone's figures exactly.
+
+The slice deck was checked on a 3 us window at ff_3v6_105c (reset release
+and the start of calibration, with slice_ctrl in Icarus through d_cosim,
+no mismatch). A rerun and a run with two more saved vectors gave the same
+waveforms to the last printed digit and the same 8,273 iterations, while the
+same deck with Magic's order of one earlier build took 8,275 iterations and
+other time points. Neither the co-simulation nor the saved vectors adds any
+spread, so the element order was the only source found. The two slice runs
+of note 4.3 that differed by 0.125 mV were not repeated on one extraction.
+
+The extraction rule now puts the elements of every .subckt in a fixed order
+(layout/sort_netlist.py): sorted by their text after the name, devices
+ahead of capacitors, with Magic's names numbered again in that order. Three
+fresh ``make layout`` runs give byte-identical netlists, and the model bench
+on two clean clones of commit 12cb2c5 printed the same figures and wrote the
+same waveforms (inl_lsb 0.2685, agreement_mv 0.0311 and trim_agreement_mv
+0.0258 at ff_3v6_105c). The spread between element orders, about 0.01 LSB
+of INL and 20 uV of pedestal, remains part of the numerical error of these
+figures. A fixed order makes a figure repeatable, not more accurate.
+
 
 7. Model
-=
+========
 
 7.1 DC sweep that needed gmin stepping at every point
 -----------------------------------------------------
@@ -828,7 +862,7 @@ amplifier's and buffer's targets at every solver step. The file is now read
 once into the package, and the offset terms are evaluated again only when
 their inputs move. The bench's two model runs fell from 26 s to 12 s of CPU
 time at tt_3v3_27c, and the outputs of the 256 lines stayed within 1 nV.
-=======
+
 8. Logic flow
 =============
 
