@@ -142,3 +142,49 @@ findings that bear on the channel and the CI budget, with their state.
      - medium
      - BAAB islands of the input pair, each in its own well on its own source with its own tap, dummies in the end islands, and ABBA cascodes.
      - LVS of the drawn channel in signoff/channel.toml matches the schematic (47 devices, 26 ports).
+
+4. Review of the work beyond the specification
+==============================================
+
+The plan for the work beyond the specification was reviewed against the
+signed-off design and its figures before any of it was built. It takes
+three steps in turn: the channel at a quarter of the current and area
+(class-AB output stage and a channel drawn to a 60 um pitch), then the DAC,
+interpolating buffer and comparator drawn, then standby, blanking
+recalibration and trim load. The table gives the findings, each with the
+test or run that will cover it and its state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and state
+   * - E1
+     - The clean-clone CI run took 165.6 CPU minutes, about 136 of them in the seven slice runs. Slice runs grown to 25 minutes give 7 x 25 + 30 = 205 minutes, and a standby bench that calibrates the slice at three corners adds about 24, against 180. Seven slice runs and three standby runs on 8 cores need two waves, 35 to 40 minutes of wall time.
+     - high
+     - One slice run at ss_3v0_m40c stays within 20 CPU minutes with the new extractions and is timed once before they are listed. Every new bench stays within 4 CPU minutes a corner, and the standby bench starts from trim_load instead of a calibration.
+     - A timed slice run at ss_3v0_m40c, and the clean-clone CI run's wall and CPU time in the README, after each step. Not yet run for the new channel. The last record is the clean-clone run of .ci/run at commit a437f47, before any of this work: 165.6 CPU minutes and 23 minutes 57 seconds of wall time.
+   * - E2
+     - Once rdac and interp_buffer are simulated from their extractions, the planted faults buffer_sense_point (xschem/interp_buffer.sch) and string_unit_length (xschem/rstring.sch) reach no bench. The phase margin stays at 61.8 degrees and the INL at 0.273 LSB, and the faults check fails. LVS does not compare resistor bodies, so it cannot catch the string fault either.
+     - high
+     - The string fault moves into the rdac layout script (a unit drawn at twice its length, read by the model's INL through the extracted taps). The buffer fault moves into a block that stays a schematic, or into both the buffer's schematic and its layout script.
+     - The faults check of each configuration that lists a drawn block, in the same landing as that block. This belongs to the step that draws the DAC, the buffer and the comparator, which has not started. Both faults still patch simulated schematics and were caught in the clean-clone run at commit a437f47.
+   * - E3
+     - recal seen at the stb of blanking line B1 runs from clock 0 to clock 88 (clock 13 of B4). The first active line A1 is driven from codes converted in B4's slots, which belong to the search, and A1's bytes, written in B3, are dropped, so every column shows code 128 in A1 of every frame that recalibrates.
+     - high
+     - Five lines of blanking: four for the search and one in which A1's codes are converted. Bytes are accepted again from the end of the search, and ready rises at the stb of the first active line.
+     - A case of the logic bench with recal that checks the fifth blanking line and the first two active lines code by code, on the model. This belongs to the step that adds standby, recalibration and trim load, which has not started.
+   * - E4
+     - Every bench feeds ibias as 10 uA from vdda. With pd high the mirrors are off but the source still draws 10 uA, and with the pin left open ngspice drives it far above vdda and the run fails. Standby current is then at least 10 uA against 1 uA.
+     - medium
+     - The external references (ibias and the string's ends) are the system's to turn off in standby and lie outside the row, as the string already does. The bias block clamps its ibias pin to vss while pd is high.
+     - The standby bench, with its ibias source following sleep and the pin's voltage printed. This belongs to the step that adds standby, recalibration and trim load, which has not started.
+   * - E5
+     - In a line every channel samples the same capacitor, so channel k's held CY faces channel k+1's sampling CX across the pitch boundary: about 0.9 fF a facing unit edge, 3.7 fF for an inner channel. A neighbour stepping 0.8 V moves the held capacitor by 0.67 mV at ff_3v6_105c, against 0.2 mV in the budget. channel.toml extracts one channel and slice.spice places four separate extractions, so no bench holds this coupling.
+     - medium
+     - A vss guard along both outer edges of the capacitor array inside the pitch. The channel's configuration extracts two abutted channels as one cell, and its bench steps the neighbour full scale while the tested capacitor holds.
+     - The row of that bench on the extracted pair, at every corner. Not yet run, because the channel is being drawn again. The pair goes through the same extraction rule as the channel, which writes its elements in a fixed order (design note 6.8).
