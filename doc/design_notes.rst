@@ -810,7 +810,12 @@ ahead of capacitors, with Magic's names numbered again in that order. Three
 fresh ``make layout`` runs give byte-identical netlists, and the model bench
 on two clean clones of commit 12cb2c5 printed the same figures and wrote the
 same waveforms (inl_lsb 0.2685, agreement_mv 0.0311 and trim_agreement_mv
-0.0258 at ff_3v6_105c). The spread between element orders, about 0.01 LSB
+0.0258 at ff_3v6_105c). Two clean clones of commit 6fa2330 ran the slice
+bench at ff_3v6_105c without mismatch (signoff sim, extracted channel) and
+wrote identical logs: output_error_mv 1.851, deviation_mv 0.881,
+first_slot_bus_mv 0.003 and trim codes 31, 32, 32 and 32, in 14.5 and 14.8
+CPU minutes with the two runs side by side. The spread between element
+orders, about 0.01 LSB
 of INL and 20 uV of pedestal, remains part of the numerical error of these
 figures. A fixed order makes a figure repeatable, not more accurate.
 
