@@ -815,9 +815,9 @@ bench at ff_3v6_105c without mismatch (signoff sim, extracted channel) and
 wrote identical logs: output_error_mv 1.851, deviation_mv 0.881,
 first_slot_bus_mv 0.003 and trim codes 31, 32, 32 and 32, in 14.5 and 14.8
 CPU minutes with the two runs side by side. The spread between element
-orders, about 0.01 LSB
-of INL and 20 uV of pedestal, remains part of the numerical error of these
-figures. A fixed order makes a figure repeatable, not more accurate.
+orders, about 0.01 LSB of INL and 20 uV of pedestal, remains part of the
+numerical error of these figures. A fixed order makes a figure repeatable,
+not more accurate.
 
 
 7. Model
