@@ -785,7 +785,9 @@ fault, the missing shield between the cx and cy straps.
 
 Magic's ext2spice wrote the channel's 347 coupling capacitors in a different
 order, and under different names, on every run, while the devices and the
-capacitor values stayed the same. ngspice's solution depends on the order of
+capacitor values stayed the same. With address-space randomisation turned
+off (setarch -R) Magic wrote the same order twice, so the order follows the
+addresses of its own data. ngspice's solution depends on the order of
 the elements within its tolerances, so every fresh build moved the figures
 slightly, while a rerun in one build repeated them exactly. The model bench
 at ff_3v6_105c on two clean clones of commit eea9bf1 (extracted channel)
