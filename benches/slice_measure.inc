@@ -3,67 +3,69 @@
 * ============================================================================
 
 * ---------------------------------------------------------------- logic edge
-* Kit buffers on vddl give every control a real edge into the level shifters.
-xb0 d0 0 0 vddl vddl c0 sky130_fd_sc_hd__buf_1
-xb1 d1 0 0 vddl vddl c1 sky130_fd_sc_hd__buf_1
-xb2 d2 0 0 vddl vddl c2 sky130_fd_sc_hd__buf_1
-xb3 d3 0 0 vddl vddl c3 sky130_fd_sc_hd__buf_1
-xb4 d4 0 0 vddl vddl c4 sky130_fd_sc_hd__buf_1
-xb5 d5 0 0 vddl vddl c5 sky130_fd_sc_hd__buf_1
-xb6 d6 0 0 vddl vddl c6 sky130_fd_sc_hd__buf_1
-xb7 d7 0 0 vddl vddl c7 sky130_fd_sc_hd__buf_1
-xb8 d8 0 0 vddl vddl c8 sky130_fd_sc_hd__buf_1
-xb9 d9 0 0 vddl vddl c9 sky130_fd_sc_hd__buf_1
-xb10 d10 0 0 vddl vddl c10 sky130_fd_sc_hd__buf_1
-xb11 d11 0 0 vddl vddl c11 sky130_fd_sc_hd__buf_1
-xb12 d12 0 0 vddl vddl c12 sky130_fd_sc_hd__buf_1
-xb13 d13 0 0 vddl vddl c13 sky130_fd_sc_hd__buf_1
-xb14 d14 0 0 vddl vddl c14 sky130_fd_sc_hd__buf_1
-xb15 d15 0 0 vddl vddl c15 sky130_fd_sc_hd__buf_1
-xb16 d16 0 0 vddl vddl c16 sky130_fd_sc_hd__buf_1
-xb17 d17 0 0 vddl vddl c17 sky130_fd_sc_hd__buf_1
-xb18 d18 0 0 vddl vddl c18 sky130_fd_sc_hd__buf_1
-xb19 d19 0 0 vddl vddl c19 sky130_fd_sc_hd__buf_1
-xb20 d20 0 0 vddl vddl c20 sky130_fd_sc_hd__buf_1
-xb21 d21 0 0 vddl vddl c21 sky130_fd_sc_hd__buf_1
-xb22 d22 0 0 vddl vddl c22 sky130_fd_sc_hd__buf_1
-xb23 d23 0 0 vddl vddl c23 sky130_fd_sc_hd__buf_1
-xb24 d24 0 0 vddl vddl c24 sky130_fd_sc_hd__buf_1
-xb25 d25 0 0 vddl vddl c25 sky130_fd_sc_hd__buf_1
-xb26 d26 0 0 vddl vddl c26 sky130_fd_sc_hd__buf_1
-xb27 d27 0 0 vddl vddl c27 sky130_fd_sc_hd__buf_1
-xb28 d28 0 0 vddl vddl c28 sky130_fd_sc_hd__buf_1
-xb29 d29 0 0 vddl vddl c29 sky130_fd_sc_hd__buf_1
-xb30 d30 0 0 vddl vddl c30 sky130_fd_sc_hd__buf_1
-xb31 d31 0 0 vddl vddl c31 sky130_fd_sc_hd__buf_1
-xb32 d32 0 0 vddl vddl c32 sky130_fd_sc_hd__buf_1
-xb33 d33 0 0 vddl vddl c33 sky130_fd_sc_hd__buf_1
-xb34 d34 0 0 vddl vddl c34 sky130_fd_sc_hd__buf_1
-xb35 d35 0 0 vddl vddl c35 sky130_fd_sc_hd__buf_1
-xb36 d36 0 0 vddl vddl c36 sky130_fd_sc_hd__buf_1
-xb37 d37 0 0 vddl vddl c37 sky130_fd_sc_hd__buf_1
-xb38 d38 0 0 vddl vddl c38 sky130_fd_sc_hd__buf_1
-xb39 d39 0 0 vddl vddl c39 sky130_fd_sc_hd__buf_1
-xb40 d40 0 0 vddl vddl c40 sky130_fd_sc_hd__buf_1
-xb41 d41 0 0 vddl vddl c41 sky130_fd_sc_hd__buf_1
-xb42 d42 0 0 vddl vddl c42 sky130_fd_sc_hd__buf_1
-xb43 d43 0 0 vddl vddl c43 sky130_fd_sc_hd__buf_1
-xb44 d44 0 0 vddl vddl c44 sky130_fd_sc_hd__buf_1
-xb45 d45 0 0 vddl vddl c45 sky130_fd_sc_hd__buf_1
-xb46 d46 0 0 vddl vddl c46 sky130_fd_sc_hd__buf_1
-xb47 d47 0 0 vddl vddl c47 sky130_fd_sc_hd__buf_1
-xb48 d48 0 0 vddl vddl c48 sky130_fd_sc_hd__buf_1
-xb49 d49 0 0 vddl vddl c49 sky130_fd_sc_hd__buf_1
-xb50 d50 0 0 vddl vddl c50 sky130_fd_sc_hd__buf_1
-xb51 d51 0 0 vddl vddl c51 sky130_fd_sc_hd__buf_1
-xb52 d52 0 0 vddl vddl c52 sky130_fd_sc_hd__buf_1
-xb53 d53 0 0 vddl vddl c53 sky130_fd_sc_hd__buf_1
-xb54 d54 0 0 vddl vddl c54 sky130_fd_sc_hd__buf_1
-xb55 d55 0 0 vddl vddl c55 sky130_fd_sc_hd__buf_1
-xb56 d56 0 0 vddl vddl c56 sky130_fd_sc_hd__buf_1
-xb57 d57 0 0 vddl vddl c57 sky130_fd_sc_hd__buf_1
-xb58 d58 0 0 vddl vddl c58 sky130_fd_sc_hd__buf_1
-xb59 d59 0 0 vddl vddl c59 sky130_fd_sc_hd__buf_1
+* The bridge edges reach every level shifter through 2.7 kOhm, the output
+* resistance of a sky130_fd_sc_hd__buf_1 at ss, -40 C and 1.62 V. Kit buffers
+* here would add 240 transistors to every time point of the slice.
+rb0 d0 c0 2.7k
+rb1 d1 c1 2.7k
+rb2 d2 c2 2.7k
+rb3 d3 c3 2.7k
+rb4 d4 c4 2.7k
+rb5 d5 c5 2.7k
+rb6 d6 c6 2.7k
+rb7 d7 c7 2.7k
+rb8 d8 c8 2.7k
+rb9 d9 c9 2.7k
+rb10 d10 c10 2.7k
+rb11 d11 c11 2.7k
+rb12 d12 c12 2.7k
+rb13 d13 c13 2.7k
+rb14 d14 c14 2.7k
+rb15 d15 c15 2.7k
+rb16 d16 c16 2.7k
+rb17 d17 c17 2.7k
+rb18 d18 c18 2.7k
+rb19 d19 c19 2.7k
+rb20 d20 c20 2.7k
+rb21 d21 c21 2.7k
+rb22 d22 c22 2.7k
+rb23 d23 c23 2.7k
+rb24 d24 c24 2.7k
+rb25 d25 c25 2.7k
+rb26 d26 c26 2.7k
+rb27 d27 c27 2.7k
+rb28 d28 c28 2.7k
+rb29 d29 c29 2.7k
+rb30 d30 c30 2.7k
+rb31 d31 c31 2.7k
+rb32 d32 c32 2.7k
+rb33 d33 c33 2.7k
+rb34 d34 c34 2.7k
+rb35 d35 c35 2.7k
+rb36 d36 c36 2.7k
+rb37 d37 c37 2.7k
+rb38 d38 c38 2.7k
+rb39 d39 c39 2.7k
+rb40 d40 c40 2.7k
+rb41 d41 c41 2.7k
+rb42 d42 c42 2.7k
+rb43 d43 c43 2.7k
+rb44 d44 c44 2.7k
+rb45 d45 c45 2.7k
+rb46 d46 c46 2.7k
+rb47 d47 c47 2.7k
+rb48 d48 c48 2.7k
+rb49 d49 c49 2.7k
+rb50 d50 c50 2.7k
+rb51 d51 c51 2.7k
+rb52 d52 c52 2.7k
+rb53 d53 c53 2.7k
+rb54 d54 c54 2.7k
+rb55 d55 c55 2.7k
+rb56 d56 c56 2.7k
+rb57 d57 c57 2.7k
+rb58 d58 c58 2.7k
+rb59 d59 c59 2.7k
 
 * ---------------------------------------------------------------- slice and loads
 xdut vdda vddl 0 vrefh vrefl ibias

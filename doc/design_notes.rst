@@ -597,6 +597,23 @@ would shorten every run further, but one clock of settling a trim bit
 leaves the ladder's slow mode in the decision (design note 7.3 gives 87 ns
 for it), so that change needs its own runs.
 
+4.6 Kit buffers at the logic edge
+--------------------------------
+
+The control path of the slice bench held 60 sky130_fd_sc_hd__buf_1 between
+the logic bridges and the level shifters, 240 thin-oxide transistors
+evaluated at every time point for no figure of the slice. Each control now
+reaches its level shifter from the bridge's 0.2 ns edge through 2.7 kOhm,
+the output resistance of a buf_1 holding its output low against 100 uA at
+ss, -40 C and 1.62 V (a kit-model run of the buffer alone, 10 to 90 % rise
+0.22 ns and fall 0.06 ns into 5 fF). One slice run at ss_3v0_m40c without
+mismatch (signoff sim, commit eea9bf1) took 781 CPU seconds with the
+buffers, alone but for one other run, and 651 seconds without them with
+five other runs beside it. The output error moved from 1.328 to 1.326 mV,
+the deviation from 0.3554 to 0.3555 mV, the largest offset before trim
+from 0.0157 to 0.0158 mV and the supply current by 3 nA. The trim codes
+and the calibration time did not move.
+
 5. Crossed corners
 ==================
 
