@@ -608,8 +608,8 @@ the output resistance of a buf_1 holding its output low against 100 uA at
 ss, -40 C and 1.62 V (a kit-model run of the buffer alone, 10 to 90 % rise
 0.22 ns and fall 0.06 ns into 5 fF). One slice run at ss_3v0_m40c without
 mismatch (signoff sim, commit eea9bf1) took 781 CPU seconds with the
-buffers, alone but for one other run, and 651 seconds without them with
-five other runs beside it. The output error moved from 1.328 to 1.326 mV,
+buffers and 651 seconds without them, both with other runs sharing the
+eight cores. The output error moved from 1.328 to 1.326 mV,
 the deviation from 0.3554 to 0.3555 mV, the largest offset before trim
 from 0.0157 to 0.0158 mV and the supply current by 3 nA. The trim codes
 and the calibration time did not move.
