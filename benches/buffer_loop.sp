@@ -29,8 +29,8 @@ xdac vrefh vrefl
 * ---------------------------------------------------------------- bias
 ibare  vdda nbare  10u
 ifull  vdda nfull  10u
-xbias_bare nbare bbare b1 b2 b3 b4 b5 vrefl 0 0 0 0 vdda 0 bias
-xbias_full nfull bfull f1 f2 f3 f4 f5 vrefl 0 0 0 0 vdda 0 bias
+xbias_bare nbare bbare b1 b2 b3 b4 b5 vrefl 0 0 0 0 abp_bare abn_bare vdda 0 bias
+xbias_full nfull bfull f1 f2 f3 f4 f5 vrefl 0 0 0 0 abp_full abn_full vdda 0 bias
 
 * ---------------------------------------------------------------- bare bus
 xsrc_bare vdda 0 vl_bare vh_bare high code128

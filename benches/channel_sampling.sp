@@ -34,7 +34,7 @@ vdda  vdda 0 {vdd}
 vddl  vddl 0 {vddl}
 vrefl vrefl 0 0.5
 ibias vdda ibias_in 10u
-xbias ibias_in ib spare0 spare1 spare2 spare3 spare4 vrefl nref 0 0 0 vdda 0 bias
+xbias ibias_in spare0 ib spare1 spare2 spare3 spare4 vrefl nref 0 0 0 abp abn vdda 0 bias
 rspare0 spare0 vdda 1k
 rspare1 spare1 vdda 1k
 rspare2 spare2 vdda 1k
@@ -78,7 +78,7 @@ xdmy my myb vddl vdda 0 switch_drive start={1-sidey} t1={sidey ? tl4+late : tl4}
 * Trim at mid code
 xch bus sx sxb sy syb mx mxb my myb
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0
-+ out ib nref vdda 0 channel
++ out ib nref abp abn vdda 0 channel
 xlad out far ladder
 * Comparator mux input on out, estimated
 ccmp out 0 10f

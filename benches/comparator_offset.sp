@@ -18,7 +18,7 @@ vdda  vdda 0 {vdd}
 vddl  vddl 0 {vddl}
 ibias vdda ibias_in 10u
 vrefl vrefl 0 0.5
-xbias ibias_in spare0 spare1 spare2 spare3 spare4 ib_cmp vrefl 0 0 0 0 vdda 0 bias
+xbias ibias_in spare0 spare1 spare2 spare3 spare4 ib_cmp vrefl 0 0 0 0 abp abn vdda 0 bias
 rspare0 spare0 vdda 1k
 rspare1 spare1 vdda 1k
 rspare2 spare2 vdda 1k

@@ -10,7 +10,7 @@ hold droop of one channel at both ends of the output range
 vdda  vdda 0 {vdd}
 iref  vdda ibias_in 10u
 vrefl vrefl 0 0.5
-xbias ibias_in ib0 ib1 ib2 ib3 ib4 ib5 vrefl nreflo nrefhi 0 0 vdda 0 bias
+xbias ibias_in ib0 ib1 ib2 ib3 ib4 ib5 vrefl nreflo nrefhi 0 0 abp abn vdda 0 bias
 
 * ---------------------------------------------------------------- buses
 * Each bus moves to the far end of the range once its sample switch opens,
@@ -34,10 +34,10 @@ rlow  lo     0  1k
 * ---------------------------------------------------------------- channels and loads
 xchlo buslo sx sxb lo hi hi lo lo hi
 + lo hi lo hi lo hi lo hi lo hi hi lo
-+ outlo ib0 nreflo vdda 0 channel
++ outlo ib1 nreflo abp abn vdda 0 channel
 xchhi bushi sx sxb lo hi hi lo lo hi
 + lo hi lo hi lo hi lo hi lo hi hi lo
-+ outhi ib1 nrefhi vdda 0 channel
++ outhi ib2 nrefhi abp abn vdda 0 channel
 xladderlo outlo farlo ladder
 xladderhi outhi farhi ladder
 

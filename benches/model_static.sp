@@ -22,7 +22,7 @@ vrefl rl   0 0.5
 rrefh rh   vrefh 50
 rrefl rl   vrefl 50
 ibias vdda ibias_in 10u
-xbias ibias_in ib_buf ib_ch spare0 spare1 spare2 spare3 vrefl nref 0 0 0 vdda 0 bias
+xbias ibias_in ib_buf ib_ch spare0 spare1 spare2 spare3 vrefl nref 0 0 0 abp abn vdda 0 bias
 rspare0 spare0 vdda 1k
 rspare1 spare1 vdda 1k
 rspare2 spare2 vdda 1k
@@ -55,7 +55,7 @@ cbus bus 0 100f
 * CX tracks vl and drives the gate, so the gate sits at vl.
 vhigh hi 0 {vdd}
 xch vl hi 0 0 hi hi 0 0 hi
-+ t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 t5 tb5 out ib_ch nref vdda 0 channel
++ t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 t5 tb5 out ib_ch nref abp abn vdda 0 channel
 xlad out far ladder
 .subckt trim_drive on off vss j=0
 von  on  vss pwl(0 {vdd*bit(32,j)} {5*span} {vdd*bit(32,j)} {5*span+edge} {vdd*bit(24,j)}

@@ -35,7 +35,7 @@ vrefl rl   0 0.5
 rrefh rh   vrefh 50
 rrefl rl   vrefl 50
 ibias vdda ibias_in 10u
-xbias ibias_in ib_buf ib_ch spare0 spare1 spare2 spare3 vrefl nref 0 0 0 vdda 0 bias
+xbias ibias_in ib_buf ib_ch spare0 spare1 spare2 spare3 vrefl nref 0 0 0 abp abn vdda 0 bias
 rspare0 spare0 vdda 1k
 rspare1 spare1 vdda 1k
 rspare2 spare2 vdda 1k
@@ -101,7 +101,7 @@ xbuf vl vh i0 ib0 i1 ib1 i2 ib2 bus ib_buf vdda 0 interp_buffer
 cbus bus 0 100f
 xch bus sx sxb sy syb mx mxb my myb
 + 0 vdda 0 vdda 0 vdda 0 vdda 0 vdda vdda 0
-+ out ib_ch nref vdda 0 channel
++ out ib_ch nref abp abn vdda 0 channel
 xlad out far ladder
 * Comparator mux input on out, estimated.
 ccmp out 0 10f

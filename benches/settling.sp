@@ -10,7 +10,7 @@ full-scale settling of one channel at the far end of its column ladder
 vdda  vdda 0 {vdd}
 iref  vdda ibias_in 10u
 vrefl vrefl 0 0.5
-xbias ibias_in ib0 ib1 ib2 ib3 ib4 ib5 vrefl nref 0 0 0 vdda 0 bias
+xbias ibias_in ib0 ib1 ib2 ib3 ib4 ib5 vrefl nref 0 0 0 abp abn vdda 0 bias
 
 * ---------------------------------------------------------------- bus
 * 0.5 V while CX samples, 1.3 V while CY samples
@@ -47,7 +47,7 @@ rlow  lo     0  1k
 * ---------------------------------------------------------------- channel and load
 xch bus sx sxb sy syb mx mxb my myb
 + lo hi lo hi lo hi lo hi lo hi hi lo
-+ out ib0 nref vdda 0 channel
++ out ib1 nref abp abn vdda 0 channel
 xladder out far ladder
 xtgn out lo cmpin 0    sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtgp out hi cmpin vdda sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -18,7 +18,7 @@ vdda  vdda  0 {vdd}
 vddl  vddl  0 {vddl}
 vrefl vrefl 0 0.5
 iref  vdda ibias_in 10u
-xbias ibias_in ib0 ib1 ib2 ib3 ib4 ib5 vrefl nref 0 0 0 vdda 0 bias
+xbias ibias_in ib0 ib1 ib2 ib3 ib4 ib5 vrefl nref 0 0 0 abp abn vdda 0 bias
 
 * ---------------------------------------------------------------- trim bits
 * Each bit comes from vddl through 500 Ohm and its own level shifter.
@@ -64,7 +64,7 @@ rbus  bus_src bus 1k
 * ---------------------------------------------------------------- channel and load
 xch bus hi lo lo hi hi lo lo hi
 + t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 t5 tb5
-+ out ib0 nref vdda 0 channel
++ out ib1 nref abp abn vdda 0 channel
 xladder out far ladder
 xtgn out lo cmpin 0    sky130_fd_pr__nfet_g5v0d10v5 L=0.5 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtgp out hi cmpin vdda sky130_fd_pr__pfet_g5v0d10v5 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

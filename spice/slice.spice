@@ -8,7 +8,7 @@
 + cmp out0 out1 out2 out3
 
 * ---------------------------------------------------------------- bias
-xbias ibias ib_buf ib_ch0 ib_ch1 ib_ch2 ib_ch3 ib_cmp vrefl nref0 nref1 nref2 nref3 vdda vss bias
+xbias ibias ib_buf ib_ch0 ib_ch1 ib_ch2 ib_ch3 ib_cmp vrefl nref0 nref1 nref2 nref3 abp abn vdda vss bias
 
 * ---------------------------------------------------------------- level shifters
 xls0 c0 h0 hb0 vddl vdda vss level_shifter
@@ -84,16 +84,16 @@ xbuf vl vh h16 hb16 h17 hb17 h18 hb18 bus ib_buf vdda vss interp_buffer
 * ---------------------------------------------------------------- channels
 xch0 bus h19 hb19 h23 hb23 h27 hb27 h28 hb28
 + h36 hb36 h37 hb37 h38 hb38 h39 hb39 h40 hb40 h41 hb41
-+ out0 ib_ch0 nref0 vdda vss channel
++ out0 ib_ch0 nref0 abp abn vdda vss channel
 xch1 bus h20 hb20 h24 hb24 h27 hb27 h28 hb28
 + h42 hb42 h43 hb43 h44 hb44 h45 hb45 h46 hb46 h47 hb47
-+ out1 ib_ch1 nref1 vdda vss channel
++ out1 ib_ch1 nref1 abp abn vdda vss channel
 xch2 bus h21 hb21 h25 hb25 h27 hb27 h28 hb28
 + h48 hb48 h49 hb49 h50 hb50 h51 hb51 h52 hb52 h53 hb53
-+ out2 ib_ch2 nref2 vdda vss channel
++ out2 ib_ch2 nref2 abp abn vdda vss channel
 xch3 bus h22 hb22 h26 hb26 h27 hb27 h28 hb28
 + h54 hb54 h55 hb55 h56 hb56 h57 hb57 h58 hb58 h59 hb59
-+ out3 ib_ch3 nref3 vdda vss channel
++ out3 ib_ch3 nref3 abp abn vdda vss channel
 
 * ---------------------------------------------------------------- comparator
 xcmp out0 out1 out2 out3 bus h32 hb32 h33 hb33 h34 hb34 h35 hb35
