@@ -263,8 +263,10 @@ def channel_nodes(netlist_text):
 
 def transient_control(stop, nodes, data, step):
     saved = " ".join(f"v({node})" for node in ("bus", nodes["gate"], nodes["cx"], nodes["cy"], "out", "far"))
+    # The deck's .save names the drawn channel's nets, so the schematic's are
+    # saved here too.
     return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {step:g} {stop:.6g}\nwrdata {data} {saved}\n.endc\n")
+            f"save {saved}\ntran {step:g} {stop:.6g}\nwrdata {data} {saved}\n.endc\n")
 
 
 # ---------------------------------------------------------------- parameters

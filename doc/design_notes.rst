@@ -872,3 +872,187 @@ the MIM loads lumped on its taps (flow/clock_delay.tcl), the chain gives
 of nominal. The flow therefore times clk_late 2.5 ns after clk. The chain
 itself was not changed, and its transistor-level delay has not been
 simulated.
+
+9. Class-AB output amplifier
+============================
+
+The second stage of the output amplifier is class AB. The first stage's
+output (gn) drives the NMOS output device M6 directly. MF feeds the PMOS
+output gate (gp) from vdda, and the floating pair MAP and MAN joins gp to
+gn. MS, matched to MF through MFN and MND, takes the floating current back
+out of gn. The gates of MAP and MAN (abp and abn) come from two replica
+stacks on the bias block, each the series of one output unit and one
+floating device, which the four channels share. The loop through the
+replica sets the idle current of M7 and M6 to about seven replica currents.
+
+The table gives the figures of the amplifier at commit 3528707, all from
+the schematic channel with its estimated gate-wire capacitors (sign-off
+benches run one corner at a time with the channel's layout entry left out).
+The shares come from a scratch operating point at tt_3v3_27c.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - tt_3v3_27c
+     - ss_3v0_m40c
+     - ff_3v6_105c
+   * - Amplifier idle current with its diode (uA), worst of 0.5 and 1.3 V
+     - amp_current
+     - 23.97
+     - 22.00
+     - 25.86
+   * - Output current, source / sink (uA)
+     - amp_current
+     - 329 / 706
+     - 306 / 588
+     - 359 / 808
+   * - Input pair current, least side at trims 0 and 63 (uA)
+     - amp_current
+     - 3.05
+     - 3.03
+     - 3.03
+   * - Slew, up / down (V/us)
+     - amp_current
+     - 3.97 / 4.68
+     - 3.49 / 4.37
+     - 4.39 / 4.94
+   * - Near-end overshoot, full-scale rising step (mV)
+     - amp_current
+     - 3.3
+     - 2.3
+     - 4.6
+   * - Phase margin, ladder / near end 5 pF / no ladder (deg)
+     - output_amp_loop
+     - 86.3 / 75.1 / 112.2
+     - 93.2 / 84.1 / 120.5
+     - 79.5 / 65.0 / 104.0
+   * - Unity-gain frequency on the ladder (MHz)
+     - output_amp_loop
+     - 3.38
+     - 3.57
+     - 3.14
+   * - Far-end settling, worst of up and down (us)
+     - settling
+     - 0.685
+     - 0.716
+     - 0.656
+   * - Trim range to 0 / to 63, largest step (mV)
+     - trim_sweep
+     - 28.53 / 27.65 / 0.892
+     - 28.44 / 27.55 / 0.889
+     - 28.50 / 27.62 / 0.891
+   * - Sampling error, worst code (mV)
+     - sampling
+     - 0.420
+     - 0.296
+     - 0.608
+
+At tt_3v3_27c the 23.97 uA divide into 1.84 uA in the bias diode MB0,
+11.31 uA in the tail MT (of which the level shift MCD takes 0.56 uA and the
+trim units about 4.6 uA), 2.79 uA in MF and MFN, and 8.03 uA of idle
+current in M7. Droop at ff_3v6_105c is 0.076 mV. The model bench at
+tt_3v3_27c gives 0.037 mV of agreement and 0.048 mV on the trim, with the
+schematic channel. The margins on the ladder's near end are the lowest, and
+the unity-gain frequency on the ladder is below the 4.5 MHz of the first
+cut, which costs nothing in settling because the ladder's own time constant
+dominates.
+
+9.1 Headroom of the class-AB stack
+----------------------------------
+
+The stack from vdda to vss is the source-gate voltage of M7, the floating
+pair and the gate-source voltage of M6. MF and MS each sit across one of the
+two gate voltages, and the floating pair must stay saturated in the
+remainder. The largest saturation voltage of the control branch is that of
+MF, which is taken as the control branch's share. The table gives the
+figures of a scratch operating point with the output at 0.5 V (commit
+3528707, schematic). The crossing is ss transistors, -40 C, 3.6 V, vddl
+1.62 V and low resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_3v0_m40c
+     - Crossing
+   * - M7 idle current (uA)
+     - 6.57
+     - 7.27
+   * - M7 source-gate voltage (V)
+     - 1.212
+     - 1.216
+   * - M6 gate-source voltage (V)
+     - 0.926
+     - 0.930
+   * - Saturation voltage of MF / MAP / MAN (V)
+     - 0.194 / 0.089 / 0.058
+     - 0.194 / 0.088 / 0.057
+   * - Sum against 3.0 V (V)
+     - 2.332
+     - 2.340
+   * - Spare in 3.0 V (V)
+     - 0.668
+     - 0.660
+   * - Drain-source voltage of MAP and MAN (V)
+     - 0.862
+     - 1.454
+
+The output devices run close to weak inversion at their idle current, so
+both gate voltages are lower than the 1.25 V and 1.1 V that a square-law
+estimate gives when cold. The replica's sink MRS keeps 0.56 V of drain
+voltage at ss_3v0_m40c against its 0.27 V of saturation voltage.
+
+9.2 Replica stack with 0.25 V left for its sink
+-----------------------------------------------
+
+With the wells of MAP and of its replica MRPA on vdda, body effect added
+about 0.3 V to the PMOS stack, and abp sat at 0.25 V at ss_3v0_m40c. The
+replica sink MRS left saturation and carried 0.86 uA instead of the
+0.95 uA that it carries with room. MAP now has its well on gp and MRPA its well on rp, each in a
+well of its own, and abp is at 0.56 V.
+
+9.3 Phase margin of 49 degrees with the near end alone
+------------------------------------------------------
+
+The 2 um nulling resistor of the class-A design was sized for about 2 mS of
+output transconductance. With about 0.45 mS at 9 uA of idle current, the
+output pole with 5 pF on out fell near the crossover, and the loop had 49
+degrees at tt_3v3_27c with the ladder's near end alone. A longer nulling
+resistor puts the zero near that pole.
+
+9.4 Second crossing with no ladder
+----------------------------------
+
+With RZ 24 um long, the loop gain with no ladder fell through 0 dB at
+10 MHz, came back to +1 dB near 67 MHz at ss_3v0_m40c (cold, high
+resistors), and crossed again with 55 degrees. Above the zero the loop gain
+levels off at about the input pair's transconductance times RZ, which is
+near 1 there. The bench read the first crossing only and printed 135
+degrees. output_amp_loop now reads the last crossing. RZ is 16 um long and
+Cc 24 um square, and the floating current is doubled (MF and MS two units,
+MAP and MAN 4 um wide), which pushes the pole at gp out. The worst margin is
+now 65.0 degrees (ff_3v6_105c, near end alone). With no ladder at
+ss_3v0_m40c the loop gain now peaks at -3.7 dB near 63 MHz, and the gain
+margin is 10.7 dB (scratch copy of the loop bench that reads the gain
+beyond the crossing, commit 3528707).
+
+9.5 Slew of 2.7 V/us at ss
+--------------------------
+
+A Miller capacitor 26 um square gave 2.74 V/us on the rising step at
+ss_3v0_m40c, because the input pair has only about 5.7 uA to steer once the
+trim units and the level shift have left the tail. Cc was reduced, and the
+level-shift sink MCS was halved to 8 units, which gives the pair another
+0.25 uA a side. M1 keeps 0.13 V of drain-source voltage at ss_3v0_m40c
+against 0.07 V of saturation voltage. The rising slew is now 3.49 V/us at
+ss_3v0_m40c.
+
+9.6 Model bench that could not read the schematic channel
+---------------------------------------------------------
+
+model_slice.sp saves the hold-capacitor nets under the names of the drawn
+channel only, so the model bench stopped with no vector xch.xsampler.cx on
+the schematic channel. benches/model.py now saves the nets that it writes
+out in its own control block, under the names that it finds in the netlist.
