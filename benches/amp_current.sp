@@ -70,6 +70,13 @@ xch63 bus hi lo lo hi hi lo lo hi
 xladder0  out0  far0  ladder
 xladder63 out63 far63 ladder
 
+* A source resistor of the input pair alone, carrying a known current, gives
+* its resistance at the corner. At trim 0 every unit is steered to s2, so R1
+* carries the current of M1 alone. At trim 63 R2 carries that of M2 and the
+* fixed unit, which adds about 0.07 uA.
+irsense 0 rsense 3u
+xrsense rsense 0 0 sky130_fd_pr__res_high_po_0p35 L=5.15 mult=1
+
 * ---------------------------------------------------------------- output current limits
 * One channel held at 1.3 V and one at 0.5 V, each with its output pulled
 * toward the other rail through about 4 kOhm. The demand is several times
@@ -90,9 +97,8 @@ xrsnk outsnk loadsnk 0 sky130_fd_pr__res_high_po_0p35 L=3 mult=1
 vloadsrc loadsrc 0 0
 vloadsnk loadsnk 0 {vdd}
 
-.save v(out) i(vamp) @r.xladder.r1[i] i(vloadsrc) i(vloadsnk) v(outsrc) v(outsnk)
-+ @m.xch0.xamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xch0.xamp.xm2.msky130_fd_pr__pfet_g5v0d10v5[id]
-+ @m.xch63.xamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xch63.xamp.xm2.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save v(out) i(vamp) @r.xladder.r1[i] i(vloadsrc) i(vloadsnk) v(rsense)
++ v(xch0.xamp.tail) v(xch0.xamp.s1) v(xch63.xamp.tail) v(xch63.xamp.s2)
 .tran 1n 6u 0 2n
 
 .control
@@ -138,19 +144,16 @@ meas tran out_settled find v(out) at = 4.49u
 let overshoot_mv = (out_top - out_settled) * 1e3
 echo "overshoot_mv = $&overshoot_mv"
 
-* input pair, a side, at trim codes 0 and 63
-meas tran pair0_m1 avg @m.xch0.xamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] from = 0.8u to = 1.1u
-meas tran pair0_m2 avg @m.xch0.xamp.xm2.msky130_fd_pr__pfet_g5v0d10v5[id] from = 0.8u to = 1.1u
-meas tran pair63_m1 avg @m.xch63.xamp.xm1.msky130_fd_pr__pfet_g5v0d10v5[id] from = 0.8u to = 1.1u
-meas tran pair63_m2 avg @m.xch63.xamp.xm2.msky130_fd_pr__pfet_g5v0d10v5[id] from = 0.8u to = 1.1u
-let pair0_m1_ua = abs(pair0_m1) * 1e6
-let pair0_m2_ua = abs(pair0_m2) * 1e6
-let pair63_m1_ua = abs(pair63_m1) * 1e6
-let pair63_m2_ua = abs(pair63_m2) * 1e6
-echo "pair_ua = $&pair0_m1_ua"
-echo "pair_ua = $&pair0_m2_ua"
-echo "pair_ua = $&pair63_m1_ua"
-echo "pair_ua = $&pair63_m2_ua"
-rusage totcputime
+* input pair, the side without switched units, at trim codes 0 and 63
+meas tran sense_drop avg v(rsense) from = 0.8u to = 1.1u
+let ohms = sense_drop / 3u
+let drop0 = v(xch0.xamp.tail) - v(xch0.xamp.s1)
+let drop63 = v(xch63.xamp.tail) - v(xch63.xamp.s2)
+meas tran pair0_drop avg drop0 from = 0.8u to = 1.1u
+meas tran pair63_drop avg drop63 from = 0.8u to = 1.1u
+let pair0_ua = pair0_drop / ohms * 1e6
+let pair63_ua = pair63_drop / ohms * 1e6
+echo "pair_ua = $&pair0_ua"
+echo "pair_ua = $&pair63_ua"
 .endc
 .end
