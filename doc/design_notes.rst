@@ -885,7 +885,7 @@ stacks on the bias block, each the series of one output unit and one
 floating device, which the four channels share. The loop through the
 replica sets the idle current of M7 and M6 to about seven replica currents.
 
-The table gives the figures of the amplifier at commit 3528707, all from
+The table gives the figures of the amplifier at commit 286d97b, all from
 the schematic channel with its estimated gate-wire capacitors (sign-off
 benches run one corner at a time with the channel's layout entry left out).
 The shares come from a scratch operating point at tt_3v3_27c.
@@ -900,63 +900,63 @@ The shares come from a scratch operating point at tt_3v3_27c.
      - ff_3v6_105c
    * - Amplifier idle current with its diode (uA), worst of 0.5 and 1.3 V
      - amp_current
-     - 23.97
-     - 22.00
-     - 25.86
+     - 24.47
+     - 22.53
+     - 26.34
    * - Output current, source / sink (uA)
      - amp_current
      - 329 / 706
      - 306 / 588
-     - 359 / 808
-   * - Input pair current, least side at trims 0 and 63 (uA)
+     - 359 / 809
+   * - Input pair current at trims 0 and 63, least of the two (uA)
      - amp_current
-     - 3.05
-     - 3.03
-     - 3.03
+     - 3.42
+     - 3.38
+     - 3.42
    * - Slew, up / down (V/us)
      - amp_current
-     - 3.97 / 4.68
-     - 3.49 / 4.37
-     - 4.39 / 4.94
+     - 4.37 / 5.10
+     - 3.83 / 4.74
+     - 4.86 / 5.40
    * - Near-end overshoot, full-scale rising step (mV)
      - amp_current
-     - 3.3
+     - 3.2
      - 2.3
-     - 4.6
+     - 4.4
    * - Phase margin, ladder / near end 5 pF / no ladder (deg)
      - output_amp_loop
-     - 86.3 / 75.1 / 112.2
-     - 93.2 / 84.1 / 120.5
-     - 79.5 / 65.0 / 104.0
-   * - Unity-gain frequency on the ladder (MHz)
+     - 86.7 / 73.6 / 113.8
+     - 93.7 / 82.7 / 122.4
+     - 79.8 / 63.7 / 105.3
+   * - Unity-gain frequency on the ladder, lower end (MHz)
      - output_amp_loop
-     - 3.38
-     - 3.57
-     - 3.14
+     - 3.54
+     - 3.73
+     - 3.30
    * - Far-end settling, worst of up and down (us)
      - settling
-     - 0.685
-     - 0.716
-     - 0.656
+     - 0.676
+     - 0.704
+     - 0.649
    * - Trim range to 0 / to 63, largest step (mV)
      - trim_sweep
-     - 28.53 / 27.65 / 0.892
-     - 28.44 / 27.55 / 0.889
-     - 28.50 / 27.62 / 0.891
+     - 28.60 / 27.71 / 0.894
+     - 28.54 / 27.65 / 0.893
+     - 28.55 / 27.67 / 0.893
    * - Sampling error, worst code (mV)
      - sampling
-     - 0.420
-     - 0.296
-     - 0.608
+     - 0.421
+     - 0.300
+     - 0.607
 
-At tt_3v3_27c the 23.97 uA divide into 1.84 uA in the bias diode MB0,
-11.31 uA in the tail MT (of which the level shift MCD takes 0.56 uA and the
-trim units about 4.6 uA), 2.79 uA in MF and MFN, and 8.03 uA of idle
-current in M7. Droop at ff_3v6_105c is 0.076 mV. The model bench at
-tt_3v3_27c gives 0.037 mV of agreement and 0.048 mV on the trim, with the
-schematic channel. The margins on the ladder's near end are the lowest, and
-the unity-gain frequency on the ladder is below the 4.5 MHz of the first
-cut, which costs nothing in settling because the ladder's own time constant
+At tt_3v3_27c the 24.47 uA divide into 1.94 uA in the bias diode MB0,
+11.91 uA in the tail MT (of which the level shift MCD takes 0.56 uA and the
+trim units 4.55 uA), 2.94 uA in MF and MFN, and 7.68 uA of idle current in
+M7. Droop at ff_3v6_105c is 0.075 mV. The model bench at tt_3v3_27c gives
+0.048 mV of agreement and 0.033 mV on the trim, with the schematic
+channel. The margins on the ladder's near end are the lowest, and the
+unity-gain frequency on the ladder is below the 4.5 MHz of the first cut,
+which costs nothing in settling because the ladder's own time constant
 dominates.
 
 9.1 Headroom of the class-AB stack
@@ -968,7 +968,7 @@ two gate voltages, and the floating pair must stay saturated in the
 remainder. The largest saturation voltage of the control branch is that of
 MF, which is taken as the control branch's share. The table gives the
 figures of a scratch operating point with the output at 0.5 V (commit
-3528707, schematic). The crossing is ss transistors, -40 C, 3.6 V, vddl
+286d97b, schematic). The crossing is ss transistors, -40 C, 3.6 V, vddl
 1.62 V and low resistors.
 
 .. list-table::
@@ -978,17 +978,17 @@ figures of a scratch operating point with the output at 0.5 V (commit
      - ss_3v0_m40c
      - Crossing
    * - M7 idle current (uA)
-     - 6.57
-     - 7.27
+     - 6.28
+     - 6.95
    * - M7 source-gate voltage (V)
-     - 1.212
-     - 1.216
+     - 1.210
+     - 1.213
    * - M6 gate-source voltage (V)
-     - 0.926
-     - 0.930
+     - 0.924
+     - 0.928
    * - Saturation voltage of MF / MAP / MAN (V)
-     - 0.194 / 0.089 / 0.058
-     - 0.194 / 0.088 / 0.057
+     - 0.198 / 0.090 / 0.059
+     - 0.199 / 0.089 / 0.058
    * - Sum against 3.0 V (V)
      - 2.332
      - 2.340
@@ -996,8 +996,8 @@ figures of a scratch operating point with the output at 0.5 V (commit
      - 0.668
      - 0.660
    * - Drain-source voltage of MAP and MAN (V)
-     - 0.862
-     - 1.454
+     - 0.866
+     - 1.458
 
 The output devices run close to weak inversion at their idle current, so
 both gate voltages are lower than the 1.25 V and 1.1 V that a square-law
@@ -1033,10 +1033,10 @@ near 1 there. The bench read the first crossing only and printed 135
 degrees. output_amp_loop now reads the last crossing. RZ is 16 um long and
 Cc 24 um square, and the floating current is doubled (MF and MS two units,
 MAP and MAN 4 um wide), which pushes the pole at gp out. The worst margin is
-now 65.0 degrees (ff_3v6_105c, near end alone). With no ladder at
-ss_3v0_m40c the loop gain now peaks at -3.7 dB near 63 MHz, and the gain
-margin is 10.7 dB (scratch copy of the loop bench that reads the gain
-beyond the crossing, commit 3528707).
+now 63.7 degrees (ff_3v6_105c, near end alone). With no ladder at
+ss_3v0_m40c the loop gain now peaks at -3.2 dB near 67 MHz, and the gain
+margin is 9.9 dB (scratch copy of the loop bench that reads the gain
+beyond the crossing, commit 286d97b).
 
 9.5 Slew of 2.7 V/us at ss
 --------------------------
@@ -1046,8 +1046,8 @@ ss_3v0_m40c, because the input pair has only about 5.7 uA to steer once the
 trim units and the level shift have left the tail. Cc was reduced, and the
 level-shift sink MCS was halved to 8 units, which gives the pair another
 0.25 uA a side. M1 keeps 0.13 V of drain-source voltage at ss_3v0_m40c
-against 0.07 V of saturation voltage. The rising slew is now 3.49 V/us at
-ss_3v0_m40c.
+against 0.07 V of saturation voltage. The rising slew was then 3.49 V/us
+at ss_3v0_m40c, and 3.83 V/us after the change of note 9.7.
 
 9.6 Model bench that could not read the schematic channel
 ---------------------------------------------------------
@@ -1056,3 +1056,16 @@ model_slice.sp saves the hold-capacitor nets under the names of the drawn
 channel only, so the model bench stopped with no vector xch.xsampler.cx on
 the schematic channel. benches/model.py now saves the nets that it writes
 out in its own control block, under the names that it finds in the netlist.
+
+9.7 Slew of 2.8 V/us with low resistors when cold
+-------------------------------------------------
+
+The trim reference follows 1/R, so with low resistors the 64 units take
+more of the tail. At ss transistors, -40 C, 3.6 V and low resistors the
+pair kept 2.5 uA a side and the rising slew was 2.80 V/us (amp_current on
+a scratch corner). The per-amplifier mirrors of the bias block were
+shortened from 10 to 9.5 um, which raises the current of MB0 from 1.84 to
+1.94 uA and the tail from 11.31 to 11.91 uA at tt_3v3_27c. The same corner
+now gives 3.16 V/us and 2.79 uA a side, and the trim range there is
+28.2 mV down and 27.3 mV up with a largest step of 0.88 mV.
+
