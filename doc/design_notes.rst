@@ -1010,14 +1010,14 @@ voltage at ss_3v0_m40c against its 0.27 V of saturation voltage.
 With the wells of MAP and of its replica MRPA on vdda, body effect added
 about 0.3 V to the PMOS stack, and abp sat at 0.25 V at ss_3v0_m40c. The
 replica sink MRS left saturation and carried 0.86 uA instead of the
-0.95 uA that it carries with room. MAP now has its well on gp and MRPA its well on rp, each in a
-well of its own, and abp is at 0.56 V.
+0.95 uA that it carries with room. MAP now has its well on gp and MRPA its
+well on rp, each in a well of its own, and abp is at 0.56 V.
 
 9.3 Phase margin of 49 degrees with the near end alone
 ------------------------------------------------------
 
 The 2 um nulling resistor of the class-A design was sized for about 2 mS of
-output transconductance. With about 0.45 mS at 9 uA of idle current, the
+output transconductance. With about 0.45 mS at 8 uA of idle current, the
 output pole with 5 pF on out fell near the crossover, and the loop had 49
 degrees at tt_3v3_27c with the ladder's near end alone. A longer nulling
 resistor puts the zero near that pole.
@@ -1026,10 +1026,10 @@ resistor puts the zero near that pole.
 ----------------------------------
 
 With RZ 24 um long, the loop gain with no ladder fell through 0 dB at
-10 MHz, came back to +1 dB near 67 MHz at ss_3v0_m40c (cold, high
+18 MHz, came back to +1 dB near 67 MHz at ss_3v0_m40c (cold, high
 resistors), and crossed again with 55 degrees. Above the zero the loop gain
 levels off at about the input pair's transconductance times RZ, which is
-near 1 there. The bench read the first crossing only and printed 135
+near 1 there. The bench read the first crossing only and printed 134
 degrees. output_amp_loop now reads the last crossing. RZ is 16 um long and
 Cc 24 um square, and the floating current is doubled (MF and MS two units,
 MAP and MAN 4 um wide), which pushes the pole at gp out. The worst margin is
