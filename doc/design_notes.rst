@@ -954,7 +954,11 @@ At tt_3v3_27c the 24.47 uA divide into 1.94 uA in the bias diode MB0,
 trim units 4.55 uA), 2.94 uA in MF and MFN, and 7.68 uA of idle current in
 M7. Droop at ff_3v6_105c is 0.075 mV. The model bench at tt_3v3_27c gives
 0.048 mV of agreement and 0.033 mV on the trim, with the schematic
-channel. The margins on the ladder's near end are the lowest, and the
+channel. The slice bench at tt_3v3_27c without mismatch, with the schematic
+channel at commit 3528707 (bias mirrors still 10 um long), gives 0.707 mV
+of output error, 0.244 mV of deviation, 18.1 us of calibration and
+0.260 mA of supply current. The margins on the ladder's near end are the
+lowest, and the
 unity-gain frequency on the ladder is below the 4.5 MHz of the first cut,
 which costs nothing in settling because the ladder's own time constant
 dominates.
