@@ -1,29 +1,26 @@
 # ============================================================================
-# channel.tcl                  drawn channel, Magic batch script
+# channel.tcl                  drawn channel at a 60 um pitch, Magic batch script
 # ============================================================================
-# Run from the project root (make layout). Coordinates are in um, except
-# where a name ends in _int (Magic's internal units of 5 nm).
+# Run from the project root (make layout). Coordinates are in um. With
+# pair = 1 (make layout-pair) the same channel is drawn twice, abutted at the
+# pitch, as the cell channel_pair.
 
+if {![info exists pair]} { set pair 0 }
 set out_dir build/layout
 file mkdir $out_dir
 cd $out_dir
 
 # ---------------------------------------------------------------- rules
-set grid       0.005
-set gap        4.5
-set pad        0.40
-set v1_size    0.26
-set v2_size    0.28
-set v3_size    0.32
-set drop_width 0.40
-set via_pad    0.50
-set track_w    0.50
-set pitch      0.90
-set space      {metal2 0.14 metal3 0.30 metal4 0.30}
-set capm_space 1.40
-set channel_top -3.5
-set gate_drop  -0.6
-set plate_drop -2.2
+set grid      0.005
+set pitch     60.0
+set pad       0.40
+set v1_size   0.26
+set v2_size   0.28
+set v3_size   0.32
+set riser_w   0.50
+set via_pad   0.50
+set track_w   0.50
+set track_gap 0.90
 
 proc on_grid {value} {
     global grid
@@ -34,165 +31,154 @@ proc to_um {value} {
     return [format "%.3fum" [on_grid $value]]
 }
 
+# ---------------------------------------------------------------- shapes
+# Shapes are kept with their net and painted at the end, metals first and
+# cuts last, so that no metal paints over a cut.
+set shapes {}
+proc shape {layer net x1 y1 x2 y2} {
+    global shapes
+    lappend shapes [list $layer $net [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
+        [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
+}
+
+proc pad_at {layer net x y size} {
+    set half [expr {$size / 2.0}]
+    shape $layer $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc hwire {layer net y x1 x2 width} {
+    set half [expr {$width / 2.0}]
+    shape $layer $net [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+}
+
+proc vwire {layer net x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    shape $layer $net [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+}
+
+proc via1_at {net x y} {
+    global pad v1_size
+    pad_at metal1 $net $x $y $pad
+    pad_at metal2 $net $x $y $pad
+    pad_at via1   $net $x $y $v1_size
+}
+
+proc via2_at {net x y} {
+    global via_pad v2_size
+    pad_at metal2 $net $x $y [expr {$v2_size + 0.16}]
+    pad_at metal3 $net $x $y $via_pad
+    pad_at via2   $net $x $y $v2_size
+}
+
+proc via3_at {net x y} {
+    global via_pad v3_size
+    pad_at metal3 $net $x $y $via_pad
+    pad_at metal4 $net $x $y [expr {$v3_size + 0.16}]
+    pad_at via3   $net $x $y $v3_size
+}
+
+# ---------------------------------------------------------------- tracks
+# A track is a metal4 wire of one net at one height. Every wire that lands
+# on it widens it, and a port or a through net gives its own extent.
+set tracks [dict create]
+proc reach {net y x} {
+    global tracks
+    set key [list $net $y]
+    if {[dict exists $tracks $key]} {
+        lassign [dict get $tracks $key] a b
+        dict set tracks $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set tracks $key [list $x $x]
+    }
+}
+
+# A riser leaves a metal2 pin at x on metal3 and lands on the net's track.
+proc riser {net x y_pin y_track} {
+    global riser_w
+    via2_at $net $x $y_pin
+    vwire metal3 $net $x $y_pin $y_track $riser_w
+    via3_at $net $x $y_track
+    reach $net $y_track $x
+}
+
+# A lane joins two tracks of one net on metal3.
+proc lane {net x y1 y2} {
+    global riser_w
+    vwire metal3 $net $x $y1 $y2 $riser_w
+    foreach y [list $y1 $y2] {
+        via3_at $net $x $y
+        reach $net $y $x
+    }
+}
+
 # ---------------------------------------------------------------- devices
-# name  generator  parameters  nets
-# FET nets are drain gate source bulk, with w per finger, and an optional
-# fifth field lists the column nets and the finger nets from left to right.
-# Resistor nets are the top end, bottom end and bulk. MIM nets are top plate
-# and bottom plate.
 set nmos sky130_fd_pr__nfet_g5v0d10v5
 set pmos sky130_fd_pr__pfet_g5v0d10v5
 set rhpo sky130_fd_pr__res_high_po_0p35
 set mim  sky130_fd_pr__cap_mim_m3_1
-set unit {w 25 l 25}
 
-# Hold capacitors in one common-centroid row, dummies at both ends
-set devices {}
-set order {DL X1 Y1 Y2 X2 X3 Y3 Y4 X4 DR}
-foreach unit_name $order {
-    switch -glob $unit_name {
-        X* { set nets {cx vss} }
-        Y* { set nets {cy vss} }
-        D* { set nets {vss vss} }
+# Each device is generated and moved so that its whole extent (wells and
+# guard ring included) has its lower left corner at x y, or its upper left
+# corner with the top option. A flipped device is mirrored left to right.
+set devices [dict create]
+proc place {name generator parameters nets x y args} {
+    global grid devices mim rhpo
+    set flip   [expr {"flip" in $args}]
+    set top    [expr {"top" in $args}]
+    set rotate [expr {"rotate" in $args}]
+    set extra ""
+    foreach arg $args {
+        if {[llength $arg] == 2} { set extra $arg }
     }
-    lappend devices [list C$unit_name $mim $unit $nets]
-}
-
-# Sample, dummy and mux switches about the input pair. The pair is drawn
-# as BAAB islands, each well on its own source, with the mux switches beside
-# the inner islands, so the gate wire spans only those four cells. The end
-# islands hold a dummy finger on their outer side, tied to the well.
-lappend devices \
-    [list MSX $nmos {w 6 l 0.5 nf 1}    {bus sx cx vss}] \
-    [list MDX $nmos {w 3.5 l 0.5 nf 1}  {cx sxb cx vss}] \
-    [list MNX $nmos {w 0.42 l 0.5 nf 1} {cx mxb cx vss}] \
-    [list M2A $pmos {w 15 l 1 nf 2}     {d2 out s2 s2} {{s2 s2 d2} {s2 out}}] \
-    [list MMX $nmos {w 0.42 l 0.5 nf 1} {cx mx gate vss}] \
-    [list M1A $pmos {w 15 l 1 nf 1}     {d1 gate s1 s1}] \
-    [list M1B $pmos {w 15 l 1 nf 1}     {d1 gate s1 s1}] \
-    [list MMY $nmos {w 0.42 l 0.5 nf 1} {gate my cy vss}] \
-    [list M2B $pmos {w 15 l 1 nf 2}     {d2 out s2 s2} {{d2 s2 s2} {out s2}}] \
-    [list MNY $nmos {w 0.42 l 0.5 nf 1} {cy myb cy vss}] \
-    [list MDY $nmos {w 3.5 l 0.5 nf 1}  {cy syb cy vss}] \
-    [list MSY $nmos {w 6 l 0.5 nf 1}    {bus sy cy vss}]
-
-# Trim resistors, cascodes as ABBA islands on d1 and d2, load and tail
-lappend devices \
-    [list R1  $rhpo {l 5.15}           {s1 tail vss}] \
-    [list R2  $rhpo {l 5.15}           {s2 tail vss}] \
-    [list MC1A $pmos {w 15 l 0.5 nf 2} {n2 cg d1 d1} {{d1 d1 n2} {d1 cg}}] \
-    [list MC2A $pmos {w 15 l 0.5 nf 1} {n1 cg d2 d2}] \
-    [list MC2B $pmos {w 15 l 0.5 nf 1} {n1 cg d2 d2}] \
-    [list MC1B $pmos {w 15 l 0.5 nf 2} {n2 cg d1 d1} {{n2 d1 d1} {cg d1}}] \
-    [list M3  $nmos {w 8 l 2 nf 2}     {n1 n1 vss vss}] \
-    [list M4  $nmos {w 8 l 2 nf 2}     {n2 n1 vss vss}] \
-    [list MCD $pmos {w 1.5 l 1.8 nf 1} {cg cg tail tail}] \
-    [list MT  $pmos {w 10 l 2 nf 4}    {tail ibias vdda vdda}] \
-    [list MB0 $pmos {w 1.5 l 2 nf 8}   {ibias ibias vdda vdda}]
-
-# Second stage and compensation
-lappend devices \
-    [list M7  $pmos {w 29 l 2 nf 4}    {out ibias vdda vdda}] \
-    [list M6  $nmos {w 16.75 l 1 nf 4} {out n2 vss vss}] \
-    [list RZ  $rhpo {l 2}              {nz n2 vss}] \
-    [list CC  $mim  {w 29 l 29}        {out nz}]
-
-# Trim steering switches
-foreach bit {0 1 2 3 4 5} {
-    lappend devices \
-        [list MA$bit $pmos {w 1 l 0.5 nf 1} [list k$bit tb$bit s1 vdda]] \
-        [list MP$bit $pmos {w 1 l 0.5 nf 1} [list k$bit t$bit s2 vdda]]
-}
-lappend devices [list MPF $pmos {w 1 l 0.5 nf 1} {kf vss s2 vdda}]
-
-# Unit current sinks, reference diode and cascode bias sink (L = 8)
-set sinks {
-    MU0   1 k0    MU1   2 k1    MU3   4 k2    MU7   8 k3
-    MU15 16 k4    MU31A 16 k5   MU31B 16 k5   MUF   1 kf
-}
-foreach {name count net} $sinks {
-    lappend devices [list $name $nmos [list w 2 l 8 nf $count] [list $net nref vss vss]]
-}
-lappend devices [list MNR0 $nmos {w 2 l 8 nf 19} {nref nref vss vss}]
-foreach part {A B} {
-    lappend devices [list MCS$part $nmos {w 2 l 8 nf 15} {cg nref vss vss}]
-}
-
-# The sinks are long and low, so they stand on two shelves at the end of the
-# row, the upper one within the height of M7. Drops of the upper shelf pass
-# over the lower one on metal3.
-set shelves {
-    {MU31A MU15 MNR0 MU7 MUF}
-    {MU31B MCSA MCSB MU3 MU1 MU0}
-}
-set shelf_rise 21.5
-
-# ---------------------------------------------------------------- placement
-# Each cell is generated at the cursor, then moved so that its whole extent
-# (wells included) starts one gap after the previous one, bottoms at y = 0
-# or on its shelf.
-load channel -force
-snap internal
-set cursor_int 0
-set shelf_cursor {}
-set base [dict create]
-foreach device $devices {
-    lassign $device name generator parameters nets
-    set level 0
-    foreach shelf $shelves {
-        if {$name in $shelf} { break }
-        incr level
-    }
-    set y_int 0
-    if {$level < [llength $shelves]} {
-        if {$shelf_cursor eq ""} {
-            set shelf_cursor [lrepeat [llength $shelves] $cursor_int]
-        }
-        set y_int [expr {round($level * $shelf_rise / $grid)}]
-        set row_cursor $cursor_int
-        set cursor_int [lindex $shelf_cursor $level]
-    }
-    dict set base $name [expr {$y_int * $grid}]
-    box $cursor_int $y_int $cursor_int $y_int
     set options $parameters
     if {$generator eq $mim} {
         lappend options nx 1 ny 1
     } elseif {$generator eq $rhpo} {
         lappend options hv_guard 1 viagl 100
-    } else {
+    } elseif {"topc" ni $parameters} {
         lappend options m 1 viagl 100 topc 0
+    } else {
+        lappend options m 1 viagl 100
     }
+    box 0 0 0 0
     magic::gencell sky130::$generator $name {*}$options
     select cell $name
+    if {$flip} { sideways }
+    if {$rotate} { clockwise 90 }
     lassign [box values] llx lly urx ury
-    move by [expr {$cursor_int - $llx}] [expr {$y_int - $lly}]
-    set cursor_int [expr {$cursor_int + $urx - $llx + round($gap / $grid)}]
+    set x_int [expr {round($x / $grid)}]
+    set y_int [expr {round($y / $grid)}]
+    if {$top} { set y_int [expr {$y_int - ($ury - $lly)}] }
+    move e [expr {$x_int - $llx}]
+    move n [expr {$y_int - $lly}]
     select clear
-    if {$level < [llength $shelves]} {
-        lset shelf_cursor $level $cursor_int
-        set cursor_int $row_cursor
-    }
+    dict set devices $name [list $generator $parameters $nets $extra]
+    return [list $x [expr {$y_int * $grid}] [expr {$x + ($urx - $llx) * $grid}] [expr {($y_int + $ury - $lly) * $grid}]]
 }
-writeall force
+
+# The extent of a placed device, read back from the selection
+proc extent {name} {
+    global grid
+    select cell $name
+    lassign [box values] llx lly urx ury
+    select clear
+    return [list [expr {$llx * $grid}] [expr {$lly * $grid}] [expr {$urx * $grid}] [expr {$ury * $grid}]]
+}
 
 # ---------------------------------------------------------------- geometry
-# Read back each instance's transform and its cell's rectangles.
+# Each instance's transform and its cell's rectangles, read back from the
+# written .mag files
 proc read_mag {path} {
     global grid
     set layers [dict create]
-    set uses {}
+    set uses [dict create]
     set layer ""
     set file [open $path r]
     foreach line [split [read $file] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} {
-            continue
-        }
-        if {[regexp {^use (\S+)\s+(\S+)} $line -> cell instance]} {
-            set current [list $cell $instance]
-            continue
-        }
+        if {[regexp {^<< (\S+) >>} $line -> layer]} { continue }
+        if {[regexp {^use (\S+)\s+(\S+)} $line -> cell instance]} { continue }
         if {[regexp {^transform (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)} $line -> a b c d e f]} {
-            lappend uses [lindex $current 1] [list [lindex $current 0] [expr {$c * $grid}] [expr {$f * $grid}]]
+            dict set uses $instance [list $cell $a $b [expr {$c * $grid}] $d $e [expr {$f * $grid}]]
             continue
         }
         if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x1 y1 x2 y2]} {
@@ -204,15 +190,22 @@ proc read_mag {path} {
     return [list $layers $uses]
 }
 
-set uses [lindex [read_mag channel.mag] 1]
-
-proc layer_rects {layers names dx dy} {
+# Rectangles of some layers of an instance, in the top cell's coordinates
+proc rects_of {name layer_names} {
+    global uses
+    lassign [dict get $uses $name] cell a b c d e f
+    lassign [read_mag $cell.mag] layers
     set result {}
-    foreach name $names {
-        if {![dict exists $layers $name]} { continue }
-        foreach rect [dict get $layers $name] {
+    foreach layer $layer_names {
+        if {![dict exists $layers $layer]} { continue }
+        foreach rect [dict get $layers $layer] {
             lassign $rect x1 y1 x2 y2
-            lappend result [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
+            set u1 [expr {$a * $x1 + $b * $y1 + $c}]
+            set v1 [expr {$d * $x1 + $e * $y1 + $f}]
+            set u2 [expr {$a * $x2 + $b * $y2 + $c}]
+            set v2 [expr {$d * $x2 + $e * $y2 + $f}]
+            lappend result [list [expr {min($u1,$u2)}] [expr {min($v1,$v2)}] \
+                [expr {max($u1,$u2)}] [expr {max($v1,$v2)}]]
         }
     }
     return $result
@@ -228,314 +221,688 @@ proc extent_of {rects} {
     return [list $x1 $y1 $x2 $y2]
 }
 
-# ---------------------------------------------------------------- shapes
-# Shapes are kept per layer with their net, painted metals first and cuts
-# last, so that no metal paints over a cut.
-set shapes {}
-proc shape {layer net x1 y1 x2 y2} {
-    global shapes
-    lappend shapes [list $layer $net [expr {min($x1,$x2)}] [expr {min($y1,$y2)}] \
-        [expr {max($x1,$x2)}] [expr {max($y1,$y2)}]]
-}
-
-proc pad_at {layer net x y size} {
-    set half [expr {$size / 2.0}]
-    shape $layer $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# A shape collides with one of another net on its layer, or with a MIM plate
-# on metal3 unless it is that plate's own net.
-proc blocked {layer net x1 y1 x2 y2} {
-    global shapes space obstacles
-    set margin [dict get $space $layer]
-    foreach shape $shapes {
-        lassign $shape other_layer other_net a b c d
-        if {$other_layer ne $layer} { continue }
-        if {$x1 < $c + $margin && $a < $x2 + $margin && $y1 < $d + $margin && $b < $y2 + $margin} {
-            # A shape of the same net may touch, but must not stand close.
-            if {$other_net eq $net && $x1 <= $c && $a <= $x2 && $y1 <= $d && $b <= $y2} { continue }
-            return 1
-        }
-    }
-    if {$layer eq "metal3"} {
-        foreach obstacle $obstacles {
-            lassign $obstacle other_net a b c d
-            if {$other_net eq $net} { continue }
-            if {$x1 < $c && $a < $x2 && $y1 < $d && $b < $y2} {
-                return 1
-            }
-        }
-    }
-    return 0
-}
-
-# Two drops of one net that overlap share a cut where they land.
-proc near_cut {layer x y} {
-    global shapes
-    foreach shape $shapes {
-        lassign $shape other_layer other_net a b c d
-        if {$other_layer ne $layer} { continue }
-        if {abs(($a + $c) / 2.0 - $x) < 0.6 && abs(($b + $d) / 2.0 - $y) < 0.6} { return 1 }
-    }
-    return 0
+proc middle {rect} {
+    lassign $rect x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
 }
 
 # ---------------------------------------------------------------- pins
-# A pin (net layer y x1 x2) is a metal2 segment, a metal3 plate edge or a
-# metal4 plate lead, from which a drop may leave anywhere between x1 and x2.
-set pins {}
-set obstacles {}
-
-proc via1_pad {net x y} {
-    global pad v1_size
-    pad_at metal1 $net $x $y $pad
-    pad_at metal2 $net $x $y $pad
-    pad_at via1   $net $x $y $v1_size
-}
-
-foreach device $devices {
-    lassign $device name generator parameters nets
-    lassign [dict get $uses $name] cell dx dy
-    lassign [read_mag $cell.mag] layers
-    if {$generator eq $mim} {
-        lassign $nets top bottom
-        lassign [extent_of [layer_rects $layers {mimcapcontact} $dx $dy]] tx1 ty1 tx2 ty2
-        lassign [extent_of [layer_rects $layers {metal3} $dx $dy]] bx1 by1 bx2 by2
-        lappend obstacles [list $bottom [expr {$bx1 - $capm_space}] [expr {$by1 + 0.1}] \
-            [expr {$bx2 + $capm_space}] [expr {$by2 + $capm_space}]]
-        # Bottom plate leaves on metal3 from its lower edge.
-        lappend pins [list $bottom metal3 [expr {$by1 + 0.5}] [expr {$bx1 + 1.0}] [expr {$bx1 + 8.0}]]
-        # Top plate comes down on metal4 past the plate, then to metal3.
-        set x [expr {round(($tx1 + $tx2) / 2.0 / $pitch) * $pitch}]
-        shape metal4 $top [expr {$x - 0.5}] [expr {$ty1 + 1.0}] [expr {$x + 0.5}] [expr {$plate_drop - 0.3}]
-        lappend pins [list $top metal4 $plate_drop [expr {$x - 0.3}] [expr {$x + 0.3}]]
-        continue
-    }
-
-    if {$generator eq $rhpo} {
-        lassign $nets upper lower bulk
-        set ends [lsort -real -index 1 [layer_rects $layers {xpolycontact} $dx $dy]]
-        foreach end $ends net [list $lower $upper] {
-            lassign $end x1 y1 x2 y2
-            set x [expr {($x1 + $x2) / 2.0}]
-            set y [expr {($y1 + $y2) / 2.0}]
-            via1_pad $net $x $y
-            lappend pins [list $net metal2 $y $x $x]
-        }
+# A transistor's source and drain columns alternate, drain first, unless
+# the device lists its own column and finger nets (dummy fingers). Every
+# column of a net takes a via1 pad at one height, joined on metal2, and the
+# result is the pin {y x1 x2}. With two columns both pads sit mid-height;
+# with more, the first net's pads sit near the top and the other's near the
+# bottom.
+proc column_nets {name} {
+    global devices
+    lassign [dict get $devices $name] generator parameters nets extra
+    lassign $nets drain gate source bulk
+    set columns [lsort -real -index 0 [rects_of $name {mvndiffc mvpdiffc}]]
+    set gates [lsort -real -index 0 [rects_of $name {polycont}]]
+    if {$extra ne ""} {
+        lassign $extra column_nets finger_nets
     } else {
-        lassign $nets drain gate source bulk
-        set columns [lsort -real -index 0 [layer_rects $layers {mvndiffc mvpdiffc} $dx $dy]]
-        set gates [lsort -real -index 0 [layer_rects $layers {polycont} $dx $dy]]
-
-        # Source and drain columns alternate unless the device lists its own
-        # column and finger nets (a dummy finger inside an island).
         set column_nets {}
-        set finger_nets {}
-        if {[llength $device] > 4} {
-            lassign [lindex $device 4] column_nets finger_nets
+        foreach column $columns {
+            lappend column_nets [expr {[llength $column_nets] % 2 == 0 ? $drain : $source}]
+        }
+        set finger_nets [lrepeat [llength $gates] $gate]
+    }
+    return [list $columns $column_nets $gates $finger_nets]
+}
+
+proc sd_pin {name net} {
+    global pad
+    lassign [column_nets $name] columns column_nets
+    set first [lindex $column_nets 0]
+    set xs {}
+    foreach column $columns column_net $column_nets {
+        if {$column_net ne $net} { continue }
+        lassign $column x1 y1 x2 y2
+        if {[llength $columns] == 2} {
+            set y [expr {($y1 + $y2) / 2.0}]
+        } elseif {$net eq $first} {
+            set y [expr {$y2 - 0.3}]
         } else {
-            foreach column $columns {
-                lappend column_nets [expr {[llength $column_nets] % 2 == 0 ? $drain : $source}]
-            }
-            foreach contact $gates {
-                lappend finger_nets $gate
-            }
+            set y [expr {$y1 + 0.3}]
         }
+        set x [expr {($x1 + $x2) / 2.0}]
+        via1_at $net $x $y
+        lappend xs $x
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    hwire metal2 $net $y $x1 $x2 $pad
+    return [list $y $x1 $x2]
+}
 
-        # Two columns take their pads in the middle. Wider devices strap the
-        # first net's columns near the top and the other's near the bottom.
-        set spans [dict create]
-        foreach column $columns net $column_nets {
-            lassign $column x1 y1 x2 y2
-            set x [expr {($x1 + $x2) / 2.0}]
-            if {[llength $columns] == 2} {
-                set y [expr {($y1 + $y2) / 2.0}]
-            } elseif {$net eq [lindex $column_nets 0]} {
-                set y [expr {$y2 - 0.3}]
-            } else {
-                set y [expr {$y1 + 0.3}]
-            }
-            via1_pad $net $x $y
-            dict lappend spans "$net $y" $x
-        }
-        dict for {key xs} $spans {
-            lassign $key net y
-            set x1 [tcl::mathfunc::min {*}$xs]
-            set x2 [tcl::mathfunc::max {*}$xs]
-            shape metal2 $net [expr {$x1 - $pad / 2}] [expr {$y - $pad / 2}] [expr {$x2 + $pad / 2}] [expr {$y + $pad / 2}]
-            lappend pins [list $net metal2 $y $x1 $x2]
-        }
+# Gate contacts of one net are joined on metal1 and brought out at y_out,
+# above or below the device, at the first contact.
+proc gate_pin {name net y_out} {
+    lassign [column_nets $name] columns column_nets gates finger_nets
+    set contacts {}
+    foreach contact $gates finger_net $finger_nets {
+        if {$finger_net eq $net} { lappend contacts $contact }
+    }
+    lassign [extent_of $contacts] gx1 gy1 gx2 gy2
+    shape metal1 $net [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]
+    lassign [middle [lindex $contacts 0]] gx gy
+    vwire metal1 $net $gx $gy $y_out 0.23
+    via1_at $net $gx $y_out
+    return [list $y_out $gx $gx]
+}
 
-        # Gate contacts along the bottom, joined on metal1 for each net and
-        # brought below the well, clear of the source and drain columns. A
-        # second gate net leaves one pitch lower.
-        set fingers [dict create]
-        foreach contact $gates net $finger_nets {
-            dict lappend fingers $net $contact
-        }
-        set drop_y [expr {[dict get $base $name] + $gate_drop}]
-        dict for {net contacts} $fingers {
-            lassign [extent_of $contacts] gx1 gy1 gx2 gy2
-            shape metal1 $net [expr {$gx1 - 0.06}] [expr {$gy1 - 0.06}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.01}]
-            set first [lindex $contacts 0]
-            set gx [expr {([lindex $first 0] + [lindex $first 2]) / 2.0}]
-            shape metal1 $net [expr {$gx - 0.115}] $gy2 [expr {$gx + 0.115}] $drop_y
-            via1_pad $net $gx $drop_y
-            lappend pins [list $net metal2 $drop_y $gx $gx]
-            set drop_y [expr {$drop_y - $pitch}]
+# The bulk tap on the side of the guard ring that the generator covers
+# with metal1, near its lower or upper end (l or u)
+proc tap_pin {name net end} {
+    set layers {mvpsubdiffcont mvnsubdiffcont psubdiffcont nsubdiffcont}
+    set strips [rects_of $name {metal1 viali}]
+    set best ""
+    foreach tap [rects_of $name $layers] {
+        lassign $tap a b c d
+        if {$c - $a > $d - $b} { continue }
+        foreach strip $strips {
+            lassign $strip p q r t
+            if {$p < $c && $r > $a && $t - $q > 1.0} { set best $tap }
         }
     }
-
-    # Bulk from the lower end of the left side of the guard ring
-    set taps [layer_rects $layers {mvpsubdiffcont mvnsubdiffcont psubdiffcont nsubdiffcont} $dx $dy]
-    set left [lindex [lsort -real -index 0 $taps] 0]
-    lassign $left x1 y1 x2 y2
-    set x [expr {($x1 + $x2) / 2.0}]
-    set y [expr {$y1 + 0.2}]
-    via1_pad $bulk $x $y
-    lappend pins [list $bulk metal2 $y $x $x]
+    lassign $best a b c d
+    set x [expr {($a + $c) / 2.0}]
+    set y [expr {[string index $end 0] eq "l" ? $b + 0.25 : $d - 0.25}]
+    if {$end ne "rail"} { via1_at $net $x $y }
+    return [list $y $x $x]
 }
+
+# A pin reaches x on metal2, then rises on metal3 to its track.
+proc hook {net pin x y_track} {
+    global pad
+    lassign $pin y x1 x2
+    if {$x < $x1 || $x > $x2} {
+        hwire metal2 $net $y [expr {min($x, $x1)}] [expr {max($x, $x2)}] $pad
+    }
+    riser $net $x $y $y_track
+}
+
+# ================================================================ floorplan
+load channel -force
+snap internal
+
+# ---------------------------------------------------------------- array
+# CX and CY are two columns of 23 um by 27.2 um MIM units (1.27 pF each),
+# rows X Y and Y X about the centre, with a vss dummy at both ends of each
+# column. The column of a unit's own strap faces its top plate, and its
+# other side shows the generator's bottom-plate contact, a vss metal4 strip
+# that screens the strap of the other capacitor. So X units are drawn as
+# generated and Y units mirrored, and the two columns are mirror images
+# with X and Y exchanged.
+set unit_w     23.0
+set unit_l     27.2
+set row_pitch  28.2
+set column_x   {3.45 33.55}
+set column_use {{D X Y Y X D} {D Y X X Y D}}
+set units {}
+foreach column {0 1} {
+    set c [lindex $column_x $column]
+    foreach use [lindex $column_use $column] row {0 1 2 3 4 5} {
+        set flip [expr {$use eq "Y" || ($use eq "D" && $column == 1)}]
+        set y [expr {$row * $row_pitch}]
+        set name C$use[expr {$column ? "B" : "A"}]$row
+        set nets [dict get {X {cx vss} Y {cy vss} D {vss vss}} $use]
+        if {$flip} {
+            place $name $mim [list w $unit_w l $unit_l] $nets [expr {$c - 1.66}] [expr {$y - 0.2}] flip
+        } else {
+            place $name $mim [list w $unit_w l $unit_l] $nets [expr {$c - 0.2}] [expr {$y - 0.2}]
+        }
+        lappend units [list $name $use $column $row $c $y $flip]
+    }
+}
+set array_top [expr {5 * $row_pitch + $unit_l}]
+
+# ---------------------------------------------------------------- straps
+# Straps on metal4 between the outer guards and the columns, and either side
+# of the centre vss track: cx at the left edge and right of the centre, cy
+# left of the centre and at the right edge, so that the two capacitors'
+# straps are mirror images. Below the array cx joins on the upper track
+# and cy on the lower one, and cy crosses the upper track on metal3.
+set strap_x  {cx_a 1.25 cy_a 28.65 cx_b 31.35 cy_b 58.75}
+set cx_track -3.0
+set cy_track -6.0
+set strap_w  0.5
+
+proc unit_middle {row} {
+    global row_pitch unit_l
+    return [expr {$row * $row_pitch + $unit_l / 2.0}]
+}
+
+foreach unit $units {
+    lassign $unit name use column row c y flip
+    set middle [unit_middle $row]
+    if {$use eq "D"} { continue }
+    set strap [string tolower "c${use}_[expr {$column ? "b" : "a"}]"]
+    set x [dict get $strap_x $strap]
+    if {$flip} {
+        set plate [expr {$c + 21.8}]
+    } else {
+        set plate [expr {$c + 1.2}]
+    }
+    shape metal4 [string tolower c$use] [expr {$x - $strap_w / 2}] [expr {$middle - 1.0}] $plate [expr {$middle + 1.0}]
+}
+
+dict for {strap x} $strap_x {
+    set net [string range $strap 0 1]
+    set rows [expr {[string index $strap 3] eq [expr {$net eq "cx" ? "a" : "b"}] ? 4 : 3}]
+    set bottom [dict get {cx_a -3.0 cx_b -3.0 cy_a -2.0 cy_b -6.0} $strap]
+    vwire metal4 $net $x $bottom [unit_middle $rows] $strap_w
+}
+hwire metal4 cx $cx_track [dict get $strap_x cx_a] [dict get $strap_x cx_b] $strap_w
+hwire metal4 cy $cy_track [dict get $strap_x cy_a] [dict get $strap_x cy_b] $strap_w
+set x [dict get $strap_x cy_a]
+via3_at cy $x -2.0
+vwire metal3 cy $x -2.0 $cy_track $riser_w
+via3_at cy $x $cy_track
+
+# ---------------------------------------------------------------- screens
+# One metal3 sheet joins every bottom plate. vss metal4 lines run between
+# the rows of each column and meet the bottom-plate strips, dummy top
+# plates tie to them, and guards run along both outer edges and down the
+# centre. The sheet reaches the vss track below on metal3 at the centre.
+shape metal3 vss 0 -0.3 $pitch [expr {$array_top + 0.3}]
+foreach c $column_x {
+    foreach row {0 1 2 3 4} {
+        set gap [expr {$row * $row_pitch + $unit_l}]
+        hwire metal4 vss [expr {$gap + 0.5}] [expr {$c - 1.39}] [expr {$c + 24.39}] 0.5
+        foreach strip [list [expr {$c - 1.64}] [expr {$c + 24.16}]] {
+            shape metal4 vss $strip [expr {$gap - 0.2}] [expr {$strip + 0.48}] [expr {$gap + 1.2}]
+        }
+    }
+    shape metal4 vss [expr {$c + 10}] [expr {$unit_l - 0.5}] [expr {$c + 13}] [expr {$unit_l + 0.75}]
+    set gap [expr {4 * $row_pitch + $unit_l}]
+    shape metal4 vss [expr {$c + 10}] [expr {$gap + 0.25}] [expr {$c + 13}] [expr {$gap + 1.5}]
+}
+foreach x1 {0 29.25 59.35} x2 {0.65 30.75 60} {
+    shape metal4 vss $x1 -0.3 $x2 [expr {$array_top + 0.3}]
+    for {set y 2.0} {$y < $array_top} {set y [expr {$y + 14.1}]} {
+        via3_at vss [expr {($x1 + $x2) / 2}] $y
+    }
+}
+shape metal3 vss 29.6 -7.45 30.4 0
+
+# ---------------------------------------------------------------- controls
+# The bus and the switch controls run below the strap tracks, the nets that
+# every channel shares across the whole pitch. A vss track screens them
+# from the cy track.
+set control_y {vss -7.2 bus -8.1 mx -9.0 my -9.9 mxb -10.8 myb -11.7 sx -12.6 sy -12.6 sxb -13.5 syb -13.5}
+set through {vss bus mx my mxb myb}
+proc cy {net} {
+    global control_y
+    return [dict get $control_y $net]
+}
+via3_at vss 30.0 [cy vss]
+reach vss [cy vss] 30.0
+
+# ---------------------------------------------------------------- switches
+# Sample, dummy and mux switches, the CY group the mirror image of the CX
+# group about the centre, gates on top. Each column reaches its riser one
+# micron out from the device's centre line on metal2.
+set switch_top -14.4
+set switches {
+    MSX {w 6 l 0.5}    {bus sx cx vss}   15.5
+    MDX {w 3.5 l 0.5}  {cx sxb cx vss}   19.5
+    MNX {w 0.42 l 0.5} {cx mxb cx vss}   23.5
+    MMX {w 0.42 l 0.5} {cx mx gate vss}  27.5
+    MMY {w 0.42 l 0.5} {gate my cy vss}  32.5
+    MNY {w 0.42 l 0.5} {cy myb cy vss}   36.5
+    MDY {w 3.5 l 0.5}  {cy syb cy vss}   40.5
+    MSY {w 6 l 0.5}    {cy sy bus vss}   44.5
+}
+foreach {name size nets centre} $switches {
+    set flip [expr {$centre > 30 ? "flip" : ""}]
+    place $name $nmos [concat $size {nf 1 topc 1 botc 0}] $nets [expr {$centre - 1.21}] $switch_top top {*}$flip
+}
+
+
+# ---------------------------------------------------------------- core rows
+# Below the switches: the gate wire between two out tracks, the input pair
+# as BAAB islands (wells on s1 and s2, a dummy finger inside each end
+# island), the cascodes as ABBA islands (wells on d1 and d2), then the
+# mirror, the class-AB stage, the bias mirrors and the Miller network. Each
+# row's pins rise or drop to the tracks of the channel next to it, and nets
+# that reach several channels run down lanes at the edges.
+set track_y {
+    out_a -23.6 gate -24.5 out_b -25.4
+    s1 -44.6 s2 -45.5 d1 -46.4 d2 -47.3
+    cg -66.9 gn -67.8 n1 -68.7
+    vss_m -80.6 out_m -81.5 nb -82.4 gp -83.3 abn -84.2 abp -85.1 gn_m -86.0
+    vdda_o -94.7 ibias_o -95.6
+    tail -101.3 cg_t -102.2 s1_t -103.1 s2_t -104.0 gn_t -104.9
+    out_p -137.0 ibias_p -137.9 abp_p -138.8 abn_p -139.7 vdda_p -140.6 vss_p -141.5
+}
+proc ty {name} {
+    global track_y
+    return [dict get $track_y $name]
+}
+set pair_top    -26.2
+set cascode_top -48.1
+set mirror_top  -69.5
+set output_top  -86.8
+set tail_top    -96.6
+set network_top -105.7
+
+place M2A $pmos {w 15 l 1 nf 2 topc 1 botc 0} {d2 out s2 s2} 18.4  $pair_top top {{s2 s2 d2} {s2 out}}
+place M1A $pmos {w 15 l 1 nf 1 topc 1 botc 0} {d1 gate s1 s1} 25.37 $pair_top top
+place M1B $pmos {w 15 l 1 nf 1 topc 1 botc 0} {d1 gate s1 s1} 31.05 $pair_top top
+place M2B $pmos {w 15 l 1 nf 2 topc 1 botc 0} {d2 out s2 s2} 36.73 $pair_top top {{d2 s2 s2} {out s2}}
+
+place MC1A $pmos {w 15 l 0.5 nf 2} {gn cg d1 d1} 19.9  $cascode_top top {{d1 d1 gn} {d1 cg}}
+place MC2A $pmos {w 15 l 0.5 nf 1} {n1 cg d2 d2} 25.87 $cascode_top top
+place MC2B $pmos {w 15 l 0.5 nf 1} {n1 cg d2 d2} 31.05 $cascode_top top
+place MC1B $pmos {w 15 l 0.5 nf 2} {gn cg d1 d1} 36.23 $cascode_top top {{gn d1 d1} {cg d1}}
+
+# Rows of the amplifier, each device one gap after the previous one
+proc place_row {x gap top entries} {
+    foreach {name generator parameters nets} $entries {
+        lassign [place $name $generator $parameters $nets $x $top top] x1 y1 x2 y2
+        set x [expr {$x2 + $gap}]
+    }
+}
+place_row 4.6 0.58 $mirror_top [list \
+    M6  $nmos {w 5 l 1 nf 7 topc 1 botc 0} {out gn vss vss} \
+    M3  $nmos {w 8 l 2 nf 2 topc 1 botc 0} {n1 n1 vss vss} \
+    M4  $nmos {w 8 l 2 nf 2 topc 1 botc 0} {gn n1 vss vss} \
+    MS  $nmos {w 2 l 4 nf 2}               {gn nb vss vss} \
+    MND $nmos {w 2 l 4 nf 1}               {nb nb vss vss} \
+    MAN $nmos {w 4 l 1 nf 1}               {gp abn gn vss}]
+place_row 6.0 2.1 $output_top [list \
+    M7  $pmos {w 5 l 1 nf 7 topc 1 botc 0} {out gp vdda vdda} \
+    MF  $pmos {w 1.5 l 2 nf 2}             {gp ibias vdda vdda} \
+    MFN $pmos {w 1.5 l 2 nf 1}             {nb ibias vdda vdda} \
+    MB0 $pmos {w 1.5 l 2 nf 2}             {ibias ibias vdda vdda} \
+    MAP $pmos {w 4 l 1 nf 1 topc 1 botc 0} {gn abp gp gp}]
+place_row 6.0 2.1 $tail_top [list \
+    MT1 $pmos {w 1.5 l 2 nf 6 topc 1 botc 0} {tail ibias vdda vdda} \
+    MT2 $pmos {w 1.5 l 2 nf 6 topc 1 botc 0} {tail ibias vdda vdda} \
+    MCD $pmos {w 1.5 l 1.8 nf 1}             {cg cg tail tail}]
+place_row 6.0 3.0 $network_top [list \
+    CC  $mim  {w 24 l 24} {out nz} \
+    RZ  $rhpo {l 16}      {gn nz vss} \
+    R1  $rhpo {l 5.15}    {s1 tail vss} \
+    R2  $rhpo {l 5.15}    {s2 tail vss}]
+
+# ---------------------------------------------------------------- sinks
+# The trim's unit current sinks, the reference diode and the cascode bias
+# sink stand under the array, turned so that their fingers stack upwards.
+# Under the MIM only metal1 and metal2 may run, so every terminal leaves on
+# a metal2 line: gates, drains and sources each on their own line. The
+# small sinks share one column, lowest first, and each drain line steps
+# right onto a lane of its own above its device.
+set sink_bottom -12.0
+set sink_columns {
+    7.0  {MCS  8  {cg nref vss vss}}
+    13.5 {MNR0 19 {nref nref vss vss}}
+    20.0 {MU31A 16 {k5 nref vss vss}}
+    26.5 {MU15 16 {k4 nref vss vss}}
+    33.0 {MU31B 16 {k5 nref vss vss}}
+    39.5 {MUF 1 {kf nref vss vss} MU0 1 {k0 nref vss vss} MU1 2 {k1 nref vss vss}
+          MU3 4 {k2 nref vss vss} MU7 8 {k3 nref vss vss}}
+}
+foreach {x stack} $sink_columns {
+    set y $sink_bottom
+    foreach {name fingers nets} $stack {
+        lassign [place $name $nmos [list w 2 l 8 nf $fingers] $nets $x $y rotate] x1 y1 x2 y2
+        set y [expr {$y2 + 1.0}]
+    }
+}
+
+# ---------------------------------------------------------------- trim
+# The steering switches stand in one well above the array, drains and
+# sources down to the sink lines' tracks and gates up to the trim ports.
+set trim_bottom 180.2
+set trim_row {}
+foreach bit {0 1 2 3 4 5} {
+    lappend trim_row MA$bit $pmos {w 1 l 0.5 nf 1 topc 1 botc 0} [list k$bit tb$bit s1 vdda]
+    lappend trim_row MP$bit $pmos {w 1 l 0.5 nf 1 topc 1 botc 0} [list k$bit t$bit s2 vdda]
+}
+lappend trim_row MPF $pmos {w 1 l 0.5 nf 1 topc 1 botc 0} {kf vss s2 vdda}
+place_row 8.3 0.0 [expr {$trim_bottom + 3.62}] $trim_row
+
+# ---------------------------------------------------------------- rails
+# The generator covers one side of each guard ring with metal1. Every ring
+# of a row is tapped there and joined on a metal2 rail.
+proc bridge_row {names net y end} {
+    set xs {}
+    foreach name $names {
+        lassign [tap_pin $name $net $end] tap_y x
+        if {$end eq "rail"} {
+            via1_at $net $x $y
+        } else {
+            vwire metal2 $net $x $tap_y $y 0.3
+        }
+        lappend xs $x
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    hwire metal2 $net $y $x1 $x2 0.3
+    return [list $y $x1 $x2]
+}
+
+# ---------------------------------------------------------------- switch wiring
+proc refresh {} {
+    global uses
+    writeall force
+    set uses [lindex [read_mag channel.mag] 1]
+}
+refresh
+set gate_track [ty gate]
+
+set switch_pins {
+    MSX {bus -1 cx 1 sx 0}  MDX {cx 1 sxb 0}  MNX {cx 1 mxb 0}  MMX {cx -1 gate 1 mx 0}
+    MMY {gate -1 cy 1 my 0} MNY {cy -1 myb 0} MDY {cy -1 syb 0} MSY {cy -1 bus 1 sy 0}
+}
+foreach {name size nets centre} $switches {
+    lassign $nets drain gate source
+    foreach {net offset} [dict get $switch_pins $name] {
+        if {$net eq $gate} {
+            set pin [gate_pin $name $net [expr {$switch_top + 0.4}]]
+        } else {
+            set pin [sd_pin $name $net]
+        }
+        set target [dict get [concat $control_y [list cx $cx_track cy $cy_track gate $gate_track]] $net]
+        hook $net $pin [expr {$centre + $offset}] $target
+    }
+}
+
+# The guard rings join on a metal2 rail near the top, and both ends rise
+# to the vss track.
+set pin [bridge_row {MSX MDX MNX MNY MDY MSY} vss [expr {$switch_top - 0.6}] u]
+lassign $pin y x1 x2
+
+# The mux switches are too short for a tap above their source and drain
+# pins, so their rings join the dummies' rings below them.
+foreach {mux dummy} {MMX MNX MMY MNY} {
+    set y [expr {[lindex [extent $mux] 1] + 0.45}]
+    lassign [tap_pin $mux vss rail] y_tap x_mux
+    lassign [tap_pin $dummy vss rail] y_tap x_dummy
+    via1_at vss $x_mux $y
+    via1_at vss $x_dummy $y
+    hwire metal2 vss $y $x_mux $x_dummy 0.3
+}
+hook vss $pin [expr {$x1 - 1.3}] [cy vss]
+hook vss $pin [expr {$x2 + 1.3}] [cy vss]
+
+# ---------------------------------------------------------------- core wiring
+# A dummy finger's gate comes out beside the real gate and joins its
+# source or drain pin on metal2.
+proc tie_dummy {name net y_gate pin} {
+    global pad
+    lassign [gate_pin $name $net $y_gate] y x
+    vwire metal2 $net $x $y [lindex $pin 0] $pad
+}
+
+proc pin_top {name} { return [expr {[lindex [extent $name] 3] + 0.4}] }
+proc pin_bottom {name} { return [expr {[lindex [extent $name] 1] - 0.4}] }
+
+# Each entry: device, net, kind (s for source or drain, g for a gate on
+# the given side, t for the bulk tap at a corner), where the riser leaves
+# (left or right end of the pin, with an offset) and its track.
+set core_pins {
+    M1A gate g:top  left  0    gate     M1A d1 s left 0 d1   M1A s1 s left 0 s1   M1A s1 t:ll left -0.5 s1
+    M1B gate g:top  left  0    gate     M1B d1 s left 0 d1   M1B s1 s left 0 s1   M1B s1 t:ll left -0.5 s1
+    M2A out  g:top  left  0    out_b    M2A s2 s left 0 s2   M2A d2 s left 0 d2   M2A s2 t:ll left -0.5 s2
+    M2B out  g:top  left  0    out_b    M2B d2 s left 0 d2   M2B s2 s right 0 s2  M2B s2 t:ll left -0.5 s2
+    MC1A cg  g:bottom left 0   cg       MC1A d1 s left 0 d1  MC1A gn s left 0.8 gn MC1A d1 t:ul left -0.5 d1
+    MC2A cg  g:bottom left 0   cg       MC2A n1 s left -0.8 n1 MC2A d2 s left 0 d2 MC2A d2 t:ul left -0.5 d2
+    MC2B cg  g:bottom left 0   cg       MC2B n1 s left -0.8 n1 MC2B d2 s left 0 d2 MC2B d2 t:ul left -0.5 d2
+    MC1B cg  g:bottom left 0   cg       MC1B gn s left -0.8 gn MC1B d1 s right 0 d1 MC1B d1 t:ll left -1.0 d1
+    M6 gn g:top left 0 gn      M6 out s right 0 out_m   M6 vss s right 0 vss_m
+    M3 n1 g:top left 0 n1      M3 n1 s left 0 n1        M3 vss s left 0 vss_m
+    M4 n1 g:top left 0.72 n1      M4 gn s right 0 gn       M4 vss s left 0 vss_m
+    MS nb g:bottom left 0 nb   MS gn s right 0.22 gn        MS vss s left 0 vss_m
+    MND nb g:bottom left 0 nb  MND nb s left 0 nb       MND vss s left 0 vss_m
+    MAN abn g:bottom left 0 abn MAN gp s left -1.2 gp   MAN gn s left 0 gn
+    M7 gp g:top left 0 gp      M7 out s right 0 out_m   M7 vdda s right 0 vdda_o  M7 vdda t:ll left -0.5 vdda_o
+    MF ibias g:bottom left 0 ibias_o  MF gp s left 0 gp MF vdda s left 0 vdda_o   MF vdda t:ll left -0.5 vdda_o
+    MFN ibias g:bottom left 0 ibias_o MFN nb s left 0 nb MFN vdda s left 0 vdda_o MFN vdda t:ll left -0.5 vdda_o
+    MB0 ibias g:bottom left 0 ibias_o MB0 ibias s right 0 ibias_o MB0 vdda s left 0 vdda_o MB0 vdda t:ll left -0.5 vdda_o
+    MAP abp g:top left 0 abp   MAP gn s left -0.8 gn_m  MAP gp s left 1.83 gp    MAP gp t:ul same 0 gp
+    MT1 ibias g:top left 0 ibias_o MT1 tail s right 0 tail MT1 vdda s right 0 vdda_o MT1 vdda t:ul left -0.5 vdda_o
+    MT2 ibias g:top left 0 ibias_o MT2 tail s right 0 tail MT2 vdda s right -4.76 vdda_o MT2 vdda t:ul left -0.5 vdda_o
+    MCD cg g:bottom left 0 cg_t MCD cg s left 0 cg_t    MCD tail s left 0 tail    MCD tail t:ll left -0.5 tail
+}
+set core_pin [dict create]
+foreach {name net kind end offset track} $core_pins {
+    switch -glob $kind {
+        g:top    { set pin [gate_pin $name $net [pin_top $name]] }
+        g:bottom { set pin [gate_pin $name $net [pin_bottom $name]] }
+        s        { set pin [sd_pin $name $net] }
+        t:*      { set pin [tap_pin $name $net [string range $kind 2 end]] }
+    }
+    if {$end ne "same"} {
+        set x [expr {($end eq "left" ? [lindex $pin 1] : [lindex $pin 2]) + $offset}]
+    }
+    puts "HOOK $name $net [format %.2f $x] [format %.2f [lindex $pin 0]] [ty $track]"
+    hook $net $pin $x [ty $track]
+    if {$kind eq "s"} { dict set core_pin $name $net $pin }
+}
+foreach {name net side} {M2A s2 top M2B s2 top MC1A d1 bottom MC1B d1 bottom} {
+    tie_dummy $name $net [pin_$side $name] [dict get $core_pin $name $net]
+}
+
+# The mirror row's guard rings join near the top, and the right end drops
+# to vss.
+hook vss [bridge_row {M6 M3 M4 MS MND MAN} vss [expr {$mirror_top - 0.6}] u] 53.5 [ty vss_m]
+
+# ---------------------------------------------------------------- network
+# Resistor ends are sorted by height: the first net is the upper end. The
+# lower ends of R1 and R2 rise to the tail track beside the body.
+proc resistor_pin {name net which} {
+    set ends [lsort -real -index 1 [rects_of $name {xpolycontact}]]
+    lassign [middle [lindex $ends [expr {$which eq "upper" ? 1 : 0}]]] x y
+    via1_at $net $x $y
+    return [list $y $x $x]
+}
+hook gn   [resistor_pin RZ gn upper]   [lindex [resistor_pin RZ gn upper] 1] [ty gn_t]
+foreach {name net track side} {R1 s1 s1_t -1.0 R2 s2 s2_t 1.0} {
+    set pin [resistor_pin $name $net upper]
+    hook $net $pin [lindex $pin 1] [ty $track]
+    set pin [resistor_pin $name tail lower]
+    hook tail $pin [expr {[lindex $pin 1] + $side}] [ty tail]
+}
+foreach name {RZ R1 R2} {
+    set pin [tap_pin $name vss ll]
+    hook vss $pin [expr {[lindex $pin 1] - 0.5}] [ty vss_p]
+}
+
+# The Miller capacitor's bottom plate meets the lower end of RZ on metal3,
+# and its top plate reaches the out lane on metal4.
+set pin [resistor_pin RZ nz lower]
+lassign $pin y x
+via2_at nz $x $y
+lassign [extent CC] cc_x1 cc_y1 cc_x2 cc_y2
+hwire metal3 nz $y [expr {$cc_x2 - 0.3}] $x 0.5
+set cc_middle [expr {($cc_y1 + $cc_y2) / 2}]
+shape metal4 out 0.75 [expr {$cc_middle - 1.0}] [expr {$cc_x1 + 1.5}] [expr {$cc_middle + 1.0}]
+
+# ---------------------------------------------------------------- lanes
+set lanes {
+    out   1.0  {out_a out_b out_m out_p}
+    vss   1.9  {vss_m vss_p}
+    ibias 2.8  {ibias_o ibias_p}
+    s1    3.7  {s1 s1_t}
+    abn   54.5 {abn abn_p}
+    abp   55.4 {abp abp_p}
+    s2    56.3 {s2 s2_t}
+    cg    57.2 {cg cg_t}
+    gn    58.1 {gn gn_m gn_t}
+    vdda  59.0 {vdda_o vdda_p}
+}
+foreach {net x names} $lanes {
+    set ys [lmap name $names {ty $name}]
+    if {$net eq "vss"} { lappend ys [cy vss] }
+    set ys [lsort -real $ys]
+    foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
+        lane $net $x $y1 $y2
+    }
+}
+via3_at out 1.0 $cc_middle
+
+# ---------------------------------------------------------------- sink wiring
+set top_y {nref 170.3 k0 171.2 k1 172.1 k2 173.0 k3 173.9 k4 174.8 k5 175.7 kf 176.6
+           s1 177.5 s2 178.4 vdda 179.3}
+set port_y {t0 185.0 tb0 185.9 t1 186.8 tb1 187.7 t2 188.6 tb2 189.5 t3 190.4 tb3 191.3
+            t4 192.2 tb4 193.1 t5 194.0 tb5 194.9 vss 195.8}
+set gap_y {27.7 55.9 84.1 112.3 140.5}
+
+foreach {x stack} $sink_columns {
+    set lane_x {}
+    foreach {name fingers nets} $stack {
+        lassign $nets drain gate source
+        set stripes [lsort -real -index 1 [rects_of $name {mvndiffc}]]
+        lassign [extent_of $stripes] sx1 sy1 sx2 sy2
+        set x_source [expr {$sx1 + 0.45}]
+        set x_drain  [expr {$sx2 - 0.45}]
+        set index 0
+        foreach stripe $stripes {
+            lassign [middle $stripe] mx my
+            via1_at [expr {$index % 2 ? $source : $drain}] [expr {$index % 2 ? $x_source : $x_drain}] $my
+            incr index
+        }
+
+        # Gate contacts joined on metal1 down the left side and brought out
+        # through the ring's side, which has no metal1
+        lassign [extent_of [rects_of $name {polycont}]] gx1 gy1 gx2 gy2
+        set x_gate [expr {$x - 0.5}]
+        shape metal1 $gate [expr {$gx1 - 0.03}] [expr {$gy1 - 0.06}] [expr {$gx2 + 0.03}] [expr {$gy2 + 0.06}]
+        hwire metal1 $gate [expr {$gy2 - 0.3}] $x_gate $gx2 0.23
+        via1_at $gate $x_gate [expr {$gy2 - 0.3}]
+
+        # Guard ring taps on the source line
+        foreach tap [rects_of $name {mvpsubdiffcont}] {
+            lassign $tap a b c d
+            if {$c - $a > $d - $b && $a < $x_source && $c > $x_source} {
+                via1_at vss $x_source [expr {($b + $d) / 2}]
+            }
+        }
+        lappend lane_x [list $name $drain $x_drain $sy1 $sy2 $x_gate $x_source]
+    }
+
+    # Lines: gate and source run the column's height, each drain its own
+    set top [dict get $top_y nref]
+    lassign [lindex $lane_x 0] name drain x_drain y1 y2 x_gate x_source
+    vwire metal2 nref $x_gate $sink_bottom $top 0.3
+    set column_top [lindex [extent [lindex $lane_x end 0]] 3]
+    vwire metal2 vss $x_source $sink_bottom $column_top 0.3
+    lassign [lindex $lane_x 0] name drain x_drain y1 y2 x_gate x_source
+    riser nref $x_gate $top $top
+    foreach y $gap_y {
+        if {$y > $column_top - 0.5} { continue }
+        pad_at metal2 vss $x_source $y 0.44
+        pad_at via2 vss $x_source $y $v2_size
+    }
+    set count [llength $lane_x]
+    set step 0
+    foreach entry $lane_x {
+        lassign $entry name drain x_drain y1 y2
+        incr step
+        set lane [expr {$x_drain + 0.7 * ($count - $step)}]
+        if {$name eq "MCS"} {
+            vwire metal2 cg $x_drain [ty cg] $y2 0.3
+            riser cg $x_drain [ty cg] [ty cg]
+            continue
+        }
+        vwire metal2 $drain $x_drain $y1 [expr {$y2 + 0.5}] 0.3
+        hwire metal2 $drain [expr {$y2 + 0.5}] $x_drain $lane 0.3
+        set target [dict get $top_y $drain]
+        vwire metal2 $drain $lane [expr {$y2 + 0.5}] $target 0.3
+        riser $drain $lane $target $target
+    }
+}
+
+# ---------------------------------------------------------------- trim wiring
+foreach {name generator parameters nets} $trim_row {
+    lassign $nets drain gate source
+    set pin [gate_pin $name $gate [expr {$trim_bottom + 4.02}]]
+    if {$gate eq "vss"} {
+        hook vss $pin [lindex $pin 1] [dict get $port_y vss]
+    } else {
+        hook $gate $pin [lindex $pin 1] [dict get $port_y $gate]
+    }
+    set riser_w 0.44
+    set via_pad 0.44
+    set pin [sd_pin $name $drain]
+    hook $drain $pin [lindex $pin 1] [dict get $top_y $drain]
+    set pin [sd_pin $name $source]
+    hook $source $pin [lindex $pin 1] [dict get $top_y $source]
+    set riser_w 0.50
+    set via_pad 0.50
+}
+set pin [bridge_row [lmap {name generator parameters nets} $trim_row {set name}] vdda [expr {$trim_bottom + 0.75}] rail]
+hook vdda $pin [expr {[lindex $pin 2] + 3.5}] [dict get $top_y vdda]
+
+# s1, s2 and vdda reach the amplifier on metal2 lines down the edges, and
+# the trim's vss joins the sheet.
+foreach {net x bottom} [list s1 5.6 [ty s1] s2 53.5 [ty s2] vdda 59.3 [ty vdda_o]] {
+    set top [dict get $top_y $net]
+    vwire metal2 $net $x $bottom $top 0.3
+    riser $net $x $top $top
+    if {$net eq "vdda"} {
+        via2_at vdda $x $bottom
+    } else {
+        riser $net $x $bottom $bottom
+    }
+}
+set x 0.5
+vwire metal3 vss $x $array_top [dict get $port_y vss] 0.5
+via3_at vss $x [dict get $port_y vss]
+reach vss [dict get $port_y vss] $x
 
 # ---------------------------------------------------------------- tracks
-# A shield track (NET:COVERED) belongs to NET and runs the length of the
-# COVERED net's track. out runs on both sides of gate, so the gate wire sees
-# mostly out, and vss runs between and beside cx and cy, so a capacitor that
-# samples does not couple onto the one that is held.
-set track_order {
-    out gate out:gate vss:cx cx vss:cy cy vss:bus bus sx sxb sy syb mx mxb my myb
-    s1 s2 d1 d2 tail n1 n2 nz cg nref ibias
-    k0 k1 k2 k3 k4 k5 kf t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 t5 tb5
-    vdda vss
+# Nets that every channel shares run the whole pitch, so that abutted
+# channels join them. The gate track's shields reach a micron past it.
+set through {
+    vss   -7.2   bus  -8.1   mx   -9.0   my   -9.9   mxb  -10.8  myb  -11.7
+    abp   -138.8 abn  -139.7 vdda -140.6 vss  -141.5
 }
-set track_y [dict create]
-set index 0
-foreach net $track_order {
-    dict set track_y $net [expr {$channel_top - $index * $pitch}]
-    incr index
+foreach {net y} $through {
+    reach $net $y 0
+    reach $net $y $pitch
+}
+lassign [dict get $tracks [list gate [ty gate]]] gate_x1 gate_x2
+foreach track {out_a out_b} {
+    reach out [ty $track] [expr {$gate_x2 + 1.0}]
 }
 
-# ---------------------------------------------------------------- drops
-# Each pin takes the nearest free column on the pitch grid. Wide pins are
-# routed first, so narrow ones search around them.
-set span [dict create]
-proc stretch {net x} {
-    global span
-    if {[dict exists $span $net]} {
-        lassign [dict get $span $net] a b
-        dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+# Ports of one channel, with the x at which each is labelled
+set ports {
+    sx   -12.6 5.0   sxb  -13.5 5.0   sy   -12.6 55.0  syb  -13.5 55.0
+    out  -137.0 8.0  ibias -137.9 8.0 nref 170.3 5.0
+}
+foreach {net y x} $ports {
+    reach $net $y $x
+}
+foreach bit {0 1 2 3 4 5} {
+    foreach net [list t$bit tb$bit] {
+        set y [dict get $port_y $net]
+        lassign [dict get $tracks [list $net $y]] x1 x2
+        lappend ports $net $y $x1
+    }
+}
+set named {}
+foreach {net y x} $ports { lappend named $net }
+foreach {net y} $through {
+    if {$net ni $named} {
+        lappend ports $net $y 30.0
+        lappend named $net
+    }
+}
+
+dict for {key span} $tracks {
+    lassign $key net y
+    lassign $span x1 x2
+    if {$x1 == 0 && $x2 == $pitch} {
+        shape metal4 $net 0 [expr {$y - $track_w / 2}] $pitch [expr {$y + $track_w / 2}]
     } else {
-        dict set span $net [list $x $x]
+        hwire metal4 $net $y $x1 $x2 $track_w
     }
-}
-
-proc drop_pin {pin} {
-    global pitch pad drop_width track_w v2_size v3_size track_y via_pad keep_out quiet
-    lassign $pin net layer y x1 x2
-    set ty [dict get $track_y $net]
-    set half [expr {$drop_width / 2}]
-    set middle [expr {($x1 + $x2) / 2.0}]
-    set first [expr {int(floor($x1 / $pitch))}]
-    set candidates {}
-    for {set k [expr {$first - 20}]} {$k <= [expr {int(ceil($x2 / $pitch)) + 20}]} {incr k} {
-        set x [expr {$k * $pitch}]
-        set distance [expr {$x < $x1 ? $x1 - $x : ($x > $x2 ? $x - $x2 : 0)}]
-        lappend candidates [list $x $distance [expr {abs($x - $middle)}]]
-    }
-    foreach x [list $x1 $x2] {
-        lappend candidates [list [on_grid $x] 0 [expr {abs($x - $middle)}]]
-    }
-    set candidates [lsort -real -index 2 $candidates]
-    set candidates [lsort -real -index 1 $candidates]
-    foreach candidate $candidates {
-        lassign $candidate x distance
-        if {$layer eq "metal2"} {
-            set jx [expr {$x < $x1 ? $x1 : ($x > $x2 ? $x2 : $x)}]
-            if {[blocked metal2 $net [expr {min($x, $jx) - $pad / 2}] [expr {$y - $pad / 2}] \
-                    [expr {max($x, $jx) + $pad / 2}] [expr {$y + $pad / 2}]]} { continue }
-        }
-        if {$layer ne "metal2" && ($x < $x1 || $x > $x2)} { continue }
-        if {$net ni $quiet && $keep_out ne "" && $ty < [dict get $track_y gate]} {
-            lassign $keep_out kx1 kx2
-            if {$x + $via_pad / 2 > $kx1 && $x - $via_pad / 2 < $kx2} { continue }
-        }
-        if {[blocked metal3 $net [expr {$x - $half}] [expr {$ty - $half}] \
-                [expr {$x + $half}] [expr {$y + $half}]]} { continue }
-        if {[blocked metal3 $net [expr {$x - $via_pad / 2}] [expr {$ty - $via_pad / 2}] \
-                [expr {$x + $via_pad / 2}] [expr {$y + $via_pad / 2}]]} { continue }
-        if {$layer eq "metal2"} {
-            shape metal2 $net [expr {min($x, $jx) - $pad / 2}] [expr {$y - $pad / 2}] \
-                [expr {max($x, $jx) + $pad / 2}] [expr {$y + $pad / 2}]
-            pad_at metal2 $net $x $y [expr {$v2_size + 0.16}]
-            pad_at via2 $net $x $y $v2_size
-        } elseif {$layer eq "metal4"} {
-            pad_at metal4 $net $x $y [expr {$v3_size + 0.16}]
-            pad_at via3 $net $x $y $v3_size
-        }
-        shape metal3 $net [expr {$x - $half}] [expr {$ty - $half}] [expr {$x + $half}] [expr {$y + $half}]
-        pad_at metal3 $net $x $y $via_pad
-        pad_at metal3 $net $x $ty $via_pad
-        pad_at metal4 $net $x $ty [expr {$v3_size + 0.16}]
-        if {![near_cut via3 $x $ty]} {
-            pad_at via3 $net $x $ty $v3_size
-        }
-        stretch $net $x
-        return
-    }
-    error "no column for $net at $x1 $y"
-}
-
-# The gate pins go first. No drop of another net may then cross the gate
-# track, except those of out and of the input device's own source and
-# drain, which follow the gate.
-set quiet {gate out s1 d1}
-set keep_out ""
-set wide {}
-set narrow {}
-foreach pin $pins {
-    lassign $pin net layer y x1 x2
-    if {$net eq "gate"} {
-        drop_pin $pin
-    } elseif {$x2 > $x1} {
-        lappend wide $pin
-    } else {
-        lappend narrow $pin
-    }
-}
-lassign [dict get $span gate] gate_x1 gate_x2
-set keep_out [list [expr {$gate_x1 - 0.6}] [expr {$gate_x2 + 0.6}]]
-foreach pin [concat $wide $narrow] {
-    drop_pin $pin
-}
-
-# Each shield track joins its net's own track on metal3, left of its span.
-foreach track $track_order {
-    if {![regexp {^(\w+):(\w+)$} $track -> net covered]} { continue }
-    lassign [dict get $span $covered] covered_x1 covered_x2
-    set shield_y [dict get $track_y $track]
-    set net_y    [dict get $track_y $net]
-    set x [expr {(floor($covered_x1 / $pitch) - 2) * $pitch}]
-    while {[blocked metal3 $net [expr {$x - $via_pad / 2}] [expr {min($shield_y, $net_y) - $via_pad / 2}] \
-            [expr {$x + $via_pad / 2}] [expr {max($shield_y, $net_y) + $via_pad / 2}]]} {
-        set x [expr {$x - $pitch}]
-    }
-    stretch $track $x
-    stretch $track [expr {$covered_x2 + 2 * $pitch}]
-    stretch $net $x
-    shape metal3 $net [expr {$x - $drop_width / 2}] $shield_y [expr {$x + $drop_width / 2}] $net_y
-    foreach y [list $net_y $shield_y] {
-        pad_at metal3 $net $x $y $via_pad
-        pad_at metal4 $net $x $y [expr {$v3_size + 0.16}]
-        pad_at via3 $net $x $y $v3_size
-    }
-}
-
-# Tracks, each from its leftmost to its rightmost drop
-dict for {track extent} $span {
-    lassign $extent x1 x2
-    set y [dict get $track_y $track]
-    set half [expr {$track_w / 2}]
-    set net [lindex [split $track :] 0]
-    shape metal4 $net [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
 }
 
 # ---------------------------------------------------------------- paint
@@ -548,39 +915,41 @@ foreach layer {metal1 metal2 metal3 metal4 via1 via2 via3} {
     }
 }
 
-# ---------------------------------------------------------------- ports
-set ports {
-    bus sx sxb sy syb mx mxb my myb
-    t0 tb0 t1 tb1 t2 tb2 t3 tb3 t4 tb4 t5 tb5 out ibias nref vdda vss
+# ---------------------------------------------------------------- labels
+proc label_at {name x y port} {
+    box [to_um [expr {$x - 0.2}]] [to_um [expr {$y - 0.2}]] [to_um [expr {$x + 0.2}]] [to_um [expr {$y + 0.2}]]
+    label $name c metal4
+    if {$port} { port make }
 }
-foreach net $ports {
-    lassign [dict get $span $net] x1 x2
-    set y [dict get $track_y $net]
-    box [to_um [expr {$x1 - 0.2}]] [to_um [expr {$y - 0.2}]] [to_um [expr {$x1 + 0.2}]] [to_um [expr {$y + 0.2}]]
-    label $net c metal4
-    port make
+foreach {net y x} $ports {
+    label_at $net $x $y 1
 }
 
 # Inner nets take the flattened schematic names (xsampler.cx becomes
 # xsampler_cx), so that benches probe the extracted channel as they probe
 # the schematic.
-foreach net $track_order {
-    if {[string first : $net] >= 0 || $net in $ports} { continue }
-    if {$net in {cx cy}} {
-        set name xsampler_$net
-    } elseif {$net eq "gate"} {
-        set name gate
-    } else {
-        set name xamp_$net
-    }
-    lassign [dict get $span $net] x1 x2
-    set y [dict get $track_y $net]
-    box [to_um [expr {$x1 - 0.2}]] [to_um [expr {$y - 0.2}]] [to_um [expr {$x1 + 0.2}]] [to_um [expr {$y + 0.2}]]
-    label $name c metal4
+set inner {
+    gate gate gate   cx xsampler_cx out_a   cy xsampler_cy s2
+    s1 xamp_s1 s1    s2 xamp_s2 s2    d1 xamp_d1 d1    d2 xamp_d2 d2
+    cg xamp_cg cg    gn xamp_gn gn    n1 xamp_n1 n1    gp xamp_gp gp
+    nb xamp_nb nb    tail xamp_tail tail  nz xamp_nz -
 }
-
+foreach {net name track} $inner {
+    switch $net {
+        cx      { label_at $name [dict get $strap_x cx_a] $cx_track 0 }
+        cy      { label_at $name [dict get $strap_x cy_b] $cy_track 0 }
+        nz      { label_at $name [expr {$cc_x2 - 0.2}] [lindex [resistor_pin RZ nz lower] 0] 0 }
+        default {
+            lassign [dict get $tracks [list $net [ty $track]]] x1 x2
+            label_at $name $x1 [ty $track] 0
+        }
+    }
+}
+set dump [open shapes.txt w]
+foreach shape $shapes { puts $dump $shape }
+close $dump
 select top cell
 writeall force
 gds write channel.gds
-puts "channel: [llength $devices] devices, [llength $pins] pins"
+puts "channel: [dict size $devices] devices, [llength $shapes] shapes"
 quit -noprompt

@@ -10,13 +10,13 @@ T {* ===========================================================================
 T {hold X} 0 -360 0 0 0.25 0.25 {}
 T {Ron x Cs below 8 ns at ss} 30 -200 0 0 0.15 0.15 {}
 T {over half size, bus takes less charge} 230 -200 0 0 0.15 0.15 {}
-T {5 pF as four 25 um units for the common-centroid array} 150 -60 0 0 0.15 0.15 {}
+T {5 pF as four 23 um by 27.2 um units, two columns} 150 -60 0 0 0.15 0.15 {}
 T {minimum size, gate node junctions} 30 100 0 0 0.15 0.15 {}
 T {full size on hold side, cancels turn-on} 230 100 0 0 0.15 0.15 {}
 T {hold Y} 500 -360 0 0 0.25 0.25 {}
 T {Ron x Cs below 8 ns at ss} 530 -200 0 0 0.15 0.15 {}
 T {over half size, bus takes less charge} 730 -200 0 0 0.15 0.15 {}
-T {5 pF as four 25 um units for the common-centroid array} 650 -60 0 0 0.15 0.15 {}
+T {5 pF as four 23 um by 27.2 um units, two columns} 650 -60 0 0 0.15 0.15 {}
 T {minimum size, gate node junctions} 530 100 0 0 0.15 0.15 {}
 T {full size on hold side, cancels turn-on} 730 100 0 0 0.15 0.15 {}
 N 20 -240 130 -240 {lab=vss}
@@ -79,12 +79,12 @@ C {devices/opin.sym} 1000 160 0 0 {name=p10 lab=gate}
 C {devices/iopin.sym} -380 300 0 0 {name=p11 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 -240 0 0 {name=MSX L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -240 0 0 {name=MDX L=0.5 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -100 0 0 {name=CX model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -100 0 0 {name=CX model=cap_mim_m3_1 W=23 L=27.2 MF=4 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 60 0 0 {name=MMX L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 60 0 0 {name=MNX L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 -240 0 0 {name=MSY L=0.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 -240 0 0 {name=MDY L=0.5 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -100 0 0 {name=CY model=cap_mim_m3_1 W=25 L=25 MF=4 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -100 0 0 {name=CY model=cap_mim_m3_1 W=23 L=27.2 MF=4 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 60 0 0 {name=MMY L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 700 60 0 0 {name=MNY L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {devices/lab_pin.sym} 680 60 0 0 {name=l1 sig_type=std_logic lab=myb}
