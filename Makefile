@@ -27,6 +27,9 @@ netlists: $(NETLISTS)
 build/netlist/channel.spice: build/netlist/sampler.spice build/netlist/output_amp.spice spice/channel.spice
 	cat $^ | sed '/^cgate_/d' >$@
 
+build/netlist/channel_pair.spice: build/netlist/channel.spice spice/channel_pair.spice
+	cat $^ >$@
+
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist -N $*.raw.spice $< >build/netlist/$*.log 2>&1
@@ -39,7 +42,8 @@ clean:
 # ---------------------------------------------------------------- layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/channel.gds build/layout/channel_extracted.spice
+layout: build/layout/channel.gds build/layout/channel_extracted.spice \
+        build/layout/channel_pair.gds build/layout/channel_pair_extracted.spice
 
 build/layout/channel.gds: layout/channel.tcl
 	rm -rf build/layout
@@ -48,12 +52,18 @@ build/layout/channel.gds: layout/channel.tcl
 	@grep -q '^channel: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@
 
+# The same script draws two channels abutted at the pitch as one cell.
+build/layout/channel_pair.gds: layout/channel.tcl build/layout/channel.gds
+	PAIR=1 magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic_pair.log 2>&1
+	@grep -q '^channel_pair: ' build/layout/magic_pair.log || { tail -20 build/layout/magic_pair.log; exit 1; }
+	@test -s $@
+
 # The flattened extraction merges equal parallel units, and sign-off
 # simulates it in place of its own unmerged one.
-build/layout/channel_extracted.spice: build/layout/channel.gds layout/extract.tcl
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/extract.log 2>&1
-	@grep -q '^extracted: ' build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
-	sed 's/\bchannel_flat\b/channel/' build/layout/channel_flat.spice >$@
+build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/$*_extract.log 2>&1
+	@grep -q '^extracted: ' build/layout/$*_extract.log || { tail -20 build/layout/$*_extract.log; exit 1; }
+	sed 's/\b$*_flat\b/$*/' build/layout/$*_flat.spice >$@
 
 # The committed picture of the channel is made from the layout by KLayout.
 KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
@@ -61,8 +71,10 @@ KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
 layout-png: build/layout/channel.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/channel_layout.png
 
-drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice
+drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice \
+             build/layout/channel_pair_extracted.spice build/netlist/channel_pair.spice
 	signoff run signoff/channel.toml --only $@
+	signoff run signoff/channel_pair.toml --only $@
 
 # ---------------------------------------------------------------- logic
 build/slice_ctrl.vvp: rtl/slice_ctrl.sv
@@ -98,7 +110,7 @@ SCRIPT_TESTS    := $(SWEEP_TESTS) tests/model/test_model_measure.py tests/model/
                    tests/datasheet/test_datasheet.py
 FLOW_TESTS      := tests/flow/test_reports.py
 
-build: netlists build/netlist/channel.spice build/slice_ctrl.vvp layout
+build: netlists build/netlist/channel.spice build/netlist/channel_pair.spice build/slice_ctrl.vvp layout
 
 test: build
 	@status=0; \

@@ -14,7 +14,7 @@
 * still drives while CY samples the other end of the range, a full swing
 * from the value it held, and the bus steps full scale in the other three
 * slots. The gate is read at the end of each line. With sidey=1 the two
-* capacitors exchange roles.
+* capacitors exchange roles, and cx_cy_mv compares them at each code.
 .param code=0 sidey=0
 .param far={code < 128 ? 255 : 0}
 .param lsb=3.125m
@@ -87,8 +87,8 @@ ccmp out 0 10f
 .options reltol=1e-4 vntol=1u abstol=1p
 
 .control
-foreach side 0 1
-  foreach c 0 64 128 192 255
+foreach c 0 64 128 192 255
+  foreach side 0 1
     alterparam sidey = $side
     alterparam code = $c
     reset
@@ -105,7 +105,18 @@ foreach side 0 1
     echo "side $side code $c: line A gate $&gate_a V, bus $&bus_a V; line B gate $&gate_b V, moved $&moved mV"
     echo "error_mv = $&err_a"
     echo "error_mv = $&err_b"
+    let held_a = 1000*(gate_a - bus_a)
+    let held_b = 1000*(gate_b - bus_a)
+    set held_a$side = "$&held_a"
+    set held_b$side = "$&held_b"
   end
+
+  * CX against CY at the same code and line
+  let apart_a = abs($held_a0 - $held_a1)
+  let apart_b = abs($held_b0 - $held_b1)
+  echo "code $c: CX and CY apart by $&apart_a mV in line A, $&apart_b mV in line B"
+  echo "cx_cy_mv = $&apart_a"
+  echo "cx_cy_mv = $&apart_b"
 end
 .endc
 .end

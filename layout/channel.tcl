@@ -1,11 +1,12 @@
 # ============================================================================
 # channel.tcl                  drawn channel at a 60 um pitch, Magic batch script
 # ============================================================================
-# Run from the project root (make layout). Coordinates are in um. With
-# pair = 1 (make layout-pair) the same channel is drawn twice, abutted at the
-# pitch, as the cell channel_pair.
+# Run from the project root (make layout). Coordinates are in um. With PAIR
+# set in the environment the channel is drawn as channel_unit, unlabelled,
+# and placed twice, abutted at the pitch, in the labelled cell channel_pair.
 
-if {![info exists pair]} { set pair 0 }
+set pair [info exists env(PAIR)]
+set top_cell [expr {$pair ? "channel_unit" : "channel"}]
 set out_dir build/layout
 file mkdir $out_dir
 cd $out_dir
@@ -324,7 +325,7 @@ proc hook {net pin x y_track} {
 }
 
 # ================================================================ floorplan
-load channel -force
+load $top_cell -force
 snap internal
 
 # ---------------------------------------------------------------- array
@@ -535,7 +536,7 @@ place_row 6.0 3.0 $network_top [list \
 # a metal2 line: gates, drains and sources each on their own line. The
 # small sinks share one column, lowest first, and each drain line steps
 # right onto a lane of its own above its device.
-set sink_bottom -12.0
+set sink_bottom 0.3
 set sink_columns {
     7.0  {MCS  8  {cg nref vss vss}}
     13.5 {MNR0 19 {nref nref vss vss}}
@@ -587,9 +588,9 @@ proc bridge_row {names net y end} {
 
 # ---------------------------------------------------------------- switch wiring
 proc refresh {} {
-    global uses
+    global uses top_cell
     writeall force
-    set uses [lindex [read_mag channel.mag] 1]
+    set uses [lindex [read_mag $top_cell.mag] 1]
 }
 refresh
 set gate_track [ty gate]
@@ -916,9 +917,16 @@ foreach layer {metal1 metal2 metal3 metal4 via1 via2 via3} {
 }
 
 # ---------------------------------------------------------------- labels
-proc label_at {name x y port} {
+# Labels are drawn in the top cell with a patch of their own layer beneath.
+set labels {}
+proc label_at {name x y port {layer metal4}} {
+    global labels
+    lappend labels [list $name $x $y $port $layer]
+}
+proc draw_label {name x y port layer} {
     box [to_um [expr {$x - 0.2}]] [to_um [expr {$y - 0.2}]] [to_um [expr {$x + 0.2}]] [to_um [expr {$y + 0.2}]]
-    label $name c metal4
+    paint $layer
+    label $name c $layer
     if {$port} { port make }
 }
 foreach {net y x} $ports {
@@ -938,7 +946,7 @@ foreach {net name track} $inner {
     switch $net {
         cx      { label_at $name [dict get $strap_x cx_a] $cx_track 0 }
         cy      { label_at $name [dict get $strap_x cy_b] $cy_track 0 }
-        nz      { label_at $name [expr {$cc_x2 - 0.2}] [lindex [resistor_pin RZ nz lower] 0] 0 }
+        nz      { label_at $name [expr {$cc_x2 - 0.2}] [lindex [resistor_pin RZ nz lower] 0] 0 metal3 }
         default {
             lassign [dict get $tracks [list $net [ty $track]]] x1 x2
             label_at $name $x1 [ty $track] 0
@@ -948,8 +956,46 @@ foreach {net name track} $inner {
 set dump [open shapes.txt w]
 foreach shape $shapes { puts $dump $shape }
 close $dump
+
+if {!$pair} {
+    foreach entry $labels { draw_label {*}$entry }
+    select top cell
+    writeall force
+    gds write channel.gds
+    puts "channel: [dict size $devices] devices, [llength $shapes] shapes"
+    quit -noprompt
+}
+
+# ================================================================ pair
+# Channel A at the origin and channel B one pitch to its right. The nets
+# that run the whole pitch join by abutment and keep their names; the
+# others take the suffix of their channel, and inner nets the instance's
+# prefix, as in the flattened pair schematic.
 select top cell
 writeall force
-gds write channel.gds
-puts "channel: [dict size $devices] devices, [llength $shapes] shapes"
+load channel_pair -force
+foreach side {a b} offset {0 1} {
+    box [to_um [expr {$offset * $pitch}]] 0 [to_um [expr {$offset * $pitch}]] 0
+    getcell $top_cell child 0 0
+    identify x$side
+}
+set shared [lsort -unique [lmap {net y} $through {set net}]]
+foreach side {a b} offset {0 1} {
+    set dx [expr {$offset * $pitch}]
+    foreach entry $labels {
+        lassign $entry name x y port layer
+        if {!$port} {
+            set name x${side}_$name
+        } elseif {$name in $shared} {
+            if {$side eq "b"} { continue }
+        } else {
+            set name ${name}_$side
+        }
+        draw_label $name [expr {$x + $dx}] $y $port $layer
+    }
+}
+select top cell
+writeall force
+gds write channel_pair.gds
+puts "channel_pair: two channels of [dict size $devices] devices"
 quit -noprompt
