@@ -21,7 +21,6 @@ set v3_size   0.32
 set riser_w   0.50
 set via_pad   0.50
 set track_w   0.50
-set track_gap 0.90
 
 proc on_grid {value} {
     global grid
@@ -294,7 +293,8 @@ proc gate_pin {name net y_out} {
 }
 
 # The bulk tap on the side of the guard ring that the generator covers
-# with metal1, near its lower or upper end (l or u)
+# with metal1, near its lower or upper end (l or u), or with rail only its
+# position
 proc tap_pin {name net end} {
     set layers {mvpsubdiffcont mvnsubdiffcont psubdiffcont nsubdiffcont}
     set strips [rects_of $name {metal1 viali}]
@@ -429,11 +429,13 @@ foreach x1 {0 29.25 59.35} x2 {0.65 30.75 60} {
 shape metal3 vss 29.6 -7.45 30.4 0
 
 # ---------------------------------------------------------------- controls
-# The bus and the switch controls run below the strap tracks, the nets that
-# every channel shares across the whole pitch. A vss track screens them
-# from the cy track.
-set control_y {vss -7.2 bus -8.1 mx -9.0 my -9.9 mxb -10.8 myb -11.7 sx -12.6 sy -12.6 sxb -13.5 syb -13.5}
-set through {vss bus mx my mxb myb}
+# The bus and the mux controls run below the strap tracks across the whole
+# pitch, since every channel shares them, between two vss tracks. The mux
+# controls are ordered mx, my, mxb, myb so that the four edges of a
+# hand-over couple equally onto the cx and the cy risers that cross them:
+# mx and myb, which rise together, take the outer places.
+set control_y {vss -7.2 bus -8.1 mx -9.0 my -9.9 mxb -10.8 myb -11.7 sx -13.5 sy -13.5 sxb -14.4 syb -14.4}
+set control_shield -12.6
 proc cy {net} {
     global control_y
     return [dict get $control_y $net]
@@ -587,6 +589,7 @@ proc bridge_row {names net y end} {
 }
 
 # ---------------------------------------------------------------- switch wiring
+# Placement is read back from the written cells.
 proc refresh {} {
     global uses top_cell
     writeall force
@@ -642,32 +645,52 @@ proc tie_dummy {name net y_gate pin} {
 proc pin_top {name} { return [expr {[lindex [extent $name] 3] + 0.4}] }
 proc pin_bottom {name} { return [expr {[lindex [extent $name] 1] - 0.4}] }
 
-# Each entry: device, net, kind (s for source or drain, g for a gate on
-# the given side, t for the bulk tap at a corner), where the riser leaves
-# (left or right end of the pin, with an offset) and its track.
+# Each entry: device, net, kind (s for a source or drain, g:top or g:bottom
+# for a gate, t:l or t:u for the bulk tap near the ring's lower or upper
+# end), the end of the pin the riser leaves from with its offset (same
+# takes the previous riser's x), and the track it lands on.
 set core_pins {
-    M1A gate g:top  left  0    gate     M1A d1 s left 0 d1   M1A s1 s left 0 s1   M1A s1 t:ll left -0.5 s1
-    M1B gate g:top  left  0    gate     M1B d1 s left 0 d1   M1B s1 s left 0 s1   M1B s1 t:ll left -0.5 s1
-    M2A out  g:top  left  0    out_b    M2A s2 s left 0 s2   M2A d2 s left 0 d2   M2A s2 t:ll left -0.5 s2
-    M2B out  g:top  left  0    out_b    M2B d2 s left 0 d2   M2B s2 s right 0 s2  M2B s2 t:ll left -0.5 s2
-    MC1A cg  g:bottom left 0   cg       MC1A d1 s left 0 d1  MC1A gn s left 0.8 gn MC1A d1 t:ul left -0.5 d1
-    MC2A cg  g:bottom left 0   cg       MC2A n1 s left -0.8 n1 MC2A d2 s left 0 d2 MC2A d2 t:ul left -0.5 d2
-    MC2B cg  g:bottom left 0   cg       MC2B n1 s left -0.8 n1 MC2B d2 s left 0 d2 MC2B d2 t:ul left -0.5 d2
-    MC1B cg  g:bottom left 0   cg       MC1B gn s left -0.8 gn MC1B d1 s right 0 d1 MC1B d1 t:ll left -1.0 d1
-    M6 gn g:top left 0 gn      M6 out s right 0 out_m   M6 vss s right 0 vss_m
-    M3 n1 g:top left 0 n1      M3 n1 s left 0 n1        M3 vss s left 0 vss_m
-    M4 n1 g:top left 0.72 n1      M4 gn s right 0 gn       M4 vss s left 0 vss_m
-    MS nb g:bottom left 0 nb   MS gn s right 0.22 gn        MS vss s left 0 vss_m
-    MND nb g:bottom left 0 nb  MND nb s left 0 nb       MND vss s left 0 vss_m
-    MAN abn g:bottom left 0 abn MAN gp s left -1.2 gp   MAN gn s left 0 gn
-    M7 gp g:top left 0 gp      M7 out s right 0 out_m   M7 vdda s right 0 vdda_o  M7 vdda t:ll left -0.5 vdda_o
-    MF ibias g:bottom left 0 ibias_o  MF gp s left 0 gp MF vdda s left 0 vdda_o   MF vdda t:ll left -0.5 vdda_o
-    MFN ibias g:bottom left 0 ibias_o MFN nb s left 0 nb MFN vdda s left 0 vdda_o MFN vdda t:ll left -0.5 vdda_o
-    MB0 ibias g:bottom left 0 ibias_o MB0 ibias s right 0 ibias_o MB0 vdda s left 0 vdda_o MB0 vdda t:ll left -0.5 vdda_o
-    MAP abp g:top left 0 abp   MAP gn s left -0.8 gn_m  MAP gp s left 1.83 gp    MAP gp t:ul same 0 gp
-    MT1 ibias g:top left 0 ibias_o MT1 tail s right 0 tail MT1 vdda s right 0 vdda_o MT1 vdda t:ul left -0.5 vdda_o
-    MT2 ibias g:top left 0 ibias_o MT2 tail s right 0 tail MT2 vdda s right -4.76 vdda_o MT2 vdda t:ul left -0.5 vdda_o
-    MCD cg g:bottom left 0 cg_t MCD cg s left 0 cg_t    MCD tail s left 0 tail    MCD tail t:ll left -0.5 tail
+    M1A  gate  g:top    left  0     gate    M1A  d1    s    left  0     d1
+    M1A  s1    s        left  0     s1      M1A  s1    t:ll left  -0.5  s1
+    M1B  gate  g:top    left  0     gate    M1B  d1    s    left  0     d1
+    M1B  s1    s        left  0     s1      M1B  s1    t:ll left  -0.5  s1
+    M2A  out   g:top    left  0     out_b   M2A  s2    s    left  0     s2
+    M2A  d2    s        left  0     d2      M2A  s2    t:ll left  -0.5  s2
+    M2B  out   g:top    left  0     out_b   M2B  d2    s    left  0     d2
+    M2B  s2    s        right 0     s2      M2B  s2    t:ll left  -0.5  s2
+    MC1A cg    g:bottom left  0     cg      MC1A d1    s    left  0     d1
+    MC1A gn    s        left  0.8   gn      MC1A d1    t:ul left  -0.5  d1
+    MC2A cg    g:bottom left  0     cg      MC2A n1    s    left  -0.8  n1
+    MC2A d2    s        left  0     d2      MC2A d2    t:ul left  -0.5  d2
+    MC2B cg    g:bottom left  0     cg      MC2B n1    s    left  -0.8  n1
+    MC2B d2    s        left  0     d2      MC2B d2    t:ul left  -0.5  d2
+    MC1B cg    g:bottom left  0     cg      MC1B gn    s    left  -0.8  gn
+    MC1B d1    s        right 0     d1      MC1B d1    t:ll left  -1.0  d1
+    M6   gn    g:top    left  0     gn      M6   out   s    right 0     out_m
+    M6   vss   s        right 0     vss_m   M3   n1    g:top left 0     n1
+    M3   n1    s        left  0     n1      M3   vss   s    left  0     vss_m
+    M4   n1    g:top    left  0.72  n1      M4   gn    s    right 0     gn
+    M4   vss   s        left  0     vss_m   MS   nb    g:bottom left 0  nb
+    MS   gn    s        right 0.22  gn      MS   vss   s    left  0     vss_m
+    MND  nb    g:bottom left  0     nb      MND  nb    s    left  0     nb
+    MND  vss   s        left  0     vss_m   MAN  abn   g:bottom left 0  abn
+    MAN  gp    s        left  -1.2  gp      MAN  gn    s    left  0     gn
+    M7   gp    g:top    left  0     gp      M7   out   s    right 0     out_m
+    M7   vdda  s        right 0     vdda_o  M7   vdda  t:ll left  -0.5  vdda_o
+    MF   ibias g:bottom left  0     ibias_o MF   gp    s    left  0     gp
+    MF   vdda  s        left  0     vdda_o  MF   vdda  t:ll left  -0.5  vdda_o
+    MFN  ibias g:bottom left  0     ibias_o MFN  nb    s    left  0     nb
+    MFN  vdda  s        left  0     vdda_o  MFN  vdda  t:ll left  -0.5  vdda_o
+    MB0  ibias g:bottom left  0     ibias_o MB0  ibias s    right 0     ibias_o
+    MB0  vdda  s        left  0     vdda_o  MB0  vdda  t:ll left  -0.5  vdda_o
+    MAP  abp   g:top    left  0     abp     MAP  gn    s    left  -0.8  gn_m
+    MAP  gp    s        left  1.83  gp      MAP  gp    t:ul same  0     gp
+    MT1  ibias g:top    left  0     ibias_o MT1  tail  s    right 0     tail
+    MT1  vdda  s        right 0     vdda_o  MT1  vdda  t:ul left  -0.5  vdda_o
+    MT2  ibias g:top    left  0     ibias_o MT2  tail  s    right 0     tail
+    MT2  vdda  s        right -4.76 vdda_o  MT2  vdda  t:ul left  -0.5  vdda_o
+    MCD  cg    g:bottom left  0     cg_t    MCD  cg    s    left  0     cg_t
+    MCD  tail  s        left  0     tail    MCD  tail  t:ll left  -0.5  tail
 }
 set core_pin [dict create]
 foreach {name net kind end offset track} $core_pins {
@@ -680,7 +703,6 @@ foreach {name net kind end offset track} $core_pins {
     if {$end ne "same"} {
         set x [expr {($end eq "left" ? [lindex $pin 1] : [lindex $pin 2]) + $offset}]
     }
-    puts "HOOK $name $net [format %.2f $x] [format %.2f [lindex $pin 0]] [ty $track]"
     hook $net $pin $x [ty $track]
     if {$kind eq "s"} { dict set core_pin $name $net $pin }
 }
@@ -738,7 +760,7 @@ set lanes {
 }
 foreach {net x names} $lanes {
     set ys [lmap name $names {ty $name}]
-    if {$net eq "vss"} { lappend ys [cy vss] }
+    if {$net eq "vss"} { lappend ys [cy vss] $control_shield }
     set ys [lsort -real $ys]
     foreach y1 [lrange $ys 0 end-1] y2 [lrange $ys 1 end] {
         lane $net $x $y1 $y2
@@ -860,7 +882,7 @@ reach vss [dict get $port_y vss] $x
 # Nets that every channel shares run the whole pitch, so that abutted
 # channels join them. The gate track's shields reach a micron past it.
 set through {
-    vss   -7.2   bus  -8.1   mx   -9.0   my   -9.9   mxb  -10.8  myb  -11.7
+    vss   -7.2   bus  -8.1   mx   -9.0   my   -9.9   mxb  -10.8  myb  -11.7  vss -12.6
     abp   -138.8 abn  -139.7 vdda -140.6 vss  -141.5
 }
 foreach {net y} $through {
@@ -874,7 +896,7 @@ foreach track {out_a out_b} {
 
 # Ports of one channel, with the x at which each is labelled
 set ports {
-    sx   -12.6 5.0   sxb  -13.5 5.0   sy   -12.6 55.0  syb  -13.5 55.0
+    sx   -13.5 5.0   sxb  -14.4 5.0   sy   -13.5 55.0  syb  -14.4 55.0
     out  -137.0 8.0  ibias -137.9 8.0 nref 170.3 5.0
 }
 foreach {net y x} $ports {
@@ -953,10 +975,6 @@ foreach {net name track} $inner {
         }
     }
 }
-set dump [open shapes.txt w]
-foreach shape $shapes { puts $dump $shape }
-close $dump
-
 if {!$pair} {
     foreach entry $labels { draw_label {*}$entry }
     select top cell
