@@ -69,7 +69,7 @@ build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl
 KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
 
 layout-png: build/layout/channel.gds layout/render.py
-	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/channel_layout.png
+	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/channel_layout.png -rd width=300
 
 drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice \
              build/layout/channel_pair_extracted.spice build/netlist/channel_pair.spice

@@ -619,8 +619,11 @@ every corner.
 6. Drawn channel
 ================
 
-The channel is drawn by layout/channel.tcl, a Magic batch script that
-places the kit's generator cells in one row, each with its own guard ring,
+This section and its notes record the first drawn channel, a strip that
+section 10 replaces with a channel at a 60 um pitch.
+
+The channel was drawn by layout/channel.tcl, a Magic batch script that
+placed the kit's generator cells in one row, each with its own guard ring,
 and drops every terminal on metal3 to its own metal4 track in a channel
 below the row. CX and CY are four 25 um MIM units each in the row
 X Y Y X X Y Y X, with a vss dummy unit at each end. The input pair is drawn
@@ -1069,3 +1072,144 @@ shortened from 10 to 9.5 um, which raises the current of MB0 from 1.84 to
 now gives 3.16 V/us and 2.79 uA a side, and the trim range there is
 28.2 mV down and 27.3 mV up with a largest step of 0.88 mV.
 
+
+10. Channel at a 60 um pitch
+============================
+
+layout/channel.tcl now draws the channel in two dimensions, 60 um wide and
+337.8 um tall (20,268 um2), so that channels abut side by side. The bus,
+the mux controls, abp, abn and the supplies run across the whole pitch
+and join by abutment, and every other port stays inside the channel.
+
+CX and CY form two columns of six MIM units of 23 um by 27.2 um (1.27 pF
+each). Four units of each capacitor sit in rows X Y, Y X, Y X, X Y, so each
+column holds two of each and both centroids lie at the centre of the
+array, and a vss dummy unit closes each end of both columns. Each strap
+runs on metal4 beside the column side that faces its units' top plates.
+The other side of every unit shows the generator's bottom-plate contact,
+a vss metal4 strip that screens the other capacitor's strap, so X units
+are drawn as generated and Y units mirrored. The two columns are mirror
+images with X and Y exchanged: cx runs at the left edge and right of the
+centre, cy left of the centre and at the right edge, and the two straps
+have the same length and the same neighbours. vss lines on metal4 run
+between the rows, a vss track runs down the centre between the two inner
+straps, and vss guards run along both outer edges inside the pitch. One
+metal3 sheet joins all bottom plates. Below the array cx and cy join on
+one metal4 track each, and the sample, dummy and mux switches of CY are
+the mirror image of those of CX about the centre line.
+
+The kit's MIM rules decide what may stand under the array. Its bottom
+plate is metal3, via2 must stay 0.1 um from the capacitor (capm.8 in
+Magic's rules) and unrelated metal3 1.34 um (capm.11), so only the front
+end, metal1 and metal2 may run beneath it. The trim's unit current sinks,
+the reference diode MNR0 and the cascode bias sink MCS, long L = 8 um
+devices with three nets each, stand under the array, turned so that their
+fingers stack upwards. Their gates, drains and sources leave on metal2
+lines, up to the trim switches above the array (down to the cascodes for
+MCS), and the sources reach the sheet through via2 in the gaps between
+rows. The switches, the input pair, the cascodes and the class-AB stage
+need metal3 and metal4 for the strap tracks, the shielded gate wire and
+their crossings, so they stand below the array. The gate wire runs on
+metal4 between two out tracks from the mux to the input devices (BAAB
+islands with their wells on s1 and s2 and a dummy finger in each end
+island), and no switched control line runs beside it. The cascodes are
+ABBA islands with their wells on d1 and d2.
+
+The same script draws two channels abutted at the pitch as the cell
+channel_pair (PAIR set in the environment), which signoff/channel_pair.toml
+checks against spice/channel_pair.spice. Its bench (benches/channel_pair.sp)
+holds one capacitor of a channel while the neighbour samples a full-scale
+step on the capacitor that faces it across the boundary, in both cases
+that a line can give. The table gives the figures of
+the layout of commit 198fae6. Capacitances come from the merged extraction
+of make layout, and the bench figures from `signoff run` of the two
+configurations on the extracted layout, without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt_3v3_27c
+     - ss_3v0_m40c
+     - ff_3v6_105c
+   * - Pitch, height, area
+     - channel.toml
+     - 60 um, 337.8 um, 20,268 um2
+     -
+     -
+   * - Gate node to vss, cx, cy, s2, d2 and the mux controls (fixed)
+     - extraction
+     - 2.63 fF
+     -
+     -
+   * - Gate node to out (shield), to s1 and d1 (following)
+     - extraction
+     - 1.71 fF, 4.79 fF
+     -
+     -
+   * - CX to CY
+     - extraction
+     - 0.46 fF
+     -
+     -
+   * - Held CY of one channel to the neighbour's CX
+     - pair extraction
+     - 0.11 fF
+     -
+     -
+   * - Sampling error, worst code (mV)
+     - sampling
+     - 0.498
+     - 0.381
+     - 0.636
+   * - CX against CY, worst code and line (mV)
+     - sampling
+     - 0.020
+     - 0.017
+     - 0.032
+   * - Held gate moved by the neighbour's full-scale step, worse case (mV)
+     - neighbour (pair)
+     - 0.015
+     - 0.014
+     - 0.007
+
+10.1 Trim sinks coupled onto the straps below the array
+-------------------------------------------------------
+
+The sink block first started 12 um below the array, under the cx and cy
+tracks where no bottom plate screens it. The trim's k nets follow s1 and
+s2, and so the gate, and they coupled 0.24 fF onto cx and 0.45 fF onto
+cy. CX and CY held 0.15 mV apart at code 0 at tt_3v3_27c (scratch run of
+the channel's sampling bench on the layout of commit 3f259b2). The block
+now starts at the bottom of the sheet, and the k nets couple 0.16 fF onto
+each.
+
+10.2 Mux controls that coupled unequally onto cx and cy
+-------------------------------------------------------
+
+The cx and cy risers from the switches cross the four mux controls. At a
+hand-over all four switch, and the kick on the new capacitor cancels only
+if mx and myb (which rise together) couple onto it as much as my and mxb.
+myb was the lowest control track with no track below it where the risers
+cross, so it coupled 0.390 fF onto cx against 0.326 fF for my, and CX and
+CY held 0.103 mV apart at ff_3v6_105c. A second vss track now runs below
+the controls (0.315 fF and 0.326 fF), and the difference is 0.032 mV.
+
+10.3 Guard rings tapped on their bare side
+------------------------------------------
+
+The first rails joined the guard rings of a row from side to side. The
+generator covers only one side of each ring with metal1, so LVS found the
+wells of M2A, MC1A and the trim switches open. Each ring is now tapped on
+its metal1 side and the taps of a row join on a metal2 rail. The mux
+switches are too short for a tap above their pins, and their rings join
+the dummies' rings below them.
+
+10.4 gp joined to vss by two risers
+-----------------------------------
+
+The riser that brought gp down from MAN overlapped the vss riser of MND.
+Magic's rules see no fault in two overlapping shapes, and LVS found gp
+merged with vss. The gp riser now lands beside MAP, where MAP's own gp
+riser meets it.

@@ -86,19 +86,28 @@ channel's sampling_error), one string unit drawn at twice its length (the
 model's INL, read through the taps that the model bench extracts), and
 sample pulses that end on clk_late (the logic bench).
 
-The drawn channel passes on its own in signoff/channel.toml (Table 3):
-zero DRC errors in the kit's KLayout deck and in Magic's rules, an LVS
-match of 47 devices and 26 ports, and the sampling error of the extracted
-channel alone, with the bus driven through the buffer's output resistance
-and with CX and CY tested in turn. Its layout is in doc/channel_layout.png.
+The drawn channel passes on its own in signoff/channel.toml, and two
+abutted channels drawn by the same script pass in
+signoff/channel_pair.toml (Table 3, `signoff run` of each configuration at
+commit 198fae6, outside a CI run): zero DRC errors in the kit's KLayout
+deck and in Magic's rules, LVS matches of 53 devices and 28 ports and of
+106 devices and 47 ports, the sampling error of the extracted channel
+alone, with the bus driven through the buffer's output resistance and with
+CX and CY tested in turn, and the held capacitor of one channel while its
+neighbour samples a full-scale step. The channel is 60 um wide, the column
+pitch, and its layout is in doc/channel_layout.png (design note 10).
 
 | Figure | Limit | Value | Where |
 |---|---|---|---|
-| Sampling error of the extracted channel, both lines, CX and CY | at most 1.5 mV | 0.58 mV | ff_3v6_105c |
-| Channel area (channel.area_um2) | none | 95,730 um2 (1218 um by 78.6 um) | |
-| Gate node to vss, cx, cy and the mux controls (fixed) | | 2.9 fF | extracted |
-| Gate node to out (shield) | | 4.87 fF | extracted |
-| CX to CY coupling | | 0.33 fF | extracted |
+| Sampling error of the extracted channel, both lines, CX and CY | at most 1.5 mV | 0.636 mV | ff_3v6_105c |
+| CX against CY at the same code and line (cx_cy_match) | at most 0.1 mV | 0.032 mV | ff_3v6_105c |
+| Held capacitor moved by the neighbour's full-scale step (neighbour_coupling) | at most 0.2 mV | 0.015 mV | tt_3v3_27c |
+| Channel width, the column pitch (channel_pitch) | at most 60 um | 60 um | |
+| Channel area (channel_area) | at most 25,000 um2 | 20,268 um2 (60 um by 337.8 um) | |
+| Gate node to vss, cx, cy, s2, d2 and the mux controls (fixed) | | 2.63 fF | extracted |
+| Gate node to out (shield) | | 1.71 fF | extracted |
+| CX to CY coupling | | 0.46 fF | extracted |
+| Held CY of one channel to the neighbour's CX | | 0.11 fF | extracted pair |
 
 What is not met or not built is listed in `signoff/pending`, which
 `make test` prints. The corner sweeps, the crossings, the mismatch runs and
@@ -138,8 +147,8 @@ results in doc/, failures included.
 make corners                # every bench at the locked and crossed corners (outside CI)
 make mc SEED=7 N=8          # mismatch samples of the slice and sampling benches (outside CI)
 make drift SEED=7           # trims found at -40 C, deviation read at 105 C (outside CI)
-make layout                 # draw and extract the channel with Magic
-make drc lvs pex            # those checks of signoff/channel.toml alone
+make layout                 # draw and extract the channel and the abutted pair with Magic
+make drc lvs pex            # those checks of signoff/channel.toml and channel_pair.toml alone
 make layout-png             # redraw doc/channel_layout.png
 make model                  # the model bench at tt_3v3_27c, against the transistors
 make model-mc SEED=7 N=4    # the model's INL with mismatch (outside CI)
@@ -183,8 +192,8 @@ needs Python's venv and matplotlib from PyPI.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each |
-| spice/ | rdac, channel and slice subcircuits above the leaves, and the column ladder |
-| layout/ | the Magic script that draws the channel, its extraction script and the KLayout script that draws doc/channel_layout.png |
+| spice/ | rdac, channel, channel pair and slice subcircuits above the leaves, and the column ladder |
+| layout/ | the Magic script that draws the channel and the abutted pair, their extraction script and the KLayout script that draws doc/channel_layout.png |
 | rtl/ | slice_ctrl, the control and calibration logic |
 | model/ | the real-number SystemVerilog model, one module a block, and its parameters at tt_3v3_27c |
 | flow/ | the OpenROAD flow script for slice_ctrl, its settings, constraints and report readers |
