@@ -723,7 +723,8 @@ proc resistor_pin {name net which} {
     via1_at $net $x $y
     return [list $y $x $x]
 }
-hook gn   [resistor_pin RZ gn upper]   [lindex [resistor_pin RZ gn upper] 1] [ty gn_t]
+set pin [resistor_pin RZ gn upper]
+hook gn $pin [lindex $pin 1] [ty gn_t]
 foreach {name net track side} {R1 s1 s1_t -1.0 R2 s2 s2_t 1.0} {
     set pin [resistor_pin $name $net upper]
     hook $net $pin [lindex $pin 1] [ty $track]
@@ -773,7 +774,7 @@ set top_y {nref 170.3 k0 171.2 k1 172.1 k2 173.0 k3 173.9 k4 174.8 k5 175.7 kf 1
            s1 177.5 s2 178.4 vdda 179.3}
 set port_y {t0 185.0 tb0 185.9 t1 186.8 tb1 187.7 t2 188.6 tb2 189.5 t3 190.4 tb3 191.3
             t4 192.2 tb4 193.1 t5 194.0 tb5 194.9 vss 195.8}
-set gap_y {27.7 55.9 84.1 112.3 140.5}
+set gap_y [lmap row {0 1 2 3 4} {expr {$row * $row_pitch + $unit_l + 0.5}}]
 
 foreach {x stack} $sink_columns {
     set lane_x {}
@@ -814,7 +815,6 @@ foreach {x stack} $sink_columns {
     vwire metal2 nref $x_gate $sink_bottom $top 0.3
     set column_top [lindex [extent [lindex $lane_x end 0]] 3]
     vwire metal2 vss $x_source $sink_bottom $column_top 0.3
-    lassign [lindex $lane_x 0] name drain x_drain y1 y2 x_gate x_source
     riser nref $x_gate $top $top
     foreach y $gap_y {
         if {$y > $column_top - 0.5} { continue }
@@ -849,6 +849,8 @@ foreach {name generator parameters nets} $trim_row {
     } else {
         hook $gate $pin [lindex $pin 1] [dict get $port_y $gate]
     }
+
+    # The two columns stand 0.79 um apart, so their risers are narrower.
     set riser_w 0.44
     set via_pad 0.44
     set pin [sd_pin $name $drain]
