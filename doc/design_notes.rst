@@ -1179,11 +1179,11 @@ configurations on the extracted layout, without mismatch.
 
 The sink block first started 12 um below the array, under the cx and cy
 tracks where no bottom plate screens it. The trim's k nets follow s1 and
-s2, and so the gate, and they coupled 0.24 fF onto cx and 0.45 fF onto
-cy. CX and CY held 0.15 mV apart at code 0 at tt_3v3_27c (scratch run of
-the channel's sampling bench on the layout of commit 3f259b2). The block
-now starts at the bottom of the sheet, and the k nets couple 0.16 fF onto
-each.
+s2, and so the gate, and the largest of them coupled 0.24 fF onto cx and
+0.45 fF onto cy. CX and CY held 0.15 mV apart at code 0 at tt_3v3_27c
+(scratch run of the channel's sampling bench on the layout of commit
+3f259b2). The block now starts at the bottom of the sheet, and that net
+couples 0.16 fF onto each.
 
 10.2 Mux controls that coupled unequally onto cx and cy
 -------------------------------------------------------
@@ -1193,8 +1193,9 @@ hand-over all four switch, and the kick on the new capacitor cancels only
 if mx and myb (which rise together) couple onto it as much as my and mxb.
 myb was the lowest control track with no track below it where the risers
 cross, so it coupled 0.390 fF onto cx against 0.326 fF for my, and CX and
-CY held 0.103 mV apart at ff_3v6_105c. A second vss track now runs below
-the controls (0.315 fF and 0.326 fF), and the difference is 0.032 mV.
+CY held 0.103 mV apart at ff_3v6_105c (scratch run on the layout of commit
+45de91c). A second vss track now runs below the controls (0.315 fF and
+0.326 fF), and the difference is 0.032 mV.
 
 10.3 Guard rings tapped on their bare side
 ------------------------------------------
