@@ -1117,7 +1117,7 @@ ABBA islands with their wells on d1 and d2.
 
 The same script draws two channels abutted at the pitch as the cell
 channel_pair (PAIR set in the environment), which signoff/channel_pair.toml
-checks against spice/channel_pair.spice. Its bench (benches/channel_pair.sp)
+checks at the channel's locked corners against spice/channel_pair.spice. Its bench (benches/channel_pair.sp)
 holds one capacitor of a channel while the neighbour samples a full-scale
 step on the capacitor that faces it across the boundary, in both cases
 that a line can give. The table gives the figures of
