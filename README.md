@@ -89,8 +89,8 @@ sample pulses that end on clk_late (the logic bench).
 The drawn channel passes on its own in signoff/channel.toml, and two
 abutted channels drawn by the same script pass in
 signoff/channel_pair.toml (Table 3, `signoff run` of each configuration at
-commit 198fae6, outside a CI run, and the pair's configuration again at
-its own commit): zero DRC errors in the kit's KLayout
+commit 198fae6 outside a CI run, the pair's configuration in its present
+form at f0464a7 on the same layout): zero DRC errors in the kit's KLayout
 deck and in Magic's rules, LVS matches of 53 devices and 28 ports and of
 106 devices and 47 ports, the sampling error of the extracted channel
 alone, with the bus driven through the buffer's output resistance and with
