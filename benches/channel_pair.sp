@@ -76,7 +76,9 @@ ccmpa out_a 0 10f
 ccmpb out_b 0 10f
 
 .save v(bus) v(xp.xa.gate) v(xp.xb.gate)
-.options reltol=1e-4 vntol=1u abstol=1p
+* Held values are compared to tens of microvolts, below the 90 uV that a
+* reltol of 1e-4 allows at 0.9 V.
+.options reltol=1e-5 vntol=1u abstol=1p
 
 .control
 foreach c 0 1

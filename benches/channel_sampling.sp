@@ -84,7 +84,9 @@ xlad out far ladder
 ccmp out 0 10f
 
 .save v(bus) v(xch.gate) v(out)
-.options reltol=1e-4 vntol=1u abstol=1p
+* Held values are compared to tens of microvolts, below the 90 uV that a
+* reltol of 1e-4 allows at 0.9 V.
+.options reltol=1e-5 vntol=1u abstol=1p
 
 .control
 foreach c 0 64 128 192 255

@@ -472,24 +472,24 @@ foreach {name size nets centre} $switches {
 # row's pins rise or drop to the tracks of the channel next to it, and nets
 # that reach several channels run down lanes at the edges.
 set track_y {
-    out_a -23.6 gate -24.5 out_b -25.4
-    s1 -44.6 s2 -45.5 d1 -46.4 d2 -47.3
-    cg -66.9 gn -67.8 n1 -68.7
-    vss_m -80.6 out_m -81.5 nb -82.4 gp -83.3 abn -84.2 abp -85.1 gn_m -86.0
-    vdda_o -94.7 ibias_o -95.6
-    tail -101.3 cg_t -102.2 s1_t -103.1 s2_t -104.0 gn_t -104.9
-    out_p -137.0 ibias_p -137.9 abp_p -138.8 abn_p -139.7 vdda_p -140.6 vss_p -141.5
+    out_a -18.7 gate -19.6 out_b -20.5
+    s1 -39.7 s2 -40.6 d1 -41.5 d2 -42.4
+    cg -62.0 gn -62.9 n1 -63.8
+    vss_m -75.7 out_m -76.6 nb -77.5 gp -78.4 abn -79.3 abp -80.2 gn_m -81.1
+    vdda_o -89.8 ibias_o -90.7
+    tail -96.4 cg_t -97.3 s1_t -98.2 s2_t -99.1 gn_t -100.0
+    out_p -132.1 ibias_p -133.0 abp_p -133.9 abn_p -134.8 vdda_p -135.7 vss_p -136.6
 }
 proc ty {name} {
     global track_y
     return [dict get $track_y $name]
 }
-set pair_top    -26.2
-set cascode_top -48.1
-set mirror_top  -69.5
-set output_top  -86.8
-set tail_top    -96.6
-set network_top -105.7
+set pair_top    -21.3
+set cascode_top -43.2
+set mirror_top  -64.6
+set output_top  -81.9
+set tail_top    -91.7
+set network_top -100.8
 
 place M2A $pmos {w 15 l 1 nf 2 topc 1 botc 0} {d2 out s2 s2} 18.4  $pair_top top {{s2 s2 d2} {s2 out}}
 place M1A $pmos {w 15 l 1 nf 1 topc 1 botc 0} {d1 gate s1 s1} 25.37 $pair_top top
@@ -748,7 +748,7 @@ shape metal4 out 0.75 [expr {$cc_middle - 1.0}] [expr {$cc_x1 + 1.5}] [expr {$cc
 
 # ---------------------------------------------------------------- lanes
 set lanes {
-    out   1.0  {out_a out_b out_m out_p}
+    out   1.0  {out_b out_m out_p}
     vss   1.9  {vss_m vss_p}
     ibias 2.8  {ibias_o ibias_p}
     s1    3.7  {s1 s1_t}
@@ -885,21 +885,25 @@ reach vss [dict get $port_y vss] $x
 # channels join them. The gate track's shields reach a micron past it.
 set through {
     vss   -7.2   bus  -8.1   mx   -9.0   my   -9.9   mxb  -10.8  myb  -11.7  vss -12.6
-    abp   -138.8 abn  -139.7 vdda -140.6 vss  -141.5
+    abp   -133.9 abn  -134.8 vdda -135.7 vss  -136.6
 }
 foreach {net y} $through {
     reach $net $y 0
     reach $net $y $pitch
 }
+# The shield above the gate track stays short and joins the one below at
+# its left end, so that out does not run beside the CX switches' pins. The
+# one below reaches the out lane and, to keep the CY switches' side the
+# same, as far again to the right.
 lassign [dict get $tracks [list gate [ty gate]]] gate_x1 gate_x2
-foreach track {out_a out_b} {
-    reach out [ty $track] [expr {$gate_x2 + 1.0}]
-}
+reach out [ty out_a] [expr {$gate_x2 + 1.0}]
+reach out [ty out_b] [expr {$pitch - 1.0}]
+lane out [expr {$gate_x1 - 1.0}] [ty out_b] [ty out_a]
 
 # Ports of one channel, with the x at which each is labelled
 set ports {
     sx   -13.5 5.0   sxb  -14.4 5.0   sy   -13.5 55.0  syb  -14.4 55.0
-    out  -137.0 8.0  ibias -137.9 8.0 nref 170.3 5.0
+    out  -132.1 8.0  ibias -133.0 8.0 nref 170.3 5.0
 }
 foreach {net y x} $ports {
     reach $net $y $x
