@@ -1077,7 +1077,7 @@ now gives 3.16 V/us and 2.79 uA a side, and the trim range there is
 ============================
 
 layout/channel.tcl now draws the channel in two dimensions, 60 um wide and
-337.8 um tall (20,268 um2), so that channels abut side by side. The bus,
+332.9 um tall (19,974 um2), so that channels abut side by side. The bus,
 the mux controls, abp, abn and the supplies run across the whole pitch
 and join by abutment, and every other port stays inside the channel.
 
@@ -1121,7 +1121,7 @@ checks at the channel's locked corners against spice/channel_pair.spice. Its ben
 holds one capacitor of a channel while the neighbour samples a full-scale
 step on the capacitor that faces it across the boundary, in both cases
 that a line can give. The table gives the figures of
-the layout of commit 198fae6. Capacitances come from the merged extraction
+the layout of commit 8f0775f. Capacitances come from the merged extraction
 of make layout, and the bench figures from `signoff run` of the two
 configurations on the extracted layout, without mismatch.
 
@@ -1135,17 +1135,17 @@ configurations on the extracted layout, without mismatch.
      - ff_3v6_105c
    * - Pitch, height, area
      - channel.toml
-     - 60 um, 337.8 um, 20,268 um2
+     - 60 um, 332.9 um, 19,974 um2
      -
      -
    * - Gate node to vss, cx, cy, s2, d2 and the mux controls (fixed)
      - extraction
-     - 2.63 fF
+     - 1.95 fF
      -
      -
    * - Gate node to out (shield), to s1 and d1 (following)
      - extraction
-     - 1.71 fF, 4.79 fF
+     - 1.84 fF, 4.80 fF
      -
      -
    * - CX to CY
@@ -1160,18 +1160,18 @@ configurations on the extracted layout, without mismatch.
      -
    * - Sampling error, worst code (mV)
      - sampling
+     - 0.360
+     - 0.271
      - 0.498
-     - 0.381
-     - 0.636
    * - CX against CY, worst code and line (mV)
      - sampling
-     - 0.020
-     - 0.017
-     - 0.032
+     - 0.029
+     - 0.025
+     - 0.035
    * - Held gate moved by the neighbour's full-scale step, worse case (mV)
      - neighbour (pair)
      - 0.015
-     - 0.014
+     - 0.013
      - 0.007
 
 10.1 Trim sinks coupled onto the straps below the array
@@ -1195,7 +1195,7 @@ myb was the lowest control track with no track below it where the risers
 cross, so it coupled 0.390 fF onto cx against 0.326 fF for my, and CX and
 CY held 0.103 mV apart at ff_3v6_105c (scratch run on the layout of commit
 45de91c). A second vss track now runs below the controls (0.315 fF and
-0.326 fF), and the difference is 0.032 mV.
+0.326 fF), and the difference was 0.032 mV at commit 198fae6.
 
 10.3 Guard rings tapped on their bare side
 ------------------------------------------
@@ -1214,3 +1214,27 @@ The riser that brought gp down from MAN overlapped the vss riser of MND.
 Magic's rules see no fault in two overlapping shapes, and LVS found gp
 merged with vss. The gp riser now lands beside MAP, where MAP's own gp
 riser meets it.
+
+10.5 Gate wire longer than the switch row
+-----------------------------------------
+
+The gate track first ran below the tallest sample switch, so the gate
+descended 8.7 um from each mux switch, and the gate node had 2.23 fF to
+vss. The gate channel now sits just below the mux switches, between the
+dummy switches, and the pair row under it. The descent is 3.7 um and the
+node has 1.51 fF to vss. The upper out shield first ran on to the out lane
+under the pins of the CX switches and coupled 0.199 fF onto cx against
+0.013 fF onto cy, so CX and CY held 0.073 mV apart at ff_3v6_105c. It now
+stops a micron past the gate track and joins the lower shield, which runs
+as far to the right of the centre as to the left (0.065 fF and
+0.063 fF).
+
+10.6 CX against CY inside the simulator's tolerance
+---------------------------------------------------
+
+With reltol at 1e-4 the channel's sampling bench resolved held values only
+to about 90 uV at 0.9 V, and the CX-CY difference jumped from code to code
+(0.053 mV at code 128 against 0.017 mV at code 192, ff_3v6_105c). The
+sampling and neighbour benches now run with reltol at 1e-5 in the same
+CPU time, and the difference falls smoothly from 0.035 mV at code 0 to
+0.021 mV at code 255.

@@ -89,8 +89,7 @@ sample pulses that end on clk_late (the logic bench).
 The drawn channel passes on its own in signoff/channel.toml, and two
 abutted channels drawn by the same script pass in
 signoff/channel_pair.toml (Table 3, `signoff run` of each configuration at
-commit 198fae6 outside a CI run, the pair's configuration in its present
-form at f0464a7 on the same layout): zero DRC errors in the kit's KLayout
+commit 8f0775f, outside a CI run): zero DRC errors in the kit's KLayout
 deck and in Magic's rules, LVS matches of 53 devices and 28 ports and of
 106 devices and 47 ports, the sampling error of the extracted channel
 alone, with the bus driven through the buffer's output resistance and with
@@ -100,13 +99,13 @@ pitch, and its layout is in doc/channel_layout.png (design note 10).
 
 | Figure | Limit | Value | Where |
 |---|---|---|---|
-| Sampling error of the extracted channel, both lines, CX and CY | at most 1.5 mV | 0.636 mV | ff_3v6_105c |
-| CX against CY at the same code and line (cx_cy_match) | at most 0.1 mV | 0.032 mV | ff_3v6_105c |
+| Sampling error of the extracted channel, both lines, CX and CY | at most 1.5 mV | 0.498 mV | ff_3v6_105c |
+| CX against CY at the same code and line (cx_cy_match) | at most 0.1 mV | 0.035 mV | ff_3v6_105c |
 | Held capacitor moved by the neighbour's full-scale step (neighbour_coupling) | at most 0.2 mV | 0.015 mV | tt_3v3_27c |
 | Channel width, the column pitch (channel_pitch) | at most 60 um | 60 um | |
-| Channel area (channel_area) | at most 25,000 um2 | 20,268 um2 (60 um by 337.8 um) | |
-| Gate node to vss, cx, cy, s2, d2 and the mux controls (fixed) | | 2.63 fF | extracted |
-| Gate node to out (shield) | | 1.71 fF | extracted |
+| Channel area (channel_area) | at most 25,000 um2 | 19,974 um2 (60 um by 332.9 um) | |
+| Gate node to vss, cx, cy, s2, d2 and the mux controls (fixed) | | 1.95 fF | extracted |
+| Gate node to out (shield) | | 1.84 fF | extracted |
 | CX to CY coupling | | 0.46 fF | extracted |
 | Held CY of one channel to the neighbour's CX | | 0.11 fF | extracted pair |
 
