@@ -536,23 +536,37 @@ place_row 6.0 3.0 $network_top [list \
 # sink stand under the array, turned so that their fingers stack upwards.
 # Under the MIM only metal1 and metal2 may run, so every terminal leaves on
 # a metal2 line: gates, drains and sources each on their own line. The
-# small sinks share one column, lowest first, and each drain line steps
+# small sinks share one column, largest first, and each drain line steps
 # right onto a lane of its own above its device.
 set sink_bottom 0.3
+set sink_top    166.0
 set sink_columns {
     7.0  {MCS  8  {cg nref vss vss}}
     13.5 {MNR0 19 {nref nref vss vss}}
     20.0 {MU31A 16 {k5 nref vss vss}}
     26.5 {MU15 16 {k4 nref vss vss}}
     33.0 {MU31B 16 {k5 nref vss vss}}
-    39.5 {MUF 1 {kf nref vss vss} MU0 1 {k0 nref vss vss} MU1 2 {k1 nref vss vss}
-          MU3 4 {k2 nref vss vss} MU7 8 {k3 nref vss vss}}
+    39.5 {MU7 8 {k3 nref vss vss} MU3 4 {k2 nref vss vss} MU1 2 {k1 nref vss vss}
+          MU0 1 {k0 nref vss vss} MUF 1 {kf nref vss vss}}
 }
+
+# The k nets follow the pair's sources, and every micron of their lanes
+# under the bottom plates loads the tail on a step. So the trim columns
+# stand at the top of the array, next to the switches, and the small
+# sinks' lanes pass only the sinks above them.
 foreach {x stack} $sink_columns {
     set y $sink_bottom
     foreach {name fingers nets} $stack {
         lassign [place $name $nmos [list w 2 l 8 nf $fingers] $nets $x $y rotate] x1 y1 x2 y2
         set y [expr {$y2 + 1.0}]
+    }
+    if {[lindex $stack 2 0] ni {cg nref}} {
+        set shift [expr {round(($sink_top - $y2) / $grid)}]
+        foreach {name fingers nets} $stack {
+            select cell $name
+            move n $shift
+            select clear
+        }
     }
 }
 
