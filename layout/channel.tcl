@@ -798,12 +798,22 @@ foreach {x stack} $sink_columns {
         lassign [extent_of $stripes] sx1 sy1 sx2 sy2
         set x_source [expr {$sx1 + 0.45}]
         set x_drain  [expr {$sx2 - 0.45}]
+        # Drains on the inner stripes, which keeps their diffusion and line
+        # short, since the k nets load the tail on a step
         set index 0
+        set drain_y {}
         foreach stripe $stripes {
             lassign [middle $stripe] mx my
-            via1_at [expr {$index % 2 ? $source : $drain}] [expr {$index % 2 ? $x_source : $x_drain}] $my
+            if {$index % 2} {
+                via1_at $drain $x_drain $my
+                lappend drain_y $my
+            } else {
+                via1_at $source $x_source $my
+            }
             incr index
         }
+        set sy1 [expr {[tcl::mathfunc::min {*}$drain_y] - 0.2}]
+        set sy2 [expr {[tcl::mathfunc::max {*}$drain_y] + 0.2}]
 
         # Gate contacts joined on metal1 down the left side and brought out
         # through the ring's side, which has no metal1
@@ -846,10 +856,10 @@ foreach {x stack} $sink_columns {
             riser cg $x_drain [ty cg] [ty cg]
             continue
         }
-        vwire metal2 $drain $x_drain $y1 [expr {$y2 + 0.5}] 0.3
-        hwire metal2 $drain [expr {$y2 + 0.5}] $x_drain $lane 0.3
+        vwire metal2 $drain $x_drain $y1 [expr {$y2 + 0.5}] 0.2
+        hwire metal2 $drain [expr {$y2 + 0.5}] $x_drain $lane 0.2
         set target [dict get $top_y $drain]
-        vwire metal2 $drain $lane [expr {$y2 + 0.5}] $target 0.3
+        vwire metal2 $drain $lane [expr {$y2 + 0.5}] $target 0.2
         riser $drain $lane $target $target
     }
 }
@@ -877,11 +887,23 @@ foreach {name generator parameters nets} $trim_row {
 set pin [bridge_row [lmap {name generator parameters nets} $trim_row {set name}] vdda [expr {$trim_bottom + 0.75}] rail]
 hook vdda $pin [expr {[lindex $pin 2] + 3.5}] [dict get $top_y vdda]
 
-# s1, s2 and vdda reach the amplifier on metal2 lines down the edges, and
-# the trim's vss joins the sheet.
+# s1, s2 and vdda reach the amplifier on lines down the edges, and the
+# trim's vss joins the sheet. Under the array s1 and s2 drop to narrow
+# metal1, away from the bottom plates and off the layer of the nref line
+# beside s1, since they follow the pair's sources on a step.
+set sheet_bottom -1.0
+set sheet_top    [expr {$array_top + 1.3}]
 foreach {net x bottom} [list s1 5.6 [ty s1] s2 53.5 [ty s2] vdda 59.3 [ty vdda_o]] {
     set top [dict get $top_y $net]
-    vwire metal2 $net $x $bottom $top 0.3
+    if {$net eq "vdda"} {
+        vwire metal2 $net $x $bottom $top 0.3
+    } else {
+        vwire metal2 $net $x $bottom $sheet_bottom 0.3
+        vwire metal1 $net $x $sheet_bottom $sheet_top 0.2
+        vwire metal2 $net $x $sheet_top $top 0.3
+        via1_at $net $x $sheet_bottom
+        via1_at $net $x $sheet_top
+    }
     riser $net $x $top $top
     if {$net eq "vdda"} {
         via2_at vdda $x $bottom
