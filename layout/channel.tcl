@@ -525,8 +525,8 @@ place_row 6.0 2.1 $tail_top [list \
     MT1 $pmos {w 1.5 l 2 nf 6 topc 1 botc 0} {tail ibias vdda vdda} \
     MT2 $pmos {w 1.5 l 2 nf 6 topc 1 botc 0} {tail ibias vdda vdda} \
     MCD $pmos {w 1.5 l 1.8 nf 1}             {cg cg tail tail}]
-place_row 6.0 3.0 $network_top [list \
-    CC  $mim  {w 24 l 24} {out nz} \
+place_row 7.0 3.0 $network_top [list \
+    CC  $mim  {w 23 l 23} {out nz} \
     RZ  $rhpo {l 16}      {gn nz vss} \
     R1  $rhpo {l 5.15}    {s1 tail vss} \
     R2  $rhpo {l 5.15}    {s2 tail vss}]

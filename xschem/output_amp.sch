@@ -335,7 +335,7 @@ C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1020 -100 0 0 {name=MAP L=1 W=4 nf=1 mult=1 
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1140 -100 0 0 {name=MAN L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1260 -300 0 0 {name=M7 L=1 W=5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 220 0 0 {name=M6 L=1 W=5 nf=1 mult=7 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 30 0 0 {name=CC model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 30 0 0 {name=CC model=cap_mim_m3_1 W=23 L=23 MF=1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1200 100 0 0 {name=RZ L=16 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 -100 0 0 {name=l29 sig_type=std_logic lab=abp}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l30 sig_type=std_logic lab=abn}
