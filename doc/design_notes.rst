@@ -1166,10 +1166,11 @@ Magic's rules) and unrelated metal3 1.34 um (capm.11), so only the front
 end, metal1 and metal2 may run beneath it. The trim's unit current sinks,
 the reference diode MNR0 and the cascode bias sink MCS, long L = 8 um
 devices with three nets each, stand under the array, turned so that their
-fingers stack upwards. Their gates, drains and sources leave on metal2
-lines, up to the trim switches above the array (down to the cascodes for
-MCS), and the sources reach the sheet through via2 in the gaps between
-rows. The switches, the input pair, the cascodes and the class-AB stage
+fingers stack upwards. MCS and MNR0 stand at the bottom of the array and
+the trim sinks at its top, next to their switches (note 10.7). Their
+gates, drains and sources leave on metal2 lines, up to the trim switches
+above the array (down to the cascodes for MCS), and the sources reach the
+sheet through via2 in the gaps between rows. The switches, the input pair, the cascodes and the class-AB stage
 need metal3 and metal4 for the strap tracks, the shielded gate wire and
 their crossings, so they stand below the array. The gate wire runs on
 metal4 between two out tracks from the mux to the input devices (BAAB
@@ -1183,7 +1184,7 @@ checks at the channel's locked corners against spice/channel_pair.spice. Its ben
 holds one capacitor of a channel while the neighbour samples a full-scale
 step on the capacitor that faces it across the boundary, in both cases
 that a line can give. The table gives the figures of
-the layout of commit 8f0775f. Capacitances come from the merged extraction
+the layout of commit 9618b86. Capacitances come from the merged extraction
 of make layout, and the bench figures from `signoff run` of the two
 configurations on the extracted layout, without mismatch.
 
@@ -1224,12 +1225,12 @@ configurations on the extracted layout, without mismatch.
      - sampling
      - 0.360
      - 0.271
-     - 0.498
+     - 0.495
    * - CX against CY, worst code and line (mV)
      - sampling
-     - 0.029
-     - 0.025
-     - 0.035
+     - 0.028
+     - 0.027
+     - 0.034
    * - Held gate moved by the neighbour's full-scale step, worse case (mV)
      - neighbour (pair)
      - 0.015
@@ -1244,8 +1245,9 @@ tracks where no bottom plate screens it. The trim's k nets follow s1 and
 s2, and so the gate, and the largest of them coupled 0.24 fF onto cx and
 0.45 fF onto cy. CX and CY held 0.15 mV apart at code 0 at tt_3v3_27c
 (scratch run of the channel's sampling bench on the layout of commit
-3f259b2). The block now starts at the bottom of the sheet, and that net
-couples 0.16 fF onto each.
+3f259b2). The block then started at the bottom of the sheet, and that net
+coupled 0.16 fF onto each. The trim columns now stand at the top of the
+array (note 10.7), and the coupling is the same.
 
 10.2 Mux controls that coupled unequally onto cx and cy
 -------------------------------------------------------
@@ -1300,3 +1302,73 @@ to about 90 uV at 0.9 V, and the CX-CY difference jumped from code to code
 sampling and neighbour benches now run with reltol at 1e-5 in the same
 CPU time, and the difference falls smoothly from 0.035 mV at code 0 to
 0.021 mV at code 255.
+
+10.7 Slew of 2.75 V/us on the extracted channel
+-----------------------------------------------
+
+On the extraction of the layout of commit 8f0775f, amp_current read
+2.75 V/us on the rising step at ss_3v0_m40c (3.04 V/us at tt_3v3_27c and
+3.27 V/us at ff_3v6_105c), against 3.83 V/us on the schematic. On a
+rising step the pair's sources follow the output by about 0.8 V, and so do
+the k nets of the trim sinks behind their switches, so the tail must charge
+their wiring as well as CC. The trim switches stood above the array and the
+sinks at its bottom, so the seven k lanes climbed most of the array beneath
+the bottom plates, and s1 and s2 ran its whole height on metal2 beside the
+nref line. Scratch runs of the slew deck on that extraction gave 3.86 V/us
+with every wiring capacitor removed, 3.19 V/us without those of the k nets
+(326 fF) and 3.14 V/us without those of s1, s2, tail, d1, d2 and cg
+(353 fF).
+
+The trim columns now stand at the top of the array, next to the switches,
+and the shared column holds its largest sink lowest, so that each k lane
+passes only the smaller sinks above it. Every sink takes its drain on the
+inner stripes, on a 0.2 um line, and s1 and s2 cross the array on 0.2 um
+metal1. The k nets keep 202 fF and the first-stage nets 334 fF, and the
+rising slew at ss_3v0_m40c became 2.93 V/us (commit 420d0de), still below
+3 V/us. Most of what is left is the sinks' own drain lines, which run the
+height of their stacks of 8 um fingers beneath the bottom plates, and the
+wells of the pair and the cascodes on s1, s2, d1 and d2. CC was therefore
+reduced from 24 to 23 um square (commit 9618b86), which keeps 55.6 degrees
+with the near end alone at ff_3v6_105c.
+
+The table gives the figures of `signoff sim` of amp_current and
+output_amp_loop at the three corners, both on the extracted channel. Each
+phase margin is the worse of the two output levels.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Layout
+     - tt_3v3_27c
+     - ss_3v0_m40c
+     - ff_3v6_105c
+   * - Slew, up / down (V/us)
+     - 420d0de, CC 24 um
+     - 3.25 / 4.73
+     - 2.93 / 3.80
+     - 3.50 / 5.68
+   * - Slew, up / down (V/us)
+     - 9618b86, CC 23 um
+     - 3.44 / 4.92
+     - 3.10 / 3.94
+     - 3.69 / 5.95
+   * - Phase margin, ladder / near end 5 pF / no ladder (deg)
+     - 420d0de, CC 24 um
+     - 84.4 / 71.1 / 112.3
+     - 91.4 / 80.0 / 79.5
+     - 77.0 / 59.4 / 104.1
+   * - Phase margin, ladder / near end 5 pF / no ladder (deg)
+     - 9618b86, CC 23 um
+     - 83.4 / 67.2 / 111.6
+     - 90.3 / 76.1 / 84.6
+     - 76.1 / 55.6 / 103.4
+
+The rising slew keeps only 3 % over the row at ss_3v0_m40c, and the margin
+with the near end alone at ff_3v6_105c falls from 59.4 to 55.6 degrees.
+On the layout of commit 9618b86, `signoff sim` of one bench at a time at
+ss_3v0_m40c and ff_3v6_105c gives far-end settling of 0.736 us and
+0.678 us, a trim range of 28.56 / 27.67 mV and 28.54 / 27.66 mV with a
+largest step of 0.894 mV and 0.893 mV, hold droop of 0.017 mV and
+0.110 mV, and a sampling error of 0.385 mV and 0.586 mV. These benches
+were not run at tt_3v3_27c, and the slice bench was not run.

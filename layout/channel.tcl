@@ -798,8 +798,8 @@ foreach {x stack} $sink_columns {
         lassign [extent_of $stripes] sx1 sy1 sx2 sy2
         set x_source [expr {$sx1 + 0.45}]
         set x_drain  [expr {$sx2 - 0.45}]
-        # Drains on the inner stripes, which keeps their diffusion and line
-        # short, since the k nets load the tail on a step
+        # Drains take the inner stripes, which keeps their diffusion and
+        # line short.
         set index 0
         set drain_y {}
         foreach stripe $stripes {
@@ -812,8 +812,8 @@ foreach {x stack} $sink_columns {
             }
             incr index
         }
-        set sy1 [expr {[tcl::mathfunc::min {*}$drain_y] - 0.2}]
-        set sy2 [expr {[tcl::mathfunc::max {*}$drain_y] + 0.2}]
+        set dy1 [expr {[tcl::mathfunc::min {*}$drain_y] - 0.2}]
+        set dy2 [expr {[tcl::mathfunc::max {*}$drain_y] + 0.2}]
 
         # Gate contacts joined on metal1 down the left side and brought out
         # through the ring's side, which has no metal1
@@ -830,7 +830,7 @@ foreach {x stack} $sink_columns {
                 via1_at vss $x_source [expr {($b + $d) / 2}]
             }
         }
-        lappend lane_x [list $name $drain $x_drain $sy1 $sy2 $x_gate $x_source]
+        lappend lane_x [list $name $drain $x_drain $dy1 $dy2 $x_gate $x_source]
     }
 
     # Lines: gate and source run the column's height, each drain its own

@@ -89,7 +89,7 @@ sample pulses that end on clk_late (the logic bench).
 The drawn channel passes on its own in signoff/channel.toml, and two
 abutted channels drawn by the same script pass in
 signoff/channel_pair.toml (Table 3, `signoff run` of each configuration at
-commit 8f0775f, outside a CI run): zero DRC errors in the kit's KLayout
+commit 9618b86, outside a CI run): zero DRC errors in the kit's KLayout
 deck and in Magic's rules, LVS matches of 53 devices and 28 ports and of
 106 devices and 47 ports, the sampling error of the extracted channel
 alone, with the bus driven through the buffer's output resistance and with
@@ -99,8 +99,8 @@ pitch, and its layout is in doc/channel_layout.png (design note 10).
 
 | Figure | Limit | Value | Where |
 |---|---|---|---|
-| Sampling error of the extracted channel, both lines, CX and CY | at most 1.5 mV | 0.498 mV | ff_3v6_105c |
-| CX against CY at the same code and line (cx_cy_match) | at most 0.1 mV | 0.035 mV | ff_3v6_105c |
+| Sampling error of the extracted channel, both lines, CX and CY | at most 1.5 mV | 0.495 mV | ff_3v6_105c |
+| CX against CY at the same code and line (cx_cy_match) | at most 0.1 mV | 0.034 mV | ff_3v6_105c |
 | Held capacitor moved by the neighbour's full-scale step (neighbour_coupling) | at most 0.2 mV | 0.015 mV | tt_3v3_27c |
 | Channel width, the column pitch (channel_pitch) | at most 60 um | 60 um | |
 | Channel area (channel_area) | at most 25,000 um2 | 19,974 um2 (60 um by 332.9 um) | |
