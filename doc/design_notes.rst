@@ -1096,8 +1096,9 @@ resistors), and crossed again with 55 degrees. Above the zero the loop gain
 levels off at about the input pair's transconductance times RZ, which is
 near 1 there. The bench read the first crossing only and printed 134
 degrees. output_amp_loop now reads the last crossing. RZ is 16 um long and
-Cc 24 um square, and the floating current is doubled (MF and MS two units,
-MAP and MAN 4 um wide), which pushes the pole at gp out. The worst margin is
+Cc 24 um square (23 um since note 10.7), and the floating current is
+doubled (MF and MS two units, MAP and MAN 4 um wide), which pushes the pole
+at gp out. The worst margin is
 now 63.7 degrees (ff_3v6_105c, near end alone). With no ladder at
 ss_3v0_m40c the loop gain now peaks at -3.2 dB near 67 MHz, and the gain
 margin is 9.9 dB (scratch copy of the loop bench that reads the gain
