@@ -598,7 +598,7 @@ leaves the ladder's slow mode in the decision (design note 7.3 gives 87 ns
 for it), so that change needs its own runs.
 
 4.6 Kit buffers at the logic edge
---------------------------------
+---------------------------------
 
 The control path of the slice bench held 60 sky130_fd_sc_hd__buf_1 between
 the logic bridges and the level shifters, 240 thin-oxide transistors
@@ -1373,3 +1373,13 @@ ss_3v0_m40c and ff_3v6_105c gives far-end settling of 0.736 us and
 largest step of 0.894 mV and 0.893 mV, hold droop of 0.017 mV and
 0.110 mV, and a sampling error of 0.385 mV and 0.586 mV. These benches
 were not run at tt_3v3_27c, and the slice bench was not run.
+
+The 55.6 degrees lie below the 60 degrees that the amplifier was designed
+for, although the row asks for 45. The remaining step in the layout is to
+place the trim switch row beneath the bottom of the array, so that s1 and
+s2 no longer cross it. A scratch
+extraction without those two runs removed about 78 fF, which would give
+about 3.25 V/us with CC at 23 um, or allow 24 um again. The twelve trim
+gate lines would then run beside the cx and cy straps below the array,
+where no bottom plate screens them (note 10.1), so that change needs its
+own runs of the CX-CY and sampling rows.

@@ -167,7 +167,7 @@ test or run that will cover it and its state.
      - The clean-clone CI run took 165.6 CPU minutes, about 136 of them in the seven slice runs. Slice runs grown to 25 minutes give 7 x 25 + 30 = 205 minutes, and a standby bench that calibrates the slice at three corners adds about 24, against 180. Seven slice runs and three standby runs on 8 cores need two waves, 35 to 40 minutes of wall time.
      - high
      - One slice run at ss_3v0_m40c stays within 20 CPU minutes with the new extractions and is timed once before they are listed. Every new bench stays within 4 CPU minutes a corner, and the standby bench starts from trim_load instead of a calibration.
-     - A timed slice run at ss_3v0_m40c, and the clean-clone CI run's wall and CPU time in the README, after each step. Not yet run for the new channel. The last record is the clean-clone run of .ci/run at commit a437f47, before any of this work: 165.6 CPU minutes and 23 minutes 57 seconds of wall time.
+     - A timed slice run at ss_3v0_m40c, and the clean-clone CI run's wall and CPU time in the README, after each step. With the class-AB amplifier and the channel drawn at a 60 um pitch (commit 82d5e25, extracted channel, no mismatch), one slice run at ss_3v0_m40c took 14.7 CPU minutes (signoff sim, other runs sharing the machine), within 20. The slice bench drives the level shifters through the logic buffer's output resistance instead of 60 kit buffers (design note 4.6). The clean-clone CI run of the same design is recorded in the README.
    * - E2
      - Once rdac and interp_buffer are simulated from their extractions, the planted faults buffer_sense_point (xschem/interp_buffer.sch) and string_unit_length (xschem/rstring.sch) reach no bench. The phase margin stays at 61.8 degrees and the INL at 0.273 LSB, and the faults check fails. LVS does not compare resistor bodies, so it cannot catch the string fault either.
      - high
@@ -187,4 +187,4 @@ test or run that will cover it and its state.
      - In a line every channel samples the same capacitor, so channel k's held CY faces channel k+1's sampling CX across the pitch boundary: about 0.9 fF a facing unit edge, 3.7 fF for an inner channel. A neighbour stepping 0.8 V moves the held capacitor by 0.67 mV at ff_3v6_105c, against 0.2 mV in the budget. channel.toml extracts one channel and slice.spice places four separate extractions, so no bench holds this coupling.
      - medium
      - A vss guard along both outer edges of the capacitor array inside the pitch. The channel's configuration extracts two abutted channels as one cell, and its bench steps the neighbour full scale while the tested capacitor holds.
-     - The row of that bench on the extracted pair, at every corner. Not yet run, because the channel is being drawn again. The pair goes through the same extraction rule as the channel, which writes its elements in a fixed order (design note 6.8).
+     - The neighbour_coupling row of signoff/channel_pair.toml on the extracted pair (two channels abutted at the 60 um pitch, one cell), at every corner: 0.015, 0.013 and 0.007 mV at tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c against 0.2 mV (signoff run at commit 9618b86). The vss guards along the array's outer edges leave 0.11 fF between one channel's held CY and its neighbour's CX (design note 10).
