@@ -30,33 +30,42 @@ sky130_fd_sc_hd). The output range is 0.5 to 1.3 V, 3.125 mV a code.
 
 ## Results
 
+Each channel's output amplifier has a class-AB second stage, whose floating
+control is biased from two replica stacks on the bias block, and draws
+24.5 uA from vdda at tt_3v3_27c with its bias diode (102 uA before). The
+channel is drawn to a column pitch of 60 um in 19,974 um2 (95,730 um2
+before), with CX and CY in a two-column common-centroid array and the trim
+sinks beneath it (design notes 9 and 10).
+
 Table 1 gives the figures of one run of `.ci/run` (`make test`) on a clean
-clone of commit a437f47: `signoff run signoff/slice.toml` ended in SIGNOFF
-PASS, and `signoff run signoff/channel.toml` in SIGNOFF PASS. Each
-figure is the worst over the corners tt_3v3_27c, ss_3v0_m40c and
-ff_3v6_105c, and over two fixed mismatch seeds where the row has samples.
-In every transistor bench the channel (sampler, 2:1 mux and output
-amplifier) is the extracted layout, capacitance only, and every other block
-is the schematic. The INL comes from the real-number model with each
-corner's block parameters, the logic rows from the RTL in Icarus, and the
-flow rows from the routed slice_ctrl. doc/datasheet.md is drawn from the
-same run.
+clone of commit 8537ef4, with ../shared beside it: `signoff run` of
+signoff/slice.toml, signoff/channel.toml and signoff/channel_pair.toml
+each ended in SIGNOFF PASS, and signoff/pending was empty. Each figure is
+the worst over the corners tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c, and
+over two fixed mismatch seeds where the row has samples. In every
+transistor bench the channel (sampler, 2:1 mux and output amplifier) is the
+extracted layout, capacitance only, and every other block (string, muxes,
+interpolating buffer, comparator, level shifters, bias and clock delay) is
+the schematic with estimated wire loads. The INL comes from the real-number
+model with each corner's block parameters, the logic rows from the RTL in
+Icarus, and the flow rows from the routed slice_ctrl. doc/datasheet.md and
+its plots are drawn from the same run (make datasheet).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 1.46 mV | tt_3v3_27c |
-| Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 2.49 mV | ss_3v0_m40c, seed 1 |
-| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.32 mV | ff_3v6_105c, seed 1 |
-| Offset before trim (reported) | none | 16.5 mV | largest of the six samples |
+| Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 0.96 mV | tt_3v3_27c |
+| Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 2.80 mV | ss_3v0_m40c, seed 1 |
+| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.22 mV | ss_3v0_m40c, seed 2 |
+| Offset before trim (reported) | none | 15.8 mV | largest of the six samples |
 | Calibration time from reset release | at most 25 us | 18.1 us | every corner |
-| Analog supply current while driving lines | at most 0.7 mA | 0.569 mA | tt_3v3_27c, seed 2 |
-| Sampling error at codes 0, 64, 128, 192 and 255, previous line at the far end, and with the other capacitor moving | at most 1.5 mV | 0.42 mV | ss_3v0_m40c |
+| Analog supply current while driving lines | at most 0.7 mA | 0.270 mA | tt_3v3_27c, seed 2 |
+| Sampling error at codes 0, 64, 128, 192 and 255, previous line at the far end, and with the other capacitor moving | at most 1.5 mV | 0.59 mV | ff_3v6_105c |
 | Hold droop over 10 us | at most 1.5 mV | 0.11 mV | ff_3v6_105c |
-| Far-end settling, full-scale step | at most 2.5 us (stretch 2.0 us) | 0.70 us | ss_3v0_m40c |
+| Far-end settling, full-scale step | at most 2.5 us (stretch 2.0 us) | 0.74 us | ss_3v0_m40c |
 | Interpolating buffer phase margin | at least 45 deg | 61.8 deg | ff_3v6_105c |
-| Output amplifier phase margin | at least 45 deg | 81.1 deg | ff_3v6_105c |
-| INL over all 256 codes, model | at most 1 LSB | 0.273 LSB | ff_3v6_105c |
-| Model against transistors, settled far end at eight codes | at most 2 mV | 0.111 mV | ss_3v0_m40c |
+| Output amplifier phase margin, with the column ladder, its near end alone (5 pF) and no ladder | at least 45 deg | 55.6 deg | ff_3v6_105c, near end alone |
+| INL over all 256 codes, model | at most 1 LSB | 0.130 LSB | ff_3v6_105c |
+| Model against transistors, settled far end at eight codes | at most 2 mV | 0.112 mV | ss_3v0_m40c |
 | Logic bench failures | 0 | 0 | RTL |
 | Unknown outputs after reset release (reset test) | 0 | 0 | RTL |
 | Setup slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.15 ns | routed slice_ctrl |
@@ -67,35 +76,45 @@ The project holds some figures of its own in the same run (Table 2).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Trim range, code 32 to 0 and to 63 (trim_range_low, trim_range_high) | at least 25 mV | 27.4 mV | ss_3v0_m40c |
-| Largest single trim step (trim_step) | at most 1 mV | 0.89 mV | ff_3v6_105c |
-| Bus against its settled value as the sample switch opens (bus_settling) | at most 0.2 mV | 0.027 mV | ss_3v0_m40c |
+| Slice supply current at every corner (supply_current_low) | at most 0.35 mA | 0.274 mA | ff_3v6_105c, seed 2 |
+| Amplifier idle current from vdda with its bias diode (amp_idle_current) | at most 27 uA | 24.5 uA | tt_3v3_27c (26.3 uA at ff_3v6_105c) |
+| Amplifier peak output current, source and sink (amp_source_current, amp_sink_current) | at least 100 uA | 306 uA and 588 uA | ss_3v0_m40c |
+| Input pair current a side, trim at 0 and at 63 (amp_pair_current) | at least 2 uA | 3.39 uA | ss_3v0_m40c |
+| Amplifier slew on the column ladder, up and down (amp_slew) | at least 3 V/us | 3.10 V/us | ss_3v0_m40c, rising |
+| Trim range, code 32 to 0 and to 63 (trim_range_low, trim_range_high) | at least 25 mV | 27.7 mV | ff_3v6_105c |
+| Largest single trim step (trim_step) | at most 1 mV | 0.89 mV | tt_3v3_27c |
+| Bus against its settled value as the sample switch opens (bus_settling) | at most 0.2 mV | 0.037 mV | ss_3v0_m40c |
 | Level-shifter pull-down over pull-up current (level_shifter_drive) | at least 2 | 3.09 | ss_3v0_m40c |
-| Model against transistors on out minus bus at trims 0, 32 and 63 (model_trim_agreement) | at most 1 mV | 0.071 mV | ss_3v0_m40c |
+| Model against transistors on out minus bus at trims 0, 32 and 63 (model_trim_agreement) | at most 1 mV | 0.080 mV | ss_3v0_m40c |
 
-In the mismatch runs of `make mc SEED=7 N=8` (doc/mc.rst, commit da85963)
-the final trim codes lie between 15 and 49, so no channel reached the end of
-the trim range. The string of 64 res_high_po
-units draws 14.3 uA from the references at ss_3v0_m40c (outside the supply
-row), and each end of the range loses about 0.7 mV across the benches' 50 Ohm
+The near end of the column overshoots a full-scale rising step by 2.4 mV at
+ss_3v0_m40c (180 mV with the class-A amplifier) and by 4.8 mV at
+ff_3v6_105c, from the amp_current bench of the same run. Two of the
+margins are thin: the rising slew is 3 % above its row at ss_3v0_m40c, and
+55.6 degrees with the ladder's near end alone at ff_3v6_105c lie below the
+60 degrees that the amplifier was designed for (design note 10.7). In
+that run the final trim codes lie between 16 and 50, so no channel reached
+the end of the trim range. The string of 64 res_high_po units draws
+14.3 uA from the references at ss_3v0_m40c (outside the supply row), and
+each end of the range loses about 0.7 mV across the benches' 50 Ohm
 reference sources, which sets the output error at codes 0 and 255 (design
 note 1.7). The four planted faults were caught: the interpolating buffer
 sensing the bus behind its isolation resistor (buffer_phase_margin), the
-missing shield between the cx and cy straps of the drawn channel (the
+missing vss track between the cx and cy straps of the drawn channel (the
 channel's sampling_error), one string unit drawn at twice its length (the
 model's INL, read through the taps that the model bench extracts), and
 sample pulses that end on clk_late (the logic bench).
 
 The drawn channel passes on its own in signoff/channel.toml, and two
 abutted channels drawn by the same script pass in
-signoff/channel_pair.toml (Table 3, `signoff run` of each configuration at
-commit 9618b86, outside a CI run): zero DRC errors in the kit's KLayout
-deck and in Magic's rules, LVS matches of 53 devices and 28 ports and of
-106 devices and 47 ports, the sampling error of the extracted channel
-alone, with the bus driven through the buffer's output resistance and with
-CX and CY tested in turn, and the held capacitor of one channel while its
-neighbour samples a full-scale step. The channel is 60 um wide, the column
-pitch, and its layout is in doc/channel_layout.png (design note 10).
+signoff/channel_pair.toml (Table 3, same run): zero DRC errors in the
+kit's KLayout deck and in Magic's rules, LVS matches of 53 devices and
+28 ports and of 106 devices and 47 ports, the sampling error of the
+extracted channel alone, with the bus driven through the buffer's output
+resistance and with CX and CY tested in turn, and the held capacitor of
+one channel while its neighbour samples a full-scale step. The capacitances
+come from the channel's merged extraction (commit 9618b86, design note 10).
+The layout is in doc/channel_layout.png.
 
 | Figure | Limit | Value | Where |
 |---|---|---|---|
@@ -117,18 +136,18 @@ and the flow in doc/flow.rst.
 
 ### Simulation time
 
-The clean-clone run of `.ci/run` at commit a437f47 took 23 min 57 s of
-wall time and 165 min 35 s of CPU time (user 164 min 21 s, system 1 min
-14 s, from bash's `time`) on eight cores, with seven slice runs in parallel
-and one ngspice thread each. The slice bench runs with `.options klu
-xtrtol=7 chgtol=3e-15` (design notes 4.3 and 4.5). This machine runs the
-slice deck about 1.8 times slower than the one of the earlier runs: one
-slice run at ss_3v0_m40c without mismatch took 24.4 CPU minutes alone with
-chgtol = 1e-15, against 13.3 minutes at da85963 there, and 20.0 with
-3e-15. The run before the change of chgtol, at 50c1d8a, took 27 min 38 s and
-192 min 2 s, over the 180 CPU minutes allowed. The model bench takes about
-2.1 CPU minutes at each corner and again for its planted fault, and the flow
-6.2 (design note 4.5).
+The clean-clone run of `.ci/run` at commit 8537ef4 took 25 min 21 s of
+wall time and 163 min 15 s of CPU time (user 161 min 47 s, system 1 min
+28 s, from bash's `time`) on eight cores, with seven slice runs in parallel
+and one ngspice thread each. One slice run at ss_3v0_m40c without mismatch
+took 14.7 CPU minutes (commit 82d5e25, the same circuit before the last
+change of the channel's wiring, signoff sim with other runs sharing the
+machine), within the 20 minutes allowed. The slice bench runs with
+`.options klu xtrtol=7 chgtol=3e-15` (design notes 4.3 and 4.5), and its
+level shifters are driven from the logic bridges through the output
+resistance of a kit buffer rather than by 60 kit buffers, which took about
+a sixth off a run (design note 4.6). The model bench takes about one CPU
+minute at each corner, and the flow about six.
 
 ## Set-up and use
 
