@@ -171,23 +171,33 @@ of signoff/slice.toml judge them. The bench integrates with the Gear method
 4.1 Summary
 -----------
 
-Every bench of signoff/slice.toml met every row at all seven corners,
-without mismatch. The run was ``make corners JOBS=2`` at commit da85963,
-with the seven benches other than the slice started at
-2026-12-21T04:28Z and the slice at ss_3v6_m40c at 04:36Z (``make corners
-BENCHES=slice``). signoff/slice.toml lists the drawn channel, so every bench
-simulates the extracted channel (capacitance only) and the schematic of
-every other block. No row was missed and no run failed. The first run of
-the sweep, at commit 73adc6b on the schematic channel and the string of
-2 kOhm units, also met every row.
+The sweep was run at commits 8537ef4 (the sampling bench and the slice)
+and 6e10a18 (every other bench), which differ only in the README and the
+datasheet, so every run has the circuit of the clean-clone CI run at
+8537ef4 (class-AB output amplifier, channel drawn at a 60 um pitch). Every bench simulates the extracted channel (capacitance
+only) and the schematic of every other block, without mismatch. The
+sampling bench and the slice at ss_3v6_m40c ran first, from ``make
+corners JOBS=2``. The other benches then ran from ``python3
+sweeps/sweep.py corners sweeps/corners.toml --jobs 3`` with BENCHES set to
+amp_current, output_amp_loop, settling, trim_sweep, droop, buffer_loop,
+level_shifter and model, because the logic and flow benches have no
+corners and run once in CI. The mismatch runs of doc/mc.rst shared the
+eight cores throughout.
+
+One row was missed: amp_slew at the crossing ss_3v0_m40c_rclow, where the
+rising slew of the output amplifier is 2.72 V/us against at least 3 V/us
+(3.10 V/us at ss_3v0_m40c). The low resistors raise the trim unit current,
+which comes out of the tail, so less of the tail is left to slew the
+Miller capacitor and the wiring of the first stage (design note 10.7). The
+row is judged at the locked corners only, where it is met, but the
+amplifier falls short of its slew at this crossing. Every other row was met
+at all seven corners.
 
 The slice at ss_3v6_m40c gave the figures of Table 4. Only function_typ is
 judged in a run without mismatch, and the other figures are printed for
-comparison. Every trim code came out at 31, as at the locked corners without
-mismatch. The run took 14.2 CPU minutes, with nine other runs sharing the
-eight cores.
+comparison. Every trim code came out at 29.
 
-.. list-table:: Table 4. Slice at ss_3v6_m40c, extracted channel, commit da85963
+.. list-table:: Table 4. Slice at ss_3v6_m40c, extracted channel, commit 8537ef4
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -196,7 +206,7 @@ eight cores.
      - Limit
      - Row
    * - Worst far-end output error
-     - 1.02 mV
+     - 1.53 mV
      - at most 3.125 mV
      - function_typ, met
    * - Calibration time
@@ -204,107 +214,97 @@ eight cores.
      - at most 25 us
      - calibration_time, not judged
    * - Deviation after trim
-     - 0.35 mV
+     - 0.26 mV
      - at most 5 mV
      - deviation, not judged
    * - Largest offset before trim
-     - 0.017 mV
+     - 2.16 mV
      - none
      - offset_before_trim, not judged
-   * - Bus in the first slot of the third line
-     - 0.016 mV
-     - none
-     - printed only (design note 1.7)
    * - Supply current
-     - 0.601 mA
-     - at most 0.7 mA at tt
-     - supply_current, judged at tt only
+     - 0.273 mA
+     - at most 0.35 mA at every locked corner
+     - supply_current_low, not judged at a crossing
 
-4.2 Trim range and step
------------------------
+4.2 Output amplifier and trim
+-----------------------------
 
-The trim meets its range and step at every corner. Table 5 gives the
-trim_sweep figures of the run at da85963.
+Table 5 gives the figures of the output amplifier over the seven corners.
+The phase margin is the worst of the column ladder, its near end alone and
+no ladder, at 0.5 V and 1.3 V.
 
-.. list-table:: Table 5. Trim sweep over the corners, extracted channel, commit da85963
+.. list-table:: Table 5. Output amplifier and trim over the corners, extracted channel, commit 6e10a18
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 22 13 13 13 13 13 13
 
    * - Corner
-     - trim_low_mv
-     - trim_high_mv
+     - Idle current (uA)
+     - Rising slew (V/us)
+     - Phase margin (deg)
+     - Far-end settling (us)
+     - trim_low_mv / trim_high_mv
      - Largest step (mV)
-     - Offset at code 32 (mV)
    * - tt_3v3_27c
-     - 28.43
-     - 27.55
-     - 0.889
-     - -0.015
+     - 24.5
+     - 3.44
+     - 67.2
+     - 0.706
+     - 28.58 / 27.70
+     - 0.894
    * - ss_3v0_m40c
-     - 28.27
-     - 27.40
-     - 0.884
-     - 0.015
+     - 22.5
+     - 3.10
+     - 76.1
+     - 0.736
+     - 28.56 / 27.67
+     - 0.894
    * - ff_3v6_105c
-     - 28.44
-     - 27.56
-     - 0.889
-     - -0.051
+     - 26.3
+     - 3.69
+     - 55.6
+     - 0.678
+     - 28.54 / 27.66
+     - 0.893
    * - ss_3v6_m40c
-     - 28.78
-     - 27.89
-     - 0.900
-     - 0.016
+     - 23.6
+     - 3.28
+     - 59.2
+     - 0.730
+     - 29.10 / 28.20
+     - 0.911
    * - ff_3v0_105c
-     - 28.05
-     - 27.18
-     - 0.877
-     - -0.046
+     - 25.4
+     - 3.56
+     - 57.0
+     - 0.678
+     - 28.14 / 27.27
+     - 0.880
    * - ss_3v0_m40c_rclow
-     - 27.60
-     - 26.74
-     - 0.863
-     - 0.024
+     - 22.5
+     - 2.72 (missed)
+     - 60.5
+     - 0.763
+     - 27.70 / 26.84
+     - 0.866
    * - ff_3v6_105c_rchigh
-     - 29.40
-     - 28.48
-     - 0.919
-     - -0.097
+     - 26.3
+     - 3.71
+     - 74.2
+     - 0.783
+     - 29.65 / 28.73
+     - 0.928
 
-The sweep before the trim reference was changed (commit 734f159) ran a trim
-bench of its own and missed two rows at the resistor crossings, as Table 6
-shows. The unit current was then taken from vrefl over a res_high_po (design
-note 2.9), and both corners have met the rows of signoff/slice.toml since
-commit 73adc6b. Note that the earlier step was the mean from code 0 to code
-63, while trim_step is the largest single step.
-
-.. list-table:: Table 6. Trim rows missed by the earlier sweep
-   :header-rows: 1
-   :widths: 20 24 18 18 20
-
-   * - Row
-     - Corner
-     - 734f159
-     - da85963
-     - Limit
-   * - trim range
-     - ss_3v0_m40c_rclow
-     - 21.5 mV
-     - 26.7 mV
-     - at least 25 mV
-   * - trim step
-     - ff_3v6_105c_rchigh
-     - 1.12 mV
-     - 0.92 mV
-     - at most 1 mV
+The input pair keeps at least 2.68 uA a side with the trim at 0 and 63
+(ss_3v0_m40c_rclow), and the output sources at least 270 uA and sinks at
+least 588 uA at every corner. The idle current of the amplifier is judged
+at tt_3v3_27c only, and stays under 27 uA at all seven corners.
 
 4.3 Figures moved by the crossings
 ----------------------------------
 
-The crossings move some figures toward their limits without missing them,
-as Table 7 shows.
+The crossings move some figures toward their limits, as Table 6 shows.
 
-.. list-table:: Table 7. Figures that the crossings moved most, commit da85963
+.. list-table:: Table 6. Figures that the crossings moved most, commit 6e10a18
    :header-rows: 1
    :widths: 25 20 20 35
 
@@ -312,37 +312,50 @@ as Table 7 shows.
      - Worst locked corner
      - Worst crossing
      - Note
+   * - output amplifier rising slew
+     - 3.10 V/us at ss_3v0_m40c
+     - 2.72 V/us at ss_3v0_m40c_rclow
+     - Project row amp_slew, at least 3 V/us, judged at the locked corners. Missed at the crossing (section 4.1).
    * - sampling error
-     - 0.42 mV at ss_3v0_m40c
-     - 0.59 mV at ff_3v0_105c
-     - Limit 1.5 mV. The first run gave 1.11 mV at ff_3v6_105c_rchigh, where the rdac's mid-scale taps were still settling as the sample switch opened. With the string of design note 1.7 that corner gives 0.34 mV.
+     - 0.586 mV at ff_3v6_105c
+     - 0.513 mV at ff_3v6_105c_rchigh
+     - Limit 1.5 mV.
    * - bus as the sample switch opens
-     - 0.027 mV at ss_3v0_m40c
-     - 0.056 mV at ff_3v6_105c_rchigh
+     - 0.037 mV at ss_3v0_m40c
+     - 0.057 mV at ff_3v6_105c_rchigh
      - Project row bus_settling, at most 0.2 mV.
+   * - INL, model
+     - 0.130 LSB at ff_3v6_105c
+     - 0.172 LSB at ss_3v6_m40c
+     - Limit 1 LSB.
+   * - model against transistors at eight codes
+     - 0.112 mV at ss_3v0_m40c
+     - 0.237 mV at ss_3v6_m40c
+     - Limit 2 mV. On the trim (model_trim_agreement) at most 0.101 mV at any corner.
    * - level-shifter drive margin
      - 3.09 at ss_3v0_m40c
      - 2.20 at ss_3v6_m40c
      - Project row at least 2.
+   * - output amplifier phase margin
+     - 55.6 deg at ff_3v6_105c
+     - 57.0 deg at ff_3v0_105c
+     - Limit 45 deg. The worst case is always the ladder's near end alone.
+   * - output amplifier unity-gain frequency on the ladder
+     - 3.26 MHz at ff_3v6_105c
+     - 2.93 MHz at ff_3v6_105c_rchigh
+     - No row. Under the 4.5 MHz of the first cut, while settling takes at most 0.78 us.
    * - buffer phase margin
      - 61.8 deg at ff_3v6_105c
      - 60.7 deg at ff_3v0_105c
      - Limit 45 deg.
-   * - output amplifier unity-gain frequency
-     - 4.45 MHz at ss_3v0_m40c
-     - 3.61 MHz at ff_3v6_105c_rchigh
-     - No row. Under the 4.5 MHz of the design target, while settling still takes at most 0.70 us.
-   * - interpolating buffer unity-gain frequency with every hold capacitor
-     - 6.54 MHz at ff_3v6_105c
-     - 5.63 MHz at ff_3v6_105c_rchigh
-     - No row. On the bare bus the design target of 16 MHz is met only at ss_3v0_m40c (16.6 MHz) and ss_3v6_m40c (20.1 MHz). The other corners give 13.4 to 15.9 MHz there.
-
-In the sampling bench the second line of every code, in which CY moves full
-scale beside the held CX, gives the held voltage of the first line within
-0.055 mV at every corner on the extracted channel.
 
 4.4 Every run
 -------------
+
+The model bench ran at the seven corners as well and met its rows at every
+one, with the figures of Table 6. Its runs are command benches, whose
+folders the table script cannot read, so they are left out of the table
+below (their logs were kept apart in build/corners_model).
 
 The table below is generated. Figures come from the extracted channel and
 the schematic of every other block, although signoff's result lines say

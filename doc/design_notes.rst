@@ -1383,3 +1383,10 @@ about 3.25 V/us with CC at 23 um, or allow 24 um again. The twelve trim
 gate lines would then run beside the cx and cy straps below the array,
 where no bottom plate screens them (note 10.1), so that change needs its
 own runs of the CX-CY and sampling rows.
+
+The corner sweep at commit 6e10a18 found the rising slew at 2.72 V/us at
+the crossing ss_3v0_m40c_rclow (doc/corners.rst), below the 3 V/us that
+amp_slew holds at the locked corners. Low resistors raise the trim unit
+current, which the tail supplies, so less is left for CC and the wiring.
+The crossing stands in signoff/pending until the layout step above, or a
+unit current that leaves the slewing current alone, is made.
