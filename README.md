@@ -129,7 +129,10 @@ The layout is in doc/channel_layout.png.
 | Held CY of one channel to the neighbour's CX | | 0.11 fF | extracted pair |
 
 What is not met or not built is listed in `signoff/pending`, which
-`make test` prints. The corner sweeps, the crossings, the mismatch runs and
+`make test` prints. Since the CI run it holds one row from the corner
+sweep: the amplifier's rising slew is 2.72 V/us at the crossing of ss
+transistors, -40 C and low resistors, below the 3 V/us that amp_slew holds
+at the locked corners (doc/corners.rst, design note 10.7). The corner sweeps, the crossings, the mismatch runs and
 the cold-to-hot trim run are recorded in doc/corners.rst, doc/mc.rst and
 doc/drift.rst, the model in doc/model.rst, the logic bench in doc/logic.rst
 and the flow in doc/flow.rst.
