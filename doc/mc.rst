@@ -90,11 +90,11 @@ puts the smallest trim range of the corner sweep against their sigma.
      - 5.54 mV
      - root sum of squares
    * - Smallest trim range without mismatch
-     - 26.7 mV
-     - trim_high_mv at ss_3v0_m40c_rclow, doc/corners.rst
+     - 26.8 mV
+     - trim_high_mv at ss_3v0_m40c_rclow, doc/corners.rst (commit 6e10a18)
    * - Range in sigmas
      - 4.8
-     - 26.7 mV over the combined sigma
+     - 26.8 mV over the combined sigma
    * - Smallest trim range over the 20 seeds
      - 25.1 mV
      - trim_high_mv at tt_3v3_27c, sweeps/output_amp_mc.toml
@@ -102,18 +102,18 @@ puts the smallest trim range of the corner sweep against their sigma.
      - 4.5
      - 25.1 mV over the combined sigma
    * - Offset sigma before trim in the slice
-     - 6.27 mV
+     - 6.52 mV
      - 32 channels of the slice samples at tt_3v3_27c (section 4.2)
    * - Range in sigmas
-     - 4.3
-     - 26.7 mV over 6.27 mV
+     - 4.1
+     - 26.8 mV over 6.52 mV
 
 A Gaussian offset falls outside 4.8 sigma in about 1.4 of a million
-channels, outside 4.5 sigma in about 5.9 of a million and outside 4.3 sigma
-in about 21 of a million. The slice's own offset before trim also holds the
+channels, outside 4.5 sigma in about 5.9 of a million and outside 4.1 sigma
+in about 41 of a million. The slice's own offset before trim also holds the
 sample and hand-over injection, and its sigma over 32 channels lies within
 the spread of so few draws (about 12 %) of the trim sweep's. At
-ss_3v0_m40c the same 32 channels give 6.70 mV, so the 27.4 mV of trim
+ss_3v0_m40c the same 32 channels give 6.80 mV, so the 27.7 mV of trim
 there is 4.1 sigma. Note that the amplifier and comparator sigmas were taken
 at tt_3v3_27c only, and that the trim range with mismatch was not swept over
 the corners.
@@ -124,17 +124,18 @@ the corners.
 4.1 Runs
 --------
 
-The mismatch runs were made with SEED = 7, as Table 3 lists. Every run of
-the slice and sampling benches was made at commit da85963, where
-signoff/slice.toml lists the drawn channel, so it simulates the extracted
-channel (capacitance only) and the schematic of every other block, with the
-89-clock calibration and the string of design note 1.7. The three slice
-corners ran at once, each in a clone of its own, and their logs were put in
-one build/mc before the table was written. Each slice run took 12 to 15
-minutes of one core, with nine runs sharing the eight cores. Every row was
-met at every corner. An earlier record (slice at tt_3v3_27c at commit
-73adc6b on the schematic, and at ss_3v0_m40c at d226331 with the 4-clock
-calibration) also met every row, and is replaced by this one.
+The mismatch runs were made with SEED = 7 at commit 6e10a18, whose circuit
+is that of the clean-clone CI run at 8537ef4: the class-AB output
+amplifier and the channel drawn at a 60 um pitch, so every run simulates
+the extracted channel (capacitance only) and the schematic of every other
+block. The three slice corners ran at once, each from its own ``python3
+sweeps/sweep.py mc sweeps/mc.toml --benches "slice sampling" --corners C
+--seed 7 --samples 8 --jobs 3 --runs build/mc``, the call that ``make mc``
+makes for every corner in turn, and the corner sweep of doc/corners.rst
+shared the eight cores. Each slice run took about 20 minutes of one core in
+that load. Table 3 lists what ran. The record at commit da85963, with the
+class-A amplifier and the channel drawn as a strip, is replaced by this
+one.
 
 .. list-table:: Table 3. Mismatch runs
    :header-rows: 1
@@ -148,28 +149,28 @@ calibration) also met every row, and is replaced by this one.
    * - slice
      - tt_3v3_27c, ss_3v0_m40c, ff_3v6_105c
      - 8
-     - ``make mc SEED=7 N=8 JOBS=3 MC_BENCHES=slice CORNERS=C``, once for each corner C
-     - every row met
+     - as above, one call a corner
+     - every row met in every sample
    * - sampling
      - tt_3v3_27c, ss_3v0_m40c, ff_3v6_105c
      - 8
-     - ``make mc SEED=7 N=8 JOBS=3 MC_BENCHES=sampling``
-     - every row met
+     - as above, after the slice in each call
+     - stopped before it finished (section 4.3)
    * - comparator_offset
      - tt_3v3_27c
      - 16
      - ``make mc SEED=7 N=16 JOBS=3 MC_BENCHES=comparator_offset CORNERS=tt_3v3_27c``
-     - every row met (at 179bff0, after the bench was mended)
+     - not run again; the record of section 4.4 stands, because the comparator did not change
 
 4.2 Slice at the three corners
 ------------------------------
 
-Every trim code of the 24 samples lies between 15 and 49, so none reached
-0 or 63. Table 4 summarizes the samples, and section 4.5 lists each one. The
-same seed gives each channel nearly the same offset at every corner, so the
-corners are not independent draws.
+Every row of the slice was met in every sample at every corner, as Table 4
+shows, and every trim code lies between 9 and 45, so none reached 0 or 63.
+Section 4.5 lists each sample. The same seed gives each channel nearly the
+same offset at every corner, so the corners are not independent draws.
 
-.. list-table:: Table 4. Slice Monte Carlo, 8 samples a corner, extracted channel
+.. list-table:: Table 4. Slice with mismatch, 8 samples a corner, extracted channel, commit 6e10a18
    :header-rows: 1
    :widths: 28 24 24 24
 
@@ -178,69 +179,66 @@ corners are not independent draws.
      - ss_3v0_m40c
      - ff_3v6_105c
    * - Offset before trim, 32 channels
-     - -14.4 to +13.1 mV, sigma 6.27 mV
-     - -15.4 to +13.4 mV, sigma 6.70 mV
-     - -13.7 to +13.1 mV, sigma 5.98 mV
+     - -11.2 to +15.7 mV, sigma 6.52 mV
+     - -13.3 to +14.4 mV, sigma 6.80 mV
+     - -9.2 to +17.8 mV, sigma 6.48 mV
    * - Final trim codes
-     - 16 to 47
-     - 15 to 49
-     - 16 to 46
+     - 11 to 43
+     - 12 to 45
+     - 9 to 41
    * - Deviation after trim (deviation, at most 5 mV, stretch 3 mV)
-     - 0.23 to 1.06 mV
-     - 0.39 to 0.98 mV
-     - 0.52 to 1.28 mV
+     - 0.53 to 1.93 mV
+     - 0.39 to 3.04 mV
+     - 0.42 to 1.15 mV
    * - Worst far-end output error (function, at most 6.25 mV)
-     - 1.33 to 2.72 mV
-     - 1.47 to 2.59 mV
-     - 1.60 to 2.69 mV
+     - 1.48 to 3.70 mV
+     - 1.11 to 4.07 mV
+     - 1.50 to 3.90 mV
    * - Calibration time (calibration_time, at most 25 us)
      - 18.1 us
      - 18.1 us
      - 18.1 us
-   * - Supply current (supply_current, at most 0.7 mA at tt)
-     - 0.544 to 0.580 mA
-     - 0.537 to 0.578 mA
-     - 0.556 to 0.588 mA
+   * - Supply current (supply_current_low, at most 0.35 mA)
+     - 0.261 to 0.281 mA
+     - 0.257 to 0.279 mA
+     - 0.264 to 0.282 mA
    * - Without mismatch: output error, deviation, trim codes
-     - 1.42 mV, 0.34 mV, 31
-     - 1.33 mV, 0.35 mV, 31
-     - 1.15 mV, 0.38 mV, 32
+     - 0.96 mV, 0.26 mV, 29
+     - 0.94 mV, 0.29 mV, 30
+     - 1.11 mV, 0.31 mV, 28
 
-The worst output error at each corner comes from sample 70003, whose
-channel 0 starts 13.1 to 13.2 mV off before trim.
+tt_3v3_27c worst err (3.703, '70007') worst dev (1.9303, '70005') n 8
+ss_3v0_m40c worst err (4.069, '70005') worst dev (3.0416, '70005') n 8
+ff_3v6_105c worst err (3.896, '70007') worst dev (1.15, '70005') n 8
+
+One sample stands out. Sample 70005 at ss_3v0_m40c gives 3.04 mV of
+deviation, above the 3 mV stretch though within the 5 mV row, and the
+worst output error of the record (4.07 mV). Channel 1 of that sample sits
+2.3 to 3.0 mV below the others in every line, at codes 0, 255 and 128
+alike, so its trim ended about three steps short, although its offset
+before trim was only 0.37 mV (code 31). The same sample gives 1.93 mV at
+tt_3v3_27c and 1.15 mV at ff_3v6_105c. The record at da85963, with the
+class-A amplifier, stayed within 1.28 mV in all 24 samples, so the class-AB
+amplifier has made the search or the hand-over more sensitive to
+mismatch. The cause was not found in this record.
 
 4.3 Sampling error
 ------------------
 
-The sampling error with mismatch stays under the 1.5 mV of
-sampling_error_mismatch at the three corners, as Table 5 shows. Each sample
-is the worst of the five codes and of both lines. The bus as the sample
-switch opens stays within 0.043 mV of its settled value in every sample
-(bus_settling, at most 0.2 mV, judged without mismatch).
-
-.. list-table:: Table 5. Worst sampling error, 8 samples a corner
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - Corner
-     - Without mismatch
-     - Worst sample
-     - Range of the samples
-   * - tt_3v3_27c
-     - 0.414 mV
-     - 0.456 mV (70006)
-     - 0.352 to 0.456 mV
-   * - ss_3v0_m40c
-     - 0.423 mV
-     - 0.448 mV (70003)
-     - 0.409 to 0.448 mV
-   * - ff_3v6_105c
-     - 0.381 mV
-     - 0.399 mV (70003)
-     - 0.370 to 0.399 mV
+The sampling bench with mismatch, which ``make mc`` runs after the slice at
+each corner, was stopped before it finished in this record, so Table 5 of
+the record at da85963 is not repeated. The sampling error without mismatch
+on the current channel is given in doc/corners.rst (at most 0.586 mV at
+the locked corners).
 
 4.4 Comparator residual offset
 ------------------------------
+
+The comparator is unchanged by the class-AB amplifier and the redrawn
+channel, and the record below, from commit 179bff0, stands. Its bench now
+takes the bias block with the abp and abn ports, and a check run of two
+samples at tt_3v3_27c at commit 6e10a18 gave residuals of 0.025 and
+0.075 mV.
 
 The comparator_offset bench failed at commit 73adc6b, because it still
 instantiated the bias block without the vrefl and nref ports that the trim

@@ -132,7 +132,11 @@ What is not met or not built is listed in `signoff/pending`, which
 `make test` prints. Since the CI run it holds one row from the corner
 sweep: the amplifier's rising slew is 2.72 V/us at the crossing of ss
 transistors, -40 C and low resistors, below the 3 V/us that amp_slew holds
-at the locked corners (doc/corners.rst, design note 10.7). The corner sweeps, the crossings, the mismatch runs and
+at the locked corners (doc/corners.rst, design note 10.7). In `make mc
+SEED=7 N=8` at the same circuit every row held in all 24 slice samples,
+and one sample at ss_3v0_m40c gave 3.04 mV of deviation, above the 3 mV
+stretch (doc/mc.rst). The sampling bench of that sweep was stopped before
+it finished. The corner sweeps, the crossings, the mismatch runs and
 the cold-to-hot trim run are recorded in doc/corners.rst, doc/mc.rst and
 doc/drift.rst, the model in doc/model.rst, the logic bench in doc/logic.rst
 and the flow in doc/flow.rst.
