@@ -154,8 +154,8 @@ one.
    * - sampling
      - tt_3v3_27c, ss_3v0_m40c, ff_3v6_105c
      - 8
-     - as above, after the slice in each call
-     - stopped before it finished (section 4.3)
+     - as above, with the sampling bench alone
+     - every row met in every sample
    * - comparator_offset
      - tt_3v3_27c
      - 16
@@ -225,11 +225,34 @@ mismatch. The cause was not found in this record.
 4.3 Sampling error
 ------------------
 
-The sampling bench with mismatch, which ``make mc`` runs after the slice at
-each corner, was stopped before it finished in this record, so Table 5 of
-the record at da85963 is not repeated. The sampling error without mismatch
-on the current channel is given in doc/corners.rst (at most 0.586 mV at
-the locked corners).
+The sampling error with mismatch stays under the 1.5 mV of
+sampling_error_mismatch at the three corners, as Table 5 shows. Each sample
+is the worst of the five codes and of both lines. The bus as the sample
+switch opens stays within 0.037 mV of its settled value in every sample
+(bus_settling, at most 0.2 mV, judged without mismatch). These runs were
+made after the slice runs, from the same sweep.py call with the sampling
+bench alone, at commit 3cdc45a, whose circuit is that of 8537ef4.
+
+.. list-table:: Table 5. Worst sampling error, 8 samples a corner
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Without mismatch
+     - Worst sample
+     - Range of the samples
+   * - tt_3v3_27c
+     - 0.454 mV
+     - 0.482 mV (70002)
+     - 0.417 to 0.482 mV
+   * - ss_3v0_m40c
+     - 0.385 mV
+     - 0.394 mV (70002)
+     - 0.346 to 0.394 mV
+   * - ff_3v6_105c
+     - 0.586 mV
+     - 0.633 mV (70005)
+     - 0.569 to 0.633 mV
 
 4.4 Comparator residual offset
 ------------------------------
