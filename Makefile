@@ -30,6 +30,11 @@ build/netlist/channel.spice: build/netlist/sampler.spice build/netlist/output_am
 build/netlist/channel_pair.spice: build/netlist/channel.spice spice/channel_pair.spice
 	cat $^ >$@
 
+# The DAC is compared with its string and muxes and the level above them,
+# without the level's estimated wire loads.
+build/netlist/rdac.spice: build/netlist/rstring.spice build/netlist/mux8.spice spice/rdac.spice
+	cat $^ | sed '/^cwire_/d' >$@
+
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o build/netlist -N $*.raw.spice $< >build/netlist/$*.log 2>&1
@@ -42,20 +47,26 @@ clean:
 # ---------------------------------------------------------------- layout
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/channel.gds build/layout/channel_extracted.spice \
-        build/layout/channel_pair.gds build/layout/channel_pair_extracted.spice
+# Every block is drawn by its own script in a folder of its own under
+# build/layout, and its GDS, LEF and merged extraction sit beside them.
+DRAWN   := channel
+LAYOUTS := $(DRAWN) channel_pair
 
-build/layout/channel.gds: layout/channel.tcl
-	rm -rf build/layout
+layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell).gds build/layout/$(cell)_extracted.spice) \
+        $(foreach cell,$(DRAWN),build/layout/$(cell).lef)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl
+	rm -rf build/layout/$*
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic.log 2>&1
-	@grep -q '^channel: ' build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1
+	@grep -q '^$*: ' build/layout/$*.log || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@
 
-# The same script draws two channels abutted at the pitch as one cell.
+# The channel's script also draws two channels abutted at the pitch as
+# one cell, in the channel's own folder.
 build/layout/channel_pair.gds: layout/channel.tcl build/layout/channel.gds
-	PAIR=1 magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/magic_pair.log 2>&1
-	@grep -q '^channel_pair: ' build/layout/magic_pair.log || { tail -20 build/layout/magic_pair.log; exit 1; }
+	PAIR=1 magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/channel_pair.log 2>&1
+	@grep -q '^channel_pair: ' build/layout/channel_pair.log || { tail -20 build/layout/channel_pair.log; exit 1; }
 	@test -s $@
 
 # The flattened extraction merges equal parallel units, and sign-off
@@ -63,10 +74,17 @@ build/layout/channel_pair.gds: layout/channel.tcl build/layout/channel.gds
 # capacitors in a different order on every run, so the elements are sorted
 # to give the same netlist, and the same simulation, from every build.
 build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl layout/sort_netlist.py
-	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/$*_extract.log 2>&1
+	CELL=$* FOLDER=$(patsubst %_pair,%,$*) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/$*_extract.log 2>&1
 	@grep -q '^extracted: ' build/layout/$*_extract.log || { tail -20 build/layout/$*_extract.log; exit 1; }
-	sed 's/\b$*_flat\b/$*/' build/layout/$*_flat.spice >build/layout/$*_named.spice
+	sed 's/\b$*_flat\b/$*/' build/layout/$(patsubst %_pair,%,$*)/$*_flat.spice >build/layout/$*_named.spice
 	python3 layout/sort_netlist.py build/layout/$*_named.spice $@
+
+# The abstract a chip team places: size, pins on their metal, and the
+# rest of the metal as obstruction
+build/layout/%.lef: build/layout/%.gds layout/lef.tcl
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl </dev/null >build/layout/$*_lef.log 2>&1
+	@grep -q '^lef: ' build/layout/$*_lef.log || { tail -20 build/layout/$*_lef.log; exit 1; }
+	@test -s $@
 
 # The committed picture of the channel is made from the layout by KLayout.
 KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
@@ -113,7 +131,7 @@ SCRIPT_TESTS    := $(SWEEP_TESTS) tests/model/test_model_measure.py tests/model/
                    tests/datasheet/test_datasheet.py tests/layout/test_sort_netlist.py
 FLOW_TESTS      := tests/flow/test_reports.py
 
-build: netlists build/netlist/channel.spice build/netlist/channel_pair.spice build/slice_ctrl.vvp layout
+build: netlists build/netlist/channel.spice build/netlist/channel_pair.spice build/netlist/rdac.spice build/slice_ctrl.vvp layout
 
 test: build
 	@status=0; \

@@ -2,16 +2,18 @@
 # extract.tcl                  merged capacitance extraction of a drawn cell
 # ============================================================================
 # Parallel units of equal size are merged into one instance with m, so the
-# slice simulates about as many transistors as the schematic. The cell is
-# named by CELL in the environment (the Makefile's extraction rule).
+# slice simulates about as many transistors as the schematic. CELL names the
+# cell and FOLDER the block folder under build/layout that holds it.
 
-if {![info exists ::env(CELL)] || $::env(CELL) eq ""} {
-    puts "extract.tcl: CELL is not set"
-    quit -noprompt
+foreach name {CELL FOLDER} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        puts "extract.tcl: $name is not set"
+        quit -noprompt
+    }
 }
 set cell $::env(CELL)
 
-cd build/layout
+cd build/layout/$::env(FOLDER)
 load $cell
 flatten ${cell}_flat
 load ${cell}_flat

@@ -45,15 +45,15 @@ xhigh line1 line2 line3 line4 line5 line6 line7 line8
 * ---------------------------------------------------------------- estimated wire load
 * Each line runs the height of the string to both stage-2 muxes.  The string
 * of 2.85 um units is about 270 um tall.
-cline0   line0  vss 60f
-cline1   line1  vss 60f
-cline2   line2  vss 60f
-cline3   line3  vss 60f
-cline4   line4  vss 60f
-cline5   line5  vss 60f
-cline6   line6  vss 60f
-cline7   line7  vss 60f
-cline8   line8  vss 60f
-cvl      vl     vss 30f
-cvh      vh     vss 30f
+cwire_line0  line0  vss 60f
+cwire_line1  line1  vss 60f
+cwire_line2  line2  vss 60f
+cwire_line3  line3  vss 60f
+cwire_line4  line4  vss 60f
+cwire_line5  line5  vss 60f
+cwire_line6  line6  vss 60f
+cwire_line7  line7  vss 60f
+cwire_line8  line8  vss 60f
+cwire_vl     vl     vss 30f
+cwire_vh     vh     vss 30f
 .ends rdac
