@@ -3,6 +3,7 @@ level shifter delays, output skew and lowest working logic supply
 * level_shifter.sp             level shifter delay, skew and drive
 * ============================================================================
 
+.include spice/rdac.spice
 .include build/netlist/sampler.spice
 
 * ---------------------------------------------------------------- supplies
@@ -20,37 +21,14 @@ xbufm drive 0 0 vddl vddl inm sky130_fd_sc_hd__buf_1
 xbufs drive 0 0 vddl vddl ins sky130_fd_sc_hd__buf_1
 
 * ---------------------------------------------------------------- msb select
-* One msb select of the rdac closes a gate in all nine stage-1 muxes.
+* One msb select of the DAC closes a gate in all nine stage-1 muxes, and
+* stage 2 passes line 0 to vl.
 xlsm  inm sel selb vddl vdda 0 level_shifter
-vtap  tap 0 0.9
-xmux0 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
-+ selb vdda vdda vdda vdda vdda vdda vdda line0 vdda 0 mux8
-xmux1 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
-+ selb vdda vdda vdda vdda vdda vdda vdda line1 vdda 0 mux8
-xmux2 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
-+ selb vdda vdda vdda vdda vdda vdda vdda line2 vdda 0 mux8
-xmux3 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
-+ selb vdda vdda vdda vdda vdda vdda vdda line3 vdda 0 mux8
-xmux4 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
-+ selb vdda vdda vdda vdda vdda vdda vdda line4 vdda 0 mux8
-xmux5 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
-+ selb vdda vdda vdda vdda vdda vdda vdda line5 vdda 0 mux8
-xmux6 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
-+ selb vdda vdda vdda vdda vdda vdda vdda line6 vdda 0 mux8
-xmux7 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
-+ selb vdda vdda vdda vdda vdda vdda vdda line7 vdda 0 mux8
-xmux8 tap tap tap tap tap tap tap tap sel 0 0 0 0 0 0 0
-+ selb vdda vdda vdda vdda vdda vdda vdda line8 vdda 0 mux8
-cline0 line0 0 40f
-cline1 line1 0 40f
-cline2 line2 0 40f
-cline3 line3 0 40f
-cline4 line4 0 40f
-cline5 line5 0 40f
-cline6 line6 0 40f
-cline7 line7 0 40f
-cline8 line8 0 40f
-* Select wires across the string, estimated
+vrefh vrefh 0 1.3
+vrefl vrefl 0 0.5
+xdac  vrefh vrefl sel 0 0 0 0 0 0 0 selb vdda vdda vdda vdda vdda vdda vdda
++ vdda 0 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda vh vl vdda 0 rdac
+* Select wires from the shifters to the DAC, estimated
 csel  sel  0 50f
 cselb selb 0 50f
 

@@ -32,8 +32,6 @@ EDGE_S = 1e-9
 SOURCE_OHM = 1000
 PERIOD_S = 200e-9
 LATE_S = 5e-9
-UNIT_V = 12.5e-3
-STRING_SPANS = [0, 1, 3, 4, 2]
 CAPACITORS = ["cx", "cy"]
 SIMULTANEOUS = 2
 
@@ -92,6 +90,73 @@ class Sequence:
     def stop(self):
         return max(time for time, _ in self.words + self.reads) + 50e-9
 
+    @staticmethod
+    def joined(parts):
+        """One sequence of several, each moved to its origin. Every word
+        holds the whole control state, so each part starts from its own."""
+        whole = Sequence()
+        for origin, part in parts:
+            whole.words += [(origin + time, fields) for time, fields in part.words]
+            whole.reads += [(origin + time, label) for time, label in part.reads]
+        return whole
+
+
+# ---------------------------------------------------------------- static run
+# The settled levels come from the same DAC, buffer and channel as the
+# dynamic and comparison runs, so that a mismatch sample gives the model the
+# devices that it is compared with. CX tracks the bus and drives the gate
+# throughout. Code 4k puts tap k on vl and tap k + 1 on vh, so the taps are
+# read through the DAC's own muxes. Each level then takes the four
+# interpolation steps, and code 128 the trims 24 and 40. Code 252 stands for
+# the top level, since vl reaches no higher than tap 63.
+TAP_DWELL_S = 0.25e-6
+STEP_DWELL_S = 0.5e-6
+TRIM_DWELL_S = 1.5e-6
+STATIC_CODES = [0, 64, 128, 192, 252]
+STATIC_TRIMS = [24, 40]
+
+
+def static_sequence():
+    sequence = Sequence()
+    time = 0.0
+    for tap in range(64):
+        sequence.at(time, code=4 * tap, sx=1, sy=0, mx=1, my=0, trim=32)
+        time += TAP_DWELL_S
+        sequence.read(time - 2e-9, f"tap{tap}")
+    for code in STATIC_CODES:
+        for steps in range(4):
+            sequence.at(time, code=code + steps)
+            time += STEP_DWELL_S
+            sequence.read(time - 2e-9, f"level{code}_step{steps}")
+    for trim in STATIC_TRIMS:
+        sequence.at(time, code=128, trim=trim)
+        time += TRIM_DWELL_S
+        sequence.read(time - 2e-9, f"trim{trim}")
+    return sequence
+
+
+def static_parameters(columns, reads):
+    times = columns["time"]
+    value = {}
+    for time, label in reads:
+        for node in ("vl", "vh", "bus", "out", "gate"):
+            value[label, node] = measure.value_at(times, columns[f"v({NODES[node]})"], time)
+    found = {f"tap_v_{tap}": value[f"tap{tap}", "vl"] for tap in range(64)}
+    found["tap_v_64"] = value["tap63", "vh"]
+    weights = [[], [], []]
+    for level, code in enumerate(STATIC_CODES):
+        flat = value[f"level{code}_step0", "bus"]
+        found[f"buffer_offset_v_{level}"] = flat - value[f"level{code}_step0", "vl"]
+        for steps in (1, 2, 3):
+            unit = value[f"level{code}_step{steps}", "vh"] - value[f"level{code}_step{steps}", "vl"]
+            weights[steps - 1].append((value[f"level{code}_step{steps}", "bus"] - flat) / unit)
+        found[f"amp_offset_v_{level}"] = value[f"level{code}_step3", "out"] - value[f"level{code}_step3", "gate"]
+    for steps in (1, 2, 3):
+        found[f"interp_weight_{steps}"] = sum(weights[steps - 1]) / len(weights[steps - 1])
+    offsets = [value[f"trim{trim}", "out"] - value[f"trim{trim}", "gate"] for trim in STATIC_TRIMS]
+    found["trim_step_v"] = (offsets[1] - offsets[0]) / (STATIC_TRIMS[1] - STATIC_TRIMS[0])
+    return found
+
 
 # ---------------------------------------------------------------- dynamic run
 # Ten phases of 1.6 us. In each, one capacitor samples a level code in the
@@ -122,11 +187,11 @@ def dynamic_sequence():
     return sequence
 
 
-def dynamic_parameters(columns, nodes):
+def dynamic_parameters(columns, origin):
     times = columns["time"]
-    bus, gate, out = columns["v(bus)"], columns[f"v({nodes['gate']})"], columns["v(out)"]
-    caps = [columns[f"v({nodes['cx']})"], columns[f"v({nodes['cy']})"]]
-    at = lambda values, time: measure.value_at(times, values, time)
+    bus, gate, out = columns["v(bus)"], columns[f"v({NODES['gate']})"], columns["v(out)"]
+    caps = [columns[f"v({NODES['cx']})"], columns[f"v({NODES['cy']})"]]
+    at = lambda values, time: measure.value_at(times, values, origin + time)
     found = {}
 
     # Pedestal as each sample switch opens, against the bus before it opened,
@@ -147,7 +212,7 @@ def dynamic_parameters(columns, nodes):
     taus = []
     for phase, name in ((0, "buffer_rise_v_per_s"), (1, "buffer_fall_v_per_s")):
         start = phase_start(phase) + PERIOD_S + LATE_S
-        found[name], tau = measure.step_response(times, bus, start, phase_start(phase) + 2 * PERIOD_S - 2e-9)
+        found[name], tau = measure.step_response(times, bus, origin + start, origin + phase_start(phase) + 2 * PERIOD_S - 2e-9)
         taus.append(tau)
     found["buffer_tau_s"] = sum(taus) / len(taus)
 
@@ -159,8 +224,8 @@ def dynamic_parameters(columns, nodes):
         start = phase_start(phase) + PERIOD_S + LATE_S
         stop = phase_start(phase) + 2 * PERIOD_S - 2e-9
         cap = caps[phase % 2]
-        bus_done = measure.last_outside(times, bus, at(bus, stop), 1e-3, start, stop)
-        cap_done = measure.last_outside(times, cap, at(cap, stop), 1e-3, start, stop)
+        bus_done = measure.last_outside(times, bus, at(bus, stop), 1e-3, origin + start, origin + stop)
+        cap_done = measure.last_outside(times, cap, at(cap, stop), 1e-3, origin + start, origin + stop)
         delays.append(cap_done - bus_done)
     found["sample_tau_s"] = max(sum(delays) / len(delays), 0.5e-9)
 
@@ -168,7 +233,7 @@ def dynamic_parameters(columns, nodes):
     taus = []
     for phase, name in ((0, "amp_rise_v_per_s"), (1, "amp_fall_v_per_s")):
         start = phase_start(phase) + HANDOVER_S
-        found[name], tau = measure.step_response(times, out, start, phase_start(phase + 1) - 10e-9)
+        found[name], tau = measure.step_response(times, out, origin + start, origin + phase_start(phase + 1) - 10e-9)
         taus.append(tau)
     found["amp_tau_s"] = sum(taus) / len(taus)
 
@@ -256,17 +321,20 @@ def channel_nodes(netlist_text):
     body = re.search(r"(?ims)^\.subckt channel\b.*?^\.ends", netlist_text)
     if body is None:
         raise MeasureError("the netlist holds no channel")
-    if re.search(r"\bxsampler_cx\b", body[0]):
-        return {"gate": "xch.gate", "cx": "xch.xsampler_cx", "cy": "xch.xsampler_cy"}
-    return {"gate": "xch.gate", "cx": "xch.xsampler.cx", "cy": "xch.xsampler.cy"}
+    inner = "xch.xsampler_" if re.search(r"\bxsampler_cx\b", body[0]) else "xch.xsampler."
+    return {"vl": "vl", "vh": "vh", "bus": "bus", "out": "out", "far": "far",
+            "gate": "xch.gate", "cx": inner + "cx", "cy": inner + "cy"}
 
 
-def transient_control(stop, nodes, data, step):
-    saved = " ".join(f"v({node})" for node in ("bus", nodes["gate"], nodes["cx"], nodes["cy"], "out", "far"))
+NODES = {}
+
+
+def transient_control(stop, data, step):
+    saved = " ".join(f"v({node})" for node in NODES.values())
     # The deck's .save names the drawn channel's nets, so the schematic's are
     # saved here too.
     return (".control\nset num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
-            f"save {saved}\ntran {step:g} {stop:.6g}\nwrdata {data} {saved}\n.endc\n")
+            f"save {saved}\ntran {step:g} {stop:.6g}\nwrdata {data} {saved}\nrusage all\n.endc\n")
 
 
 # ---------------------------------------------------------------- parameters
@@ -278,23 +346,6 @@ def ladder_values():
     if len(resistors) != 1 or len(capacitors) != 1:
         raise MeasureError("the ladder's sections are not all equal")
     return resistors.pop(), capacitors.pop()
-
-
-def static_parameters(values):
-    found = {}
-    for tap in range(65):
-        found[f"tap_v_{tap}"] = need(values, f"tap_{tap}")
-    weights = [[], [], []]
-    for span, level in enumerate(STRING_SPANS):
-        flat = need(values, f"bus_{span}0")
-        found[f"buffer_offset_v_{level}"] = flat - need(values, f"vl_{span}0")
-        for steps in (1, 2, 3):
-            weights[steps - 1].append((need(values, f"bus_{span}{steps}") - flat) / UNIT_V)
-        found[f"amp_offset_v_{level}"] = need(values, f"out_{span}") - need(values, f"vl_{span}3")
-    for steps in (1, 2, 3):
-        found[f"interp_weight_{steps}"] = sum(weights[steps - 1]) / len(weights[steps - 1])
-    found["trim_step_v"] = (need(values, "out_high") - need(values, "out_low")) / 16
-    return found
 
 
 PARAMETER_ORDER = (
@@ -352,30 +403,33 @@ def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     corner, vdd = os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"])
-    nodes = channel_nodes(pathlib.Path(netlist).read_text())
+    NODES.update(channel_nodes(pathlib.Path(netlist).read_text()))
 
-    dynamic, compare = dynamic_sequence(), compare_sequence()
+    # The static, dynamic and comparison runs are one transient of one
+    # circuit, so that they meet the same mismatch draw. The comparator's
+    # run is a circuit of its own beside it.
+    static, dynamic, compare = static_sequence(), dynamic_sequence(), compare_sequence()
+    dynamic_origin = static.stop()
+    compare_origin = dynamic_origin + dynamic.stop()
+    whole = Sequence.joined([(0.0, static), (dynamic_origin, dynamic), (compare_origin, compare)])
     (folder / "compare_sequence.txt").write_text(compare.played())
     decks = {
-        "static": deck(ROOT / "benches/model_static.sp", header, netlist),
+        "slice": deck(ROOT / "benches/model_slice.sp", header, netlist, whole.stimulus(vdd),
+                      transient_control(whole.stop(), "slice.txt", 10e-9)),
         "comparator": deck(ROOT / "benches/comparator_offset.sp", header, netlist),
-        "dynamic": deck(ROOT / "benches/model_slice.sp", header, netlist, dynamic.stimulus(vdd),
-                        transient_control(dynamic.stop(), nodes, "dynamic.txt", 5e-9)),
-        "compare": deck(ROOT / "benches/model_slice.sp", header, netlist, compare.stimulus(vdd),
-                        transient_control(compare.stop(), nodes, "compare.txt", 10e-9)),
     }
     with concurrent.futures.ThreadPoolExecutor(SIMULTANEOUS) as pool:
-        futures = {name: pool.submit(run_ngspice, folder, name, text)
-                   for name, text in sorted(decks.items(), key=lambda item: item[0] != "compare")}
+        futures = {name: pool.submit(run_ngspice, folder, name, text) for name, text in decks.items()}
         logs = {name: future.result() for name, future in futures.items()}
     for name in decks:
         print(f"ngspice {name}: {CPU_SECONDS[name]:.1f} s CPU")
     print(f"ngspice in all: {sum(CPU_SECONDS[name] for name in decks):.1f} s CPU")
 
     # Parameters from the block runs
+    columns = measure.waveforms((folder / "slice.txt").read_text())
     parameters = {f"level_v_{i}": level for i, level in enumerate(LEVELS_V)}
-    parameters.update(static_parameters(logs["static"]))
-    parameters.update(dynamic_parameters(measure.waveforms((folder / "dynamic.txt").read_text()), nodes))
+    parameters.update(static_parameters(columns, static.reads))
+    parameters.update(dynamic_parameters(columns, dynamic_origin))
     parameters["ladder_section_r_ohm"], parameters["ladder_section_c_f"] = ladder_values()
     parameters["comparator_offset_v"] = need(logs["comparator"], "residual_mv") * 1e-3
     params_path = folder / "model_params.txt"
@@ -406,13 +460,12 @@ def main():
     for line in (folder / "compare_model.txt").read_text().splitlines():
         label, far, bus = line.split()
         model[label] = (float(far), float(bus))
-    columns = measure.waveforms((folder / "compare.txt").read_text())
     agreement, trim_agreement, early = [], [], {round(after * 1e9): [] for after in EARLY_READS_S}
     for time, label in compare.reads:
         if label not in model:
             raise MeasureError(f"the model read no {label}")
-        far = measure.value_at(columns["time"], columns["v(far)"], time)
-        bus = measure.value_at(columns["time"], columns["v(bus)"], time)
+        far = measure.value_at(columns["time"], columns["v(far)"], compare_origin + time)
+        bus = measure.value_at(columns["time"], columns["v(bus)"], compare_origin + time)
         model_far, model_bus = model[label]
         code, trim, *after = map(int, re.findall(r"\d+", label))
         if after:
