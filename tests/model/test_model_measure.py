@@ -213,35 +213,53 @@ class Worst(unittest.TestCase):
 
 # ---------------------------------------------------------------- parameters
 class Parameters(unittest.TestCase):
-    def static_values(self, step_v):
-        values = {f"tap_{tap}": 0.5 + tap * 0.0125 for tap in range(65)}
-        for span, level in enumerate([0.5, 0.7, 1.1, 1.3, 0.9]):
-            for steps in range(4):
-                values[f"vl_{span}{steps}"] = level
-                values[f"bus_{span}{steps}"] = level + 0.4e-3 + steps * 0.0125 * (0.25 + 0.001 * steps)
-            values[f"out_{span}"] = level - 20e-6 * (1 + span)
-        values["out_low"] = 0.9 - 8 * step_v
-        values["out_high"] = 0.9 + 8 * step_v
-        return values
+    def setUp(self):
+        model.NODES.update(model.channel_nodes(".subckt channel bus\nxsampler_cx a b\n.ends\n"))
+
+    def static_columns(self, step_v):
+        """The static run's reads with a 0.4 mV buffer offset, weights of
+        0.25 + 0.001 steps a step, and amplifier offsets of -20 uV a level."""
+        reads = model.static_sequence().reads
+        columns = {"time": [], "v(vl)": [], "v(vh)": [], "v(bus)": [], "v(out)": [], "v(xch.gate)": []}
+        for time, label in reads:
+            if label.startswith("tap"):
+                vl = 0.5 + int(label[3:]) * 0.0125
+                bus = gate = out = vl
+            elif label.startswith("level"):
+                code, steps = (int(number) for number in label[5:].split("_step"))
+                level = model.STATIC_CODES.index(code)
+                vl = 0.5 + (code // 4) * 0.0125
+                bus = gate = vl + 0.4e-3 + steps * 0.0125 * (0.25 + 0.001 * steps)
+                out = gate - 20e-6 * (1 + level)
+            else:
+                vl = bus = gate = 0.9
+                out = 0.9 + (int(label[4:]) - 32) * step_v
+            for name, value in (("time", time), ("v(vl)", vl), ("v(vh)", vl + 0.0125), ("v(bus)", bus),
+                                ("v(out)", out), ("v(xch.gate)", gate)):
+                columns[name].append(value)
+        return columns, reads
 
     def test_static_known_answer(self):
-        found = model.static_parameters(self.static_values(0.89e-3))
+        found = model.static_parameters(*self.static_columns(0.89e-3))
         self.assertAlmostEqual(found["trim_step_v"], 0.89e-3, delta=1e-12)
         self.assertAlmostEqual(found["interp_weight_2"], 0.504, delta=1e-9)
         self.assertAlmostEqual(found["buffer_offset_v_4"], 0.4e-3, delta=1e-12)
-        # span 2 is 1.1 V, the fourth level
-        self.assertAlmostEqual(found["amp_offset_v_3"], -60e-6, delta=1e-12)
-        self.assertAlmostEqual(found["amp_offset_v_2"], -100e-6, delta=1e-12)
+        self.assertAlmostEqual(found["tap_v_64"], 1.3, delta=1e-12)
+        self.assertAlmostEqual(found["tap_v_40"], 1.0, delta=1e-12)
+        # code 192 is 1.1 V, the fourth level
+        self.assertAlmostEqual(found["amp_offset_v_3"], -80e-6, delta=1e-12)
+        self.assertAlmostEqual(found["amp_offset_v_2"], -60e-6, delta=1e-12)
 
     def test_trim_step_keeps_its_sign(self):
-        found = model.static_parameters(self.static_values(-0.89e-3))
+        found = model.static_parameters(*self.static_columns(-0.89e-3))
         self.assertAlmostEqual(found["trim_step_v"], -0.89e-3, delta=1e-12)
 
-    def test_missing_static_value_stops(self):
-        values = self.static_values(0.89e-3)
-        del values["tap_40"]
-        with self.assertRaisesRegex(MeasureError, "tap_40"):
-            model.static_parameters(values)
+    def test_read_after_the_run_stops(self):
+        columns, reads = self.static_columns(0.89e-3)
+        for name in columns:
+            del columns[name][-1]
+        with self.assertRaisesRegex(MeasureError, "outside the run"):
+            model.static_parameters(columns, reads)
 
     def test_control_word_follows_slice_ctrl(self):
         self.assertEqual(model.control_word(128), (1 << 4) | (1 << 8) | 32 << 36)
