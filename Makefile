@@ -70,13 +70,18 @@ build/layout/channel_pair.gds: layout/channel.tcl build/layout/channel.gds
 	@test -s $@
 
 # The flattened extraction merges equal parallel units, and sign-off
-# simulates it in place of its own unmerged one. ext2spice writes the
-# capacitors in a different order on every run, so the elements are sorted
-# to give the same netlist, and the same simulation, from every build.
+# simulates it in place of its own unmerged one. The kit's models scale a
+# device's mismatch by its mult and not by the instance's M, so each merged
+# instance is given mult equal to M, as the schematic gives it, or it would
+# carry the mismatch of a single unit. ext2spice writes the capacitors in a
+# different order on every run, so the elements are sorted to give the same
+# netlist, and the same simulation, from every build.
 build/layout/%_extracted.spice: build/layout/%.gds layout/extract.tcl layout/sort_netlist.py
 	CELL=$* FOLDER=$(patsubst %_pair,%,$*) magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout/$*_extract.log 2>&1
 	@grep -q '^extracted: ' build/layout/$*_extract.log || { tail -20 build/layout/$*_extract.log; exit 1; }
-	sed 's/\b$*_flat\b/$*/' build/layout/$(patsubst %_pair,%,$*)/$*_flat.spice >build/layout/$*_named.spice
+	sed -e 's/\b$*_flat\b/$*/' -e 's/ M=\([0-9][0-9]*\)$$/ M=\1 mult=\1/' \
+	    build/layout/$(patsubst %_pair,%,$*)/$*_flat.spice >build/layout/$*_named.spice
+	@! grep -n ' M=[0-9]' build/layout/$*_named.spice | grep -v ' mult=' || { echo "$@: a merged instance has no mult"; exit 1; }
 	python3 layout/sort_netlist.py build/layout/$*_named.spice $@
 
 # The abstract a chip team places: size, pins on their metal, and the

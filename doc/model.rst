@@ -145,42 +145,55 @@ and couples differently on the two capacitors (design note 7.2).
 4. Parameter runs
 =================
 
-The model bench (``model`` in signoff/slice.toml, benches/model.py) runs
-three block simulations at the corner through the corner's models and the
-project's cells, with the drawn channel from its extraction (capacitance
-only). The table gives each run and the parameters that it gives.
+The model bench (``model`` in signoff/slice.toml, benches/model.py) takes
+the parameters from two ngspice processes at the corner, through the
+corner's models and the project's cells. The first is one transient of
+benches/model_slice.sp (rdac, interp_buffer, the channel and its ladder,
+every control from vdda through 1 kOhm) in three phases: the static
+levels, the dynamic sequence and the comparison with the model. All three
+phases use the same devices, so in a mismatch sample the model is given
+the draw that it is then compared with. The second process is the
+comparator's offset run. The table gives each phase and the parameters that
+it gives.
 
 .. list-table::
    :header-rows: 1
    :widths: 18 42 40
 
-   * - Run
+   * - Phase
      - Circuit and sequence
      - Parameters
-   * - static (benches/model_static.sp)
-     - rstring between the 1.3 V and 0.5 V references, each behind the
-       benches' 50 Ohm; interp_buffer with vl at each level and vh one unit
-       of 12.5 mV above it, through the four interpolation steps; the
-       channel with CX on the gate and its ladder, at trim 32 at each level
-       and at trims 24 and 40 at 0.9 V. A stepped transient, read at the
-       end of every 0.5 us dwell.
-     - the 65 taps, the interpolation weights (mean over the five levels),
-       buffer_offset (bus - vl), amp_offset (out - vl), trim_step_v (out at
-       trim 40 less out at trim 24, over 16)
-   * - dynamic (benches/model_slice.sp with a played sequence)
-     - rdac, interp_buffer, the channel and its ladder, with every control
-       from vdda through 1 kOhm. Ten phases of 1.6 us, CX and CY in turn
-       sampling codes 255, 0, 128, 64, 0, 255, 192, 128, 64 and 192 in the
-       first slot and taking over the gate 0.6 us into the phase.
+   * - static (29 us)
+     - CX tracks the bus and drives the gate. Codes 0, 4, ..., 252 for
+       0.25 us each put tap k on vl and tap k + 1 on vh through the DAC's
+       own muxes. Codes 0, 64, 128, 192 and 252 then take the four
+       interpolation steps for 0.5 us each, and code 128 takes trims 24
+       and 40 for 1.5 us each. Every value is read 2 ns before its dwell
+       ends.
+     - the 65 taps, the interpolation weights (bus step over vh - vl, mean
+       over the five levels), buffer_offset (bus - vl), amp_offset (out -
+       gate), trim_step_v (out - gate at trim 40 less at trim 24, over 16).
+       Code 252 (vl = 1.2875 V) stands for the 1.3 V level.
+   * - dynamic (16.3 us)
+     - Ten phases of 1.6 us, CX and CY in turn sampling codes 255, 0, 128,
+       64, 0, 255, 192, 128, 64 and 192 in the first slot and taking over
+       the gate 0.6 us into the phase.
      - pedestals (capacitor 150 ns after its switch opens less the bus
        before), share ratio and hand-over pedestal of each capacitor (least
        squares over its five hand-overs), bus and near-end slew over 20 to
        50 % of the full-scale steps and time constants from 10 to 1 % of
        the step, sample_tau_s (how much later the capacitor than the bus
        stays within 1 mV), droop of each capacitor while idle
-   * - comparator (benches/comparator_offset.sp)
+   * - comparison (59 us)
+     - as described below
+     - none
+   * - comparator (benches/comparator_offset.sp, own process)
      - the comparator after auto-zero with input 0 ramped across the bus
      - comparator_offset_v
+
+The transient's largest time step is 10 ns. Against a 5 ns step the taps
+moved by at most 9 uV and the pedestals by at most 20 uV at tt_3v3_27c,
+while the ngspice time of the transient fell from 159 s to 68 s.
 
 The ladder's section values are read from spice/ladder.spice. The INL
 (inl_lsb, with dnl_lsb beside it) is read from the model run with
@@ -192,13 +205,14 @@ distance of an output from the straight line through its outputs at codes
 0 and 255, in LSB of 3.125 mV. The DNL is the largest distance of one step
 from that line's step, in the same LSB. The bench prints the worst channel.
 
-The comparison runs rdac, interp_buffer, the channel and its ladder on
-their own in one transient, through ten cases of 5.7 us. In each case both
+The comparison phase runs through ten cases of 5.7 us. In each case both
 capacitors track the far end of the range (code 255 for codes below 128,
 code 0 above) with CY on the gate, CX samples the code in the first slot of
 the next line, takes over the gate 1 us later, and the far end and the bus
-are read 3 us after that. The model plays the same control words
-(benches/model_player.sv). The cases are codes 0, 37, 66, 103, 128, 161, 222
+are read 3 us after that. The model plays the same control words from its
+own reset, with the times counted from the start of the phase
+(benches/model_player.sv). The first case leads with 2 us of both
+capacitors tracking, so the phases before it leave no trace. The cases are codes 0, 37, 66, 103, 128, 161, 222
 and 255 at trim 32, which cover both ends, mid-scale and every
 interpolation step, and code 128 at trims 0 and 63. agreement_mv is the
 worst far-end difference of the eight codes. trim_agreement_mv is the worst
