@@ -189,12 +189,10 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set j 0} {$j <= 8} {incr j} {
         set net [tap_net $r $j]
         set x [column_x $j]
-        if {$j == 0} {
-            lassign [lindex [heads [lindex $names 0]] 0] x1 y1 x2 y2
-            shape metal1 $net [expr {$x - 0.3}] $y1 $x2 $y2
-        } elseif {$j == 8} {
-            lassign [lindex [heads [lindex $names 7]] 1] x1 y1 x2 y2
-            shape metal1 $net $x1 $y1 [expr {$x + 0.3}] $y2
+        if {$j == 0 || $j == 8} {
+            set end [expr {$j == 0 ? 0 : 7}]
+            lassign [lindex [heads [lindex $names $end]] [expr {$j == 0 ? 0 : 1}]] x1 y1 x2 y2
+            shape metal1 $net [expr {min($x1, $x - 0.3)}] $y1 [expr {max($x2, $x + 0.3)}] $y2
         } else {
             lassign [lindex [heads [lindex $names [expr {$j - 1}]]] 1] x1 y1
             lassign [lindex [heads [lindex $names $j]] 0] - - x2 y2
