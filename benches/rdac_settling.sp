@@ -3,6 +3,10 @@ rdac_settling: vh and vl settling onto code 128 after codes 0 and 255
 * rdac_settling.sp             DAC settling onto mid code, buffer as load
 * ============================================================================
 
+.include build/netlist/level_shifter.spice
+.include build/netlist/bias.spice
+.include build/netlist/interp_buffer.spice
+
 * ---------------------------------------------------------------- sequence
 * Code 0 from the operating point, code 128 at ta, code 255 at tb and code
 * 128 again at tc. Each step to 128 is read 150 ns after its control edge
