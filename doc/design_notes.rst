@@ -1390,3 +1390,167 @@ amp_slew holds at the locked corners. Low resistors raise the trim unit
 current, which the tail supplies, so less is left for CC and the wiring.
 The crossing stands in signoff/pending until the layout step above, or a
 unit current that leaves the slewing current alone, is made.
+
+11. String DAC layout
+=====================
+
+layout/rdac.tcl draws rdac as one cell, 130.8 um wide and 153.2 um tall
+(20,073 um2). The 64 units of res_high_po_2p85 (L = 5.7 um) are turned to
+lie along eight rows of eight, and the string runs left to right in even
+rows and right to left in odd ones, turning at the row ends on a metal3
+riser. Row r therefore holds taps 8r to 8r+8, which are input r of every
+one of the nine stage-1 muxes, all switched by m_r and mb_r. The
+transmission gates are grouped by string row for that reason: below each
+row stands a strip of nine gates, one under every junction, nfet left and
+pfet right of the junction column. Each tap leaves the metal1 that joins
+its two units and drops 3.8 um on metal2 to its gate, so every tap wire has
+the same length and the same neighbours.
+
+In an odd row the gate under junction j feeds line 8-j instead of line j.
+Every junction column therefore carries two metal3 tracks, line j on its
+left and line 8-j on its right, and the two tracks of a line join on a
+metal4 strap above the top row. Line 4 has one track. Each line has the
+same structure, with two tracks the height of the array, eight stage-1
+gates and its stage-2 gates. The stage-1 selects, vss and vdda come up the
+left edge on metal3, and each strip takes its selects and supplies on four
+metal2 rails below its gates. The high and low stage-2 muxes stand in two
+strips below row 0, each gate on the column of the line that it takes, and
+their outputs and gates drop on metal3 to the vh, vl and stage-2 select
+tracks on metal4 at the bottom.
+
+Every row has a dummy unit at both ends with both heads on vss, so every
+unit has a neighbour at each end, and each unit is held at its junction
+nearer the middle of its row, so that the junctions stay on the gate
+columns whatever the length of one unit. The unit pitch of 11.5 um is the
+9.86 um of a unit with its heads and a gap of 1.64 um, set by the gate
+below each junction: the nfet and pfet of W = 2 um and L = 0.5 um are
+2.78 um and 3.08 um wide with their rings and stand 1.6 um apart, with the
+two line tracks 1 um either side of the column and the turn riser between
+them. The row pitch of 12.8 um holds the unit's 2.85 um, 1.5 um to the
+gates, the 4.62 um of the pfet and four rails at 0.8 um. The devices are
+those of the schematic, one finger each, so xschem/rstring.sch and
+xschem/mux8.sch are unchanged.
+
+The ports are those of spice/rdac.spice, in its order, and the LEF lists
+them on the metal below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Metal
+     - Place
+   * - vrefh, vrefl
+     - metal4
+     - left edge, at rows 7 and 0
+   * - m0 to m7, mb0 to mb7, vdda, vss
+     - metal3
+     - bottom of the buses at the left edge
+   * - l0 to l7, lb0 to lb7
+     - metal4
+     - left end of the tracks at the bottom
+   * - vh, vl
+     - metal4
+     - right end of the tracks at the bottom
+
+The table gives the figures of commit f17159b. The capacitances are wiring
+only, from the merged extraction of make layout, and the settling figures
+come from `signoff run signoff/rdac.toml` on the extracted DAC, with the
+interpolating buffer, its bias and the level shifters as schematics. The
+last row is a scratch run of the same deck with the schematic of
+spice/rdac.spice and its estimated wire loads (60 fF a line, 30 fF on vh
+and vl) in place of the extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt_3v3_27c
+     - ss_3v0_m40c
+     - ff_3v6_105c
+   * - Width, height, area
+     - rdac.toml
+     - 130.8 um, 153.2 um, 20,073 um2
+     -
+     -
+   * - Tap wiring, inner taps / the seven turn taps
+     - extraction
+     - 4.2 to 5.0 fF / 10.1 to 10.6 fF
+     -
+     -
+   * - Line wiring, lines 0 to 8 (line 4)
+     - extraction
+     - 52 to 61 fF (32 fF)
+     -
+     -
+   * - vh, vl wiring
+     - extraction
+     - 60.4 fF, 43.0 fF
+     -
+     -
+   * - Settling error 150 ns after code 0 or 255 to 128, worst of vh and vl (mV)
+     - rdac_settling, extracted
+     - 0.0372
+     - 0.0758
+     - 0.0257
+   * - The same, schematic with estimated wire loads (mV)
+     - rdac_settling, scratch
+     - 0.0205
+     - 0.2016
+     -
+
+The extraction holds the 176 transistors of the schematic and 80 resistors
+(the 64 units and 16 dummies, which LVS drops) on the schematic's 110 nets,
+with 1,660 capacitors (126 of them of zero value) against the 11 estimated
+wire loads of the schematic. A fifth to a third of each line's wiring
+(none of line 4's) is coupling to the other lines, which move with it on a
+code change, so the drawn DAC settles faster at ss_3v0_m40c than the
+schematic with all of its estimate to vss. In that run the bus is still
+0.16 mV from its final value when vh and vl are read, and vl carries the
+same 0.06 mV as tap 32 behind it, so what is left is the string recovering
+from the buffer's input pairs while the bus settles, not the muxes. Each
+corner of the bench took 41 to 52 CPU seconds (27 s at
+tt_3v3_27c with the schematic), mostly in the matrix load and factor of the
+extracted capacitors.
+
+The planted string fault now patches the layout script, and draws R31
+(taps 31 to 32) 11.4 um long. make layout then extracts it with l = 11.4,
+and the LVS of signoff/rdac.toml reports the length against the
+schematic's 5.7 um.
+
+11.1 Dummy heads left open by a via1
+------------------------------------
+
+In the first extraction the left dummies were open at both heads and the
+right ones at their inner heads, and LVS counted them as resistors of the
+layout. Each
+dummy head was reached by a via1 drawn over the unit's li-to-metal1
+contact, and Magic's extraction did not join such a via1 to the head,
+while the metal1 that covers two heads at a junction did. The heads of a
+dummy are now joined by a metal1 strip along its top edge and its outer
+head drops on metal1 to the vss rail, and every via1 of the string stands
+off the heads.
+
+11.2 Metal1 at the row ends
+---------------------------
+
+KLayout found 39 metal1 spacing errors at the row ends. The metal1 that
+carries an end junction to its column was drawn from the far side of the
+column instead of the near one, so it stopped 0.1 um short of the tap's
+via1 pad. It now spans from the column to the far edge of the head, which
+also reaches a head that a longer unit moves away from the column.
+
+11.3 Supply buses 0.2 um apart
+------------------------------
+
+The vss and vdda buses were 0.8 um wide at 1 um pitch, 0.2 um apart on
+metal3 against 0.3 um. They are now 0.6 um wide and 1.2 um apart.
+
+11.4 Settling row judged on the schematic
+-----------------------------------------
+
+The first configuration listed the interpolating buffer, its bias and the
+level shifters as cells, and sign-off refused the row because those cells
+have no layout. As in the channel's configuration, the bench now includes
+their schematics itself and only rdac is listed.
