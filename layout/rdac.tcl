@@ -26,7 +26,6 @@ set pitch       11.5
 set row_pitch   12.8
 set rows        8
 set x_first     28.2
-set head        2.16
 
 # Junction columns: x of column j, the middle of the gap between two units
 proc column_x {j} {
@@ -67,7 +66,6 @@ proc place_unit {name length nets edge side y} {
 }
 
 set gap [expr {$pitch - $unit_span}]
-set row_units {}
 for {set r 0} {$r < $rows} {incr r} {
     set y [row_y $r]
     set spans {}
@@ -93,9 +91,8 @@ for {set r 0} {$r < $rows} {incr r} {
     # Dummies at both row ends, one gap beyond the end units
     set left [expr {[lindex $spans 0 0] - $gap}]
     set right [expr {[lindex $spans end 1] + $gap}]
-    set dummy_left [place_unit RDL$r $unit_l {vss vss} $left right $y]
-    set dummy_right [place_unit RDR$r $unit_l {vss vss} $right left $y]
-    lappend row_units [list $spans $dummy_left $dummy_right]
+    place_unit RDL$r $unit_l {vss vss} $left right $y
+    place_unit RDR$r $unit_l {vss vss} $right left $y
 }
 
 # ---------------------------------------------------------------- gate strips
