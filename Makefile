@@ -96,9 +96,11 @@ rdac-png: build/layout/rdac.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/rdac_layout.png -rd width=400
 
 drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice \
-             build/layout/channel_pair_extracted.spice build/netlist/channel_pair.spice
+             build/layout/channel_pair_extracted.spice build/netlist/channel_pair.spice \
+             build/layout/rdac_extracted.spice build/netlist/rdac.spice
 	signoff run signoff/channel.toml --only $@
 	signoff run signoff/channel_pair.toml --only $@
+	signoff run signoff/rdac.toml --only $@
 
 # ---------------------------------------------------------------- logic
 build/slice_ctrl.vvp: rtl/slice_ctrl.sv
