@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CODES    ?= 0 255 128 37
 CORNER   ?= tt_3v3_27c
 
-.PHONY: all build netlists layout layout-png drc lvs pex flow flow-png typ logic test clean
+.PHONY: all build netlists layout layout-png interp-buffer-png drc lvs pex flow flow-png typ logic test clean
 
 all: netlists
 
@@ -49,7 +49,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 
 # Every block is drawn by its own script in a folder of its own under
 # build/layout, and its GDS, LEF and merged extraction sit beside them.
-DRAWN   := channel
+DRAWN   := channel interp_buffer
 LAYOUTS := $(DRAWN) channel_pair
 
 layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell).gds build/layout/$(cell)_extracted.spice) \
@@ -91,6 +91,9 @@ KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
 
 layout-png: build/layout/channel.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/channel_layout.png -rd width=300
+
+interp-buffer-png: build/layout/interp_buffer.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/interp_buffer_layout.png -rd width=640
 
 drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice \
              build/layout/channel_pair_extracted.spice build/netlist/channel_pair.spice

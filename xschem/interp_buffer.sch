@@ -32,6 +32,7 @@ T {14 stack units, 60 uA idle} 3630 -260 0 0 0.15 0.15 {}
 T {14 stack units, 60 uA idle} 3630 280 0 0 0.15 0.15 {}
 T {moves Miller zero left} 3330 100 0 0 0.15 0.15 {}
 T {NMOS gate only, no xp kick} 3480 100 0 0 0.15 0.15 {}
+T {two units, MIM stops at 30 um} 3480 120 0 0 0.15 0.15 {}
 T {isolates eight hold capacitors} 3750 40 0 0 0.15 0.15 {}
 N -460 560 -590 560 {lab=vdda}
 N -590 560 -590 -420 {lab=vdda}
@@ -324,7 +325,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2900 240 0 0 {name=MNSP L=8 W=8 nf=1 mult=1 
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3600 -300 0 0 {name=MOP L=1 W=112 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3600 240 0 0 {name=MON L=1 W=56 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p69.sym} 3300 60 3 0 {name=RZN L=10 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 60 3 0 {name=CCN model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3450 60 3 0 {name=CCN model=cap_mim_m3_1 W=22.6 L=22.6 MF=2 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_5p73.sym} 3720 0 3 0 {name=RO L=7.6 model=res_high_po_5p73 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -420 560 0 1 {name=l1 sig_type=std_logic lab=i0b}
 C {devices/lab_pin.sym} -820 740 0 0 {name=l2 sig_type=std_logic lab=i0b}
