@@ -16,13 +16,13 @@ set res_0p69 sky130_fd_pr__res_high_po_0p69
 load $top_cell -force
 snap internal
 
-# Three rows of devices: the bias and output PMOS with the input switches
-# on top, the input pairs in the middle and the mirror load and the NMOS
-# of the class-AB stage at the bottom. Every pin reaches a metal4 track in
-# the channel next to its row. The output stage stands at the right end,
-# with the feedback and isolation resistors, the Miller capacitor and the
-# out port beside it.
-set left 3.5
+# Three rows of devices: the tails and the class-AB PMOS on top, the input
+# switches and pairs in the middle, and the mirror load, the class-AB NMOS
+# and its current sources at the bottom. Every pin reaches a metal4 track
+# in the channel next to its row. The output stage stands at the right
+# end, with the feedback and isolation resistors, the Miller capacitor and
+# the out port beside it.
+set left 4.5
 
 proc place_row {x gap top entries} {
     foreach {name generator parameters nets} $entries {
@@ -102,9 +102,9 @@ lassign [place DIR $pmos {w 16 l 4 nf 1 topc 1 botc 0} {vdda vdda vdda vdda} $x 
 set inputs_right $x2
 
 # ---------------------------------------------------------------- top row
-# Switches, then the tails and their bias diode, then the class-AB PMOS and
-# the output PMOS. The part right of the inputs drops its pins past them to
-# the channel below the inputs.
+# The tails and their bias diode, then the class-AB PMOS and the output
+# PMOS. The part right of the inputs drops its pins past them to the
+# channel below the inputs.
 set row1_top 0.0
 set tail_size {w 10 l 2 nf 4 topc 1 botc 0}
 set tails [list MPB $pmos $tail_size {ibias ibias vdda vdda}]
@@ -114,9 +114,6 @@ foreach k {0 1 2 3} {
 set x [place_row $left 2.1 $row1_top $tails]
 
 set class_ab [list \
-    MPSN $pmos {w 10 l 4 nf 4 topc 1 botc 0} {nb2 ibias vdda vdda} \
-    MPSR $pmos {w 10 l 4 nf 4 topc 1 botc 0} {nr ibias vdda vdda} \
-    MPSA $pmos {w 10 l 4 nf 8 topc 1 botc 0} {xp ibias vdda vdda} \
     MPD1 $pmos {w 8 l 1 nf 1 topc 0}         {pb1 pb1 vdda vdda} \
     MPD2 $pmos {w 8 l 1 nf 1 topc 0}         {pb2 pb2 pb1 pb1} \
     MAP  $pmos {w 8 l 1 nf 1 topc 0}         {xn pb2 xp xp}]
@@ -125,7 +122,7 @@ set output_x [expr {$x + 2.0}]
 lassign [place MOP $pmos {w 8 l 1 nf 14 topc 0} {drv xp vdda vdda} $output_x $row1_top top] x1 y1 x2 y2
 set output_right $x2
 
-set row1_bottom [bottom_of {MPSA MOP MPT0}]
+set row1_bottom [bottom_of {MOP MPT0}]
 
 
 # ---------------------------------------------------------------- channels
@@ -160,10 +157,14 @@ set x [place_row [expr {$x2 + 2.0}] 1.5 $row3_top [list \
     MNR  $nmos {w 8 l 8 nf 1 topc 1 botc 0} {nr nr vss vss} \
     MNSP $nmos {w 8 l 8 nf 1 topc 1 botc 0} {pb2 nr vss vss} \
     MNSA $nmos {w 8 l 8 nf 2 topc 1 botc 0} {xn nr vss vss}]]
+set x [place_row [expr {$x + 2.1}] 2.1 $row3_top [list \
+    MPSN $pmos {w 10 l 4 nf 4 topc 0} {nb2 ibias vdda vdda} \
+    MPSR $pmos {w 10 l 4 nf 4 topc 0} {nr ibias vdda vdda} \
+    MPSA $pmos {w 10 l 4 nf 8 topc 0} {xp ibias vdda vdda}]]
 lassign [place MON $nmos {w 8 l 1 nf 7 topc 1 botc 0} {drv xn vss vss} $output_x $row3_top top] x1 y1 x2 y2
 set output_right [expr {max($output_right, $x2)}]
-set row3_bottom [bottom_of {MLOAD MNSA MON DML}]
-channel [expr {$row3_bottom - 1.0}] -1 {vss/b}
+set row3_bottom [bottom_of {MLOAD MNSA MPSA MON DML}]
+channel [expr {$row3_bottom - 1.0}] -1 {vss/b vdda/b ibias/b}
 
 # ---------------------------------------------------------------- output end
 # The feedback resistor RFB and the nulling resistor RZN stand between the
@@ -233,12 +234,6 @@ set pins {
 
     MPB   ibias gate  left  0    ibias    MPB   ibias s:1   left  0    ibias
     MPB   vdda  s:0   left  0    vdda/t   MPB   vdda  t:u   left  -0.5 vdda/t
-    MPSN  ibias gate  left  0    ibias    MPSN  nb2   s:1   left  0    nb2
-    MPSN  vdda  s:0   left  0    vdda/t   MPSN  vdda  t:u   left  -0.5 vdda/t
-    MPSR  ibias gate  left  0    ibias    MPSR  nr    s:1   left  0    nr
-    MPSR  vdda  s:0   left  0    vdda/t   MPSR  vdda  t:u   left  -0.5 vdda/t
-    MPSA  ibias gate  left  0    ibias    MPSA  xp    s:1   left  0    xp
-    MPSA  vdda  s:0   left  0    vdda/t   MPSA  vdda  t:u   left  -0.5 vdda/t
     MPD1  pb1   s:0.5 left  0    pb1      MPD1  pb1   gate  same  0    pb1
     MPD1  vdda  s:0.5 left  0    vdda/t   MPD1  vdda  t:u   left  -0.5 vdda/t
     MPD2  pb2   s:0.5 left  0    pb2      MPD2  pb2   gate  same  0    pb2
@@ -268,6 +263,12 @@ set pins {
     MNSA  vss   s:0   left  0    vss/b    MNSA  vss   t:l   left  -0.5 vss/b
     MON   xn    gate  left  3.6  xn       MON   drv   s:1   right 0    drv
     MON   vss   s:0   left  0    vss/b    MON   vss   t:l   left  -0.5 vss/b
+    MPSN  ibias gate  left  0    ibias/b  MPSN  nb2   s:1   left  0    nb2
+    MPSN  vdda  s:0   left  0    vdda/b   MPSN  vdda  t:l   left  -0.5 vdda/b
+    MPSR  ibias gate  left  0    ibias/b  MPSR  nr    s:1   left  0    nr
+    MPSR  vdda  s:0   left  0    vdda/b   MPSR  vdda  t:l   left  -0.5 vdda/b
+    MPSA  ibias gate  left  0    ibias/b  MPSA  xp    s:1   left  0    xp
+    MPSA  vdda  s:0   left  0    vdda/b   MPSA  vdda  t:l   left  -0.5 vdda/b
 }
 
 # Switches: every pin up to the channel above the inputs. The two columns
@@ -356,9 +357,11 @@ reach drv [ty drv] $x
 reach out [ty out] [expr {$right_edge - 0.5}]
 
 # ---------------------------------------------------------------- lanes
-# vdda and vss join their tracks down the left edge.
-lane vdda 0.75 [ty vdda/t] [ty vdda/1]
-lane vss  1.65 [ty vss/1] [ty vss/b]
+# vdda, vss and ibias join their tracks down the left edge.
+lane vdda  0.75 [ty vdda/t] [ty vdda/1]
+lane vdda  0.75 [ty vdda/1] [ty vdda/b]
+lane vss   1.65 [ty vss/1] [ty vss/b]
+lane ibias 2.55 [ty ibias] [ty ibias/b]
 foreach net {vl vh i0 i0b i1 i1b i2 i2b ibias vdda vss} {
     foreach key [dict keys $tracks] {
         lassign $key track_net y
