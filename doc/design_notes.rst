@@ -1390,3 +1390,164 @@ amp_slew holds at the locked corners. Low resistors raise the trim unit
 current, which the tail supplies, so less is left for CC and the wiring.
 The crossing stands in signoff/pending until the layout step above, or a
 unit current that leaves the slewing current alone, is made.
+
+12. Drawn interpolating buffer
+==============================
+
+layout/interp_buffer.tcl draws the buffer in three rows, 274.6 um wide and
+77.6 um tall (21,314 um2). The top row holds the bias diode MPB and the
+tails MPT0 to MPT3 on the left, and the class-AB PMOS (MPD1, MPD2, MAP) and
+the output PMOS MOP on the right. The middle row holds the twelve
+interpolation switches and the input pairs. The bottom row holds the mirror
+load, the class-AB NMOS (MND1, MND2, MAN, MNR, MNSP, MNSA), their current
+sources MPSN, MPSR and MPSA, and the output NMOS MON below MOP. Every pin
+rises or drops on metal3 to a metal4 track in the channel beside its row,
+and vdda, vss and ibias join their tracks down the left edge. The output
+stage stands at the right end, beside the feedback resistor RFB, the
+nulling resistor RZN, the Miller capacitor CCN and the isolation resistor
+RO, and out is labelled on its own short track at the right edge.
+
+Each input device is drawn as two halves of W = 16 um. The halves of one
+pair's two devices share an island, a two-finger device whose well and
+middle column are that pair's tail, so the row holds eight islands in the
+order P0 M0, P1 M1, P2 M2, P3 M3, M3 P3, M2 P2, M1 P1, M0 P0, between two
+dummy devices tied to vdda. Every input device has its centroid at the
+centre of the row, and each island is the mirror image of its partner. The
+switches stand in the same row, left of the inputs, so that g1 to g3 reach
+the gates within the channel above them. The mirror load is one device of
+four fingers, MLD MLO MLO MLD, with the sources between them and a dummy
+tied to vss at each side. The tails stand side by side and are not
+interleaved.
+
+Every fingered device of the schematic now carries the finger count that is
+drawn (MOP 14, MON 7, MPSA 8, MPB, MPT0 to MPT3, MPSN and MPSR 4, and MNSA,
+MLD, MLO and the input devices 2), which changes only the junction areas
+that the schematic simulates. The ports and their places are listed in the
+first table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Place, metal4
+   * - vl, vh, i0, i0b, i1, i1b, i2, i2b
+     - tracks above the input row, left edge
+   * - ibias, vdda
+     - tracks above the top row, left edge
+   * - vss
+     - track below the bottom row, left edge
+   * - out
+     - track beside RO, right edge
+
+The second table gives the figures of the buffer_loop bench at the three
+locked corners, on the schematic (`signoff sim` with --schematic, commit
+362d4dd) and on the extraction (`signoff run` of
+signoff/interp_buffer.toml, layout of commit 8a08ebc). The settle-phase
+load is the bus with all eight hold capacitors, the worse of the two loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt_3v3_27c
+     - ss_3v0_m40c
+     - ff_3v6_105c
+   * - Phase margin, settle-phase load (deg)
+     - schematic
+     - 76.2
+     - 87.8
+     - 62.3
+   * - Phase margin, settle-phase load (deg)
+     - extracted
+     - 73.5
+     - 85.3
+     - 59.7
+   * - Phase margin, bare bus (deg)
+     - schematic
+     - 97.6
+     - 102.0
+     - 90.3
+   * - Phase margin, bare bus (deg)
+     - extracted
+     - 95.7
+     - 101.8
+     - 87.2
+   * - Unity-gain frequency, bare bus (MHz)
+     - schematic
+     - 14.7
+     - 16.5
+     - 13.6
+   * - Unity-gain frequency, bare bus (MHz)
+     - extracted
+     - 14.1
+     - 15.6
+     - 13.1
+   * - Phase margin, settle-phase load, sense-point fault (deg)
+     - extracted
+     - 41.6
+     - 50.1
+     - 32.1
+
+The merged extraction holds 43 MOS instances (the 41 of the schematic and
+the two dummy pairs), two MIM units, three resistors and 241 capacitors,
+1,447 fF in all, on exactly the 30 nets of the schematic. out carries
+3.4 fF, fb 71.7 fF (14.6 fF to vss and 14.0 fF to xd) and drv 157.9 fF.
+92.2 fF of the latter lie between drv and zn beside the MIM device, about
+0.09 fF/um2 of capacitor area, as the channel's CC shows.
+
+12.1 Miller capacitor beyond the kit's MIM size
+-----------------------------------------------
+
+CCN was one cap_mim_m3_1 of 32 um by 32 um. Magic's generator stops at
+30 um a side and drew 30 um by 30 um without a message, about 1.82 pF
+against 2.07 pF. CCN is now two units of 22.6 um in the schematic and in
+the layout (2.077 pF against 2.072 pF), one above the other, with their top
+plates joined on metal4 down the left side and their bottom plates up the
+right side. With this and the finger counts, the schematic's worst margin
+moved from 61.8 to 62.3 degrees at ff_3v6_105c. The slice's sampling bench
+at commit 362d4dd (schematic buffer) gave a sampling error of 0.381 mV and
+0.584 mV and a bus settling error of 0.035 mV and 0.009 mV at ss_3v0_m40c
+and ff_3v6_105c.
+
+12.2 Risers that met in the channels
+------------------------------------
+
+The first floorplan placed the switches in the top row, above the inputs,
+so their pins dropped into the channel into which the islands' pins rose,
+and metal3 risers of different nets overlapped. The first extraction joined
+vh to vdda, tail1 to tail2 and xd to xn. The switches now stand in the
+input row with every pin rising, the tail tracks are the top tracks of
+their channel, so that the tails' drops stay short, and the part of the top
+row that drops to the channel below the inputs stands right of them. In
+the L = 1 um devices the gate contact sits 0.65 um from the column beside
+it, so a gate riser steps past the column where the nets differ (MAP, MAN)
+and takes the column's x where they are one net (MPD1, MPD2, MND1, MND2),
+since two risers of one net 0.15 um apart break met3.2. The mirror's xn
+riser steps 1.5 um right of the xd riser of the island above it.
+
+12.3 High-voltage wells too close
+---------------------------------
+
+The PMOS devices first stood 1.2 um apart, and Magic's nwell.8 (2.0 um
+between high-voltage wells) gave 36 errors. Every PMOS now stands 2.1 um
+from its neighbour.
+
+12.4 MIM bottom plates joined on metal3
+---------------------------------------
+
+The two CCN units first stood 1.0 um apart with metal3 between their bottom
+plates, and the ends of that metal3 broke capm.2b in KLayout's deck and
+capm.11 in Magic's rules. The units now stand 1.5 um apart, and metal4
+joins their bottom-plate contacts.
+
+12.5 Sense-point fault out of reach of the benches
+--------------------------------------------------
+
+The planted fault tests/faults/buffer_sense_point.patch wired the top of
+RFB to out in the schematic alone, which no bench reaches once the buffer
+is simulated from its extraction. It now makes the same slip in the
+schematic and in the layout script (the lower end of RFB on the out track),
+so that LVS still matches and the extraction carries it. Its build is
+`make netlists layout`, and the fault of signoff/interp_buffer.toml is
+caught by buffer_margin_drawn at tt_3v3_27c and ff_3v6_105c (second table).
