@@ -86,7 +86,8 @@ build/layout/%.lef: build/layout/%.gds layout/lef.tcl
 	@grep -q '^lef: ' build/layout/$*_lef.log || { tail -20 build/layout/$*_lef.log; exit 1; }
 	@test -s $@
 
-# The committed picture of the channel is made from the layout by KLayout.
+# The committed pictures of the drawn blocks are made from their layouts by
+# KLayout.
 KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
 
 layout-png: build/layout/channel.gds layout/render.py
@@ -96,9 +97,11 @@ interp-buffer-png: build/layout/interp_buffer.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/interp_buffer_layout.png -rd width=640
 
 drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice \
-             build/layout/channel_pair_extracted.spice build/netlist/channel_pair.spice
+             build/layout/channel_pair_extracted.spice build/netlist/channel_pair.spice \
+             build/layout/interp_buffer_extracted.spice build/netlist/interp_buffer.spice
 	signoff run signoff/channel.toml --only $@
 	signoff run signoff/channel_pair.toml --only $@
+	signoff run signoff/interp_buffer.toml --only $@
 
 # ---------------------------------------------------------------- logic
 build/slice_ctrl.vvp: rtl/slice_ctrl.sv
