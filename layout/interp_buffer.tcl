@@ -58,15 +58,14 @@ proc ty {name} {
     global track_y
     return [dict get $track_y $name]
 }
-proc net_of {name} {
-    return [lindex [split $name /] 0]
-}
 
 # ---------------------------------------------------------------- inputs
-# Each input device is two W = 16 um halves, and each pair's halves share
-# an island whose well is its own tail. The islands run P0 M0 P1 M1 P2 M2
-# P3 M3 and back in mirror order, so that every device's centroid lies at
-# the centre of the row, with a dummy at each end.
+# The switches stand left of the inputs. Each input device is two W = 16 um
+# halves, and each pair's halves share an island whose well is its own
+# tail. The islands run P0 M0 P1 M1 P2 M2 P3 M3 and back in mirror order,
+# so that every device's centroid lies at the centre of the row, with a
+# dummy at each end. The row is placed here to find its width, and moved
+# down once the top row and its channel are known.
 set row2_top -30.0
 set input_fingers {w 16 l 4 nf 2 topc 1 botc 0}
 set input_order {0 1 2 3 3 2 1 0}
@@ -123,7 +122,6 @@ lassign [place MOP $pmos {w 8 l 1 nf 14 topc 0} {drv xp vdda vdda} $output_x $ro
 set output_right $x2
 
 set row1_bottom [bottom_of {MOP MPT0}]
-
 
 # ---------------------------------------------------------------- channels
 # The inputs move down below the channel under the top row.
