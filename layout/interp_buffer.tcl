@@ -103,14 +103,19 @@ set inputs_right $x2
 # ---------------------------------------------------------------- top row
 # The tails and their bias diode, then the class-AB PMOS and the output
 # PMOS. The part right of the inputs drops its pins past them to the
-# channel below the inputs.
+# channel below the inputs. The tails and MPB are one device of twenty
+# fingers, in units of two about a shared drain, in the order
+# B 0 1 2 3 3 2 1 0 B, so that the four tails match about one centre and
+# the diode guards both ends.
 set row1_top 0.0
-set tail_size {w 10 l 2 nf 4 topc 1 botc 0}
-set tails [list MPB $pmos $tail_size {ibias ibias vdda vdda}]
-foreach k {0 1 2 3} {
-    lappend tails MPT$k $pmos $tail_size [list tail$k ibias vdda vdda]
+set tail_units {ibias tail0 tail1 tail2 tail3 tail3 tail2 tail1 tail0 ibias}
+set tail_columns [list vdda]
+foreach unit $tail_units {
+    lappend tail_columns $unit vdda
 }
-set x [place_row $left 2.1 $row1_top $tails]
+lassign [place MTAIL $pmos {w 10 l 2 nf 20 topc 1 botc 0} {ibias ibias vdda vdda} $left $row1_top top \
+    [list $tail_columns [lrepeat 20 ibias]]] x1 y1 x2 y2
+set x $x2
 
 set class_ab [list \
     MPD1 $pmos {w 8 l 1 nf 1 topc 0}         {pb1 pb1 vdda vdda} \
@@ -121,7 +126,7 @@ set output_x [expr {$x + 2.0}]
 lassign [place MOP $pmos {w 8 l 1 nf 14 topc 0} {drv xp vdda vdda} $output_x $row1_top top] x1 y1 x2 y2
 set output_right $x2
 
-set row1_bottom [bottom_of {MOP MPT0}]
+set row1_bottom [bottom_of {MOP MTAIL}]
 
 # ---------------------------------------------------------------- channels
 # The inputs move down below the channel under the top row.
@@ -230,8 +235,10 @@ set pins {
     DIL   vdda  t:u   left  -0.5 vdda/1   DIR   vdda  s:0.5 left  0    vdda/1
     DIR   vdda  gate  left  0    vdda/1   DIR   vdda  t:u   left  -0.5 vdda/1
 
-    MPB   ibias gate  left  0    ibias    MPB   ibias s:1   left  0    ibias
-    MPB   vdda  s:0   left  0    vdda/t   MPB   vdda  t:u   left  -0.5 vdda/t
+    MTAIL ibias gate  left  0    ibias    MTAIL ibias s:1   left  0    ibias
+    MTAIL vdda  s:0   left  0    vdda/t   MTAIL vdda  t:u   left  -0.5 vdda/t
+    MTAIL tail0 s:0.2 left  0    tail0    MTAIL tail1 s:0.4 left  0    tail1
+    MTAIL tail2 s:0.6 left  0    tail2    MTAIL tail3 s:0.8 left  0    tail3
     MPD1  pb1   s:0.5 left  0    pb1      MPD1  pb1   gate  same  0    pb1
     MPD1  vdda  s:0.5 left  0    vdda/t   MPD1  vdda  t:u   left  -0.5 vdda/t
     MPD2  pb2   s:0.5 left  0    pb2      MPD2  pb2   gate  same  0    pb2
@@ -283,12 +290,7 @@ foreach k {1 2 3} {
     }
 }
 
-# Tails and inputs
-foreach k {0 1 2 3} {
-    lappend pins \
-        MPT$k ibias gate left 0 ibias     MPT$k tail$k s:1 left 0 tail$k \
-        MPT$k vdda  s:0  left 0 vdda/t    MPT$k vdda t:u left -0.5 vdda/t
-}
+# Inputs
 foreach {name pair half} $islands {
     set gate [lindex $pair_gate $pair]
     set first [expr {$half eq "a" ? "xn" : "xd"}]
