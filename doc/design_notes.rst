@@ -1397,7 +1397,7 @@ unit current that leaves the slewing current alone, is made.
 layout/interp_buffer.tcl draws the buffer in three rows, 274.6 um wide and
 77.6 um tall (21,314 um2). The top row holds the bias diode MPB and the
 tails MPT0 to MPT3 on the left, and the class-AB PMOS (MPD1, MPD2, MAP) and
-the output PMOS MOP on the right. The middle row holds the twelve
+the output PMOS MOP on the right, past the end of the input row. The middle row holds the twelve
 interpolation switches and the input pairs. The bottom row holds the mirror
 load, the class-AB NMOS (MND1, MND2, MAN, MNR, MNSP, MNSA), their current
 sources MPSN, MPSR and MPSA, and the output NMOS MON below MOP. Every pin
@@ -1416,8 +1416,10 @@ centre of the row, and each island is the mirror image of its partner. The
 switches stand in the same row, left of the inputs, so that g1 to g3 reach
 the gates within the channel above them. The mirror load is one device of
 four fingers, MLD MLO MLO MLD, with the sources between them and a dummy
-tied to vss at each side. The tails stand side by side and are not
-interleaved.
+tied to vss at each side. The four tails and MPB form one device of twenty
+fingers in units of two about a shared drain, in the order
+B 0 1 2 3 3 2 1 0 B, so that the tails, which set the interpolation
+weights, match about one centre and the diode's units close both ends.
 
 Every fingered device of the schematic now carries the finger count that is
 drawn (MOP 14, MON 7, MPSA 8, MPB, MPT0 to MPT3, MPSN and MPSR 4, and MNSA,
@@ -1442,7 +1444,7 @@ first table.
 The second table gives the figures of the buffer_loop bench at the three
 locked corners, on the schematic (`signoff sim` with --schematic, commit
 362d4dd) and on the extraction (`signoff run` of
-signoff/interp_buffer.toml, layout of commit 8a08ebc). The settle-phase
+signoff/interp_buffer.toml, layout of commit 1eaa755). The settle-phase
 load is the bus with all eight hold capacitors, the worse of the two loads.
 
 .. list-table::
@@ -1461,8 +1463,8 @@ load is the bus with all eight hold capacitors, the worse of the two loads.
    * - Phase margin, settle-phase load (deg)
      - extracted
      - 73.5
-     - 85.3
-     - 59.7
+     - 85.2
+     - 59.6
    * - Phase margin, bare bus (deg)
      - schematic
      - 97.6
@@ -1470,9 +1472,9 @@ load is the bus with all eight hold capacitors, the worse of the two loads.
      - 90.3
    * - Phase margin, bare bus (deg)
      - extracted
-     - 95.7
-     - 101.8
-     - 87.2
+     - 95.6
+     - 101.6
+     - 87.1
    * - Unity-gain frequency, bare bus (MHz)
      - schematic
      - 14.7
@@ -1486,12 +1488,12 @@ load is the bus with all eight hold capacitors, the worse of the two loads.
    * - Phase margin, settle-phase load, sense-point fault (deg)
      - extracted
      - 41.6
-     - 50.1
-     - 32.1
+     - 50.0
+     - 32.0
 
 The merged extraction holds 43 MOS instances (the 41 of the schematic and
-the two dummy pairs), two MIM units, three resistors and 241 capacitors,
-1,447 fF in all, on exactly the 30 nets of the schematic. out carries
+the two dummy pairs), two MIM units, three resistors and 242 capacitors,
+1,422 fF in all, on exactly the 30 nets of the schematic. out carries
 3.4 fF, fb 71.7 fF (14.6 fF to vss and 14.0 fF to xd) and drv 157.9 fF.
 92.2 fF of the latter lie between drv and zn beside the MIM device, about
 0.09 fF/um2 of capacitor area, as the channel's CC shows.
