@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CODES    ?= 0 255 128 37
 CORNER   ?= tt_3v3_27c
 
-.PHONY: all build netlists layout layout-png rdac-png drc lvs pex flow flow-png typ logic test clean
+.PHONY: all build netlists layout layout-png drc lvs pex flow flow-png typ logic test clean
 
 all: netlists
 
@@ -49,7 +49,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 
 # Every block is drawn by its own script in a folder of its own under
 # build/layout, and its GDS, LEF and merged extraction sit beside them.
-DRAWN   := channel rdac
+DRAWN   := channel rdac interp_buffer comparator
 LAYOUTS := $(DRAWN) channel_pair
 
 layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell).gds build/layout/$(cell)_extracted.spice) \
@@ -91,21 +91,24 @@ build/layout/%.lef: build/layout/%.gds layout/lef.tcl
 	@grep -q '^lef: ' build/layout/$*_lef.log || { tail -20 build/layout/$*_lef.log; exit 1; }
 	@test -s $@
 
-# The committed picture of the channel is made from the layout by KLayout.
+# The committed pictures of the drawn blocks are made from their layouts by
+# KLayout, each at its own width in pixels.
 KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
+PNG_WIDTH_channel       := 300
+PNG_WIDTH_rdac          := 400
+PNG_WIDTH_interp_buffer := 640
+PNG_WIDTH_comparator    := 720
 
-layout-png: build/layout/channel.gds layout/render.py
-	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/channel_layout.png -rd width=300
+layout-png: $(foreach cell,$(DRAWN),doc/$(cell)_layout.png)
 
-rdac-png: build/layout/rdac.gds layout/render.py
-	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/rdac_layout.png -rd width=400
+doc/%_layout.png: build/layout/%.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=$@ -rd width=$(PNG_WIDTH_$*)
 
-drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice \
-             build/layout/channel_pair_extracted.spice build/netlist/channel_pair.spice \
-             build/layout/rdac_extracted.spice build/netlist/rdac.spice
-	signoff run signoff/channel.toml --only $@
-	signoff run signoff/channel_pair.toml --only $@
-	signoff run signoff/rdac.toml --only $@
+# The drawn blocks' own configurations, one group of checks at a time
+BLOCK_CONFIGS := $(LAYOUTS)
+
+drc lvs pex: layout $(foreach cell,$(LAYOUTS),build/netlist/$(cell).spice)
+	for config in $(BLOCK_CONFIGS); do signoff run signoff/$$config.toml --only $@ || exit 1; done
 
 # ---------------------------------------------------------------- logic
 build/slice_ctrl.vvp: rtl/slice_ctrl.sv
