@@ -49,7 +49,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 
 # Every block is drawn by its own script in a folder of its own under
 # build/layout, and its GDS, LEF and merged extraction sit beside them.
-DRAWN   := channel
+DRAWN   := channel comparator
 LAYOUTS := $(DRAWN) channel_pair
 
 layout: $(foreach cell,$(LAYOUTS),build/layout/$(cell).gds build/layout/$(cell)_extracted.spice) \

@@ -89,5 +89,7 @@ meas tran in0_at find v(in0) at=$&t_strobe
 meas tran bus_at find v(bus) at=$&t_strobe
 let residual = 1000*(in0_at - bus_at)
 echo "residual_mv = $&residual"
+let residual_abs = abs(residual)
+echo "residual_abs_mv = $&residual_abs"
 .endc
 .end
