@@ -12,7 +12,7 @@ NETLISTS := $(addprefix build/netlist/,$(addsuffix .spice,$(CELLS)))
 CODES    ?= 0 255 128 37
 CORNER   ?= tt_3v3_27c
 
-.PHONY: all build netlists layout layout-png drc lvs pex flow flow-png typ logic test clean
+.PHONY: all build netlists layout layout-png comparator-png drc lvs pex flow flow-png typ logic test clean
 
 all: netlists
 
@@ -91,6 +91,10 @@ KLAYOUT_LYP := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sky130A.lyp
 
 layout-png: build/layout/channel.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/channel_layout.png -rd width=300
+
+# The comparator's picture, drawn the same way
+comparator-png: build/layout/comparator.gds layout/render.py
+	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=doc/comparator_layout.png -rd width=720
 
 drc lvs pex: build/layout/channel_extracted.spice build/netlist/channel.spice \
              build/layout/channel_pair_extracted.spice build/netlist/channel_pair.spice

@@ -133,11 +133,13 @@ set swap {sa sb qn qp qp qn da db db da la la lb lb}
 set latch_left [expr {$row_x + 3.0}]
 set row_last ""
 set row_x $latch_left
+# The input pair stands 4 um from its neighbours, so that the far side of
+# each gate riser sees no other net of the latch.
 foreach {name kind parameters nets} $half {
-    put $name [set $kind] $parameters $nets
+    set space [expr {$name in {MN_la1 MN_lb1} ? 4.0 : ""}]
+    put $name [set $kind] $parameters $nets "" 0.0 $space
 }
-set centre_left [expr {$row_x + 0.8}]
-lassign [put MN_clk $nmos {w 0.5 l 1 nf 1} {sat clk vss vss} {{sat vss} {clk}}] cx1 cy1 cx2 cy2
+lassign [put MN_clk $nmos {w 0.5 l 1 nf 1} {sat clk vss vss} {{sat vss} {clk}} 0.0 4.0] cx1 cy1 cx2 cy2
 set axis [expr {($cx1 + $cx2) / 2.0}]
 
 # Right half: every device flipped and placed at the mirror of its partner
@@ -183,12 +185,26 @@ dict for {name entry} $devices {
 # ================================================================ band
 # One metal4 track a net, 0.9 um apart, below the row. The first two hold
 # the input tree, which joins the four mux outputs at one point.
+#
+# From vdda to vddl the partners of the preamp and the StrongARM lie next
+# to each other between vss shields (vss_a to vss_e). Every riser that
+# crosses one partner's track then crosses the other's too, and each
+# partner sees a quiet net on its other side. sa and sb, which span the
+# latch unequally, stay below vddl.
 set band_nets {
     tree1 tree2 inp bus s0 sb0 s1 sb1 s2 sb2 s3 sb3 az azb clkb
-    ibias en enb pbias tail tail2 vdda
-    pa pb ra rb la lb vss
-    clk sat da db qn qp sa sb
-    ps pr q qb nc_dummy cmp vddl
+    ibias en enb pbias tail tail2 vss
+    vdda pa pb vss_a ra rb vss_b la lb vss_c qn qp vss_d da db vss_e sat vddl
+    clk sa sb ps pr q qb nc_dummy cmp
+}
+set shields {vss_a vss_b vss_c vss_d vss_e}
+
+# The upper net of each pair runs its risers on down to its partner's
+# track, so that both see the same length of riser.
+set pairs [dict create]
+foreach {a b} {pa pb ra rb la lb qn qp da db sa sb} {
+    dict set pairs $a $b
+    dict set pairs $b $a
 }
 set track_y [dict create]
 set y -2.0
@@ -206,9 +222,14 @@ proc ty {net} {
 # stop the script instead of shorting.
 set risers {}
 proc drop {net x y_pin} {
-    global risers
+    global risers pairs riser_w
     riser $net $x $y_pin [ty $net]
-    lappend risers [list $net $x [ty $net] $y_pin]
+    set bottom [ty $net]
+    if {[dict exists $pairs $net]} {
+        set bottom [expr {min($bottom, [ty [dict get $pairs $net]])}]
+        vspan metal3 $net $x [ty $net] $bottom $riser_w
+    }
+    lappend risers [list $net $x $bottom $y_pin]
 }
 proc check_risers {} {
     global risers
@@ -512,6 +533,16 @@ foreach {net x} $lane_x {
 set left_edge -3.0
 set right_edge [expr {$width + 3.0}]
 
+# The shields run from the preamp to the right vss lane, which reaches down
+# to them.
+set lx [expr {$width + [dict get $lane_x vss]}]
+set shield_left [expr {[lindex [extent MP_pre1] 0] - 1.0}]
+foreach name $shields {
+    hspan metal4 vss [ty $name] $shield_left $lx $track_w
+    via3_at vss $lx [ty $name]
+}
+vspan metal3 vss $lx [ty vss] [ty [lindex $shields end]] $riser_w
+
 # ================================================================ tracks
 # Port tracks reach the left edge, cmp the right one.
 set ports {in0 in1 in2 in3 bus s0 sb0 s1 sb1 s2 sb2 s3 sb3 clk clkb en enb az azb ibias cmp vdda vddl vss}
@@ -524,6 +555,15 @@ foreach net $ports {
     }
 }
 reach clkb [ty clkb] [expr {$left_edge + 2.0}]
+# Partners' tracks take the span of both, so each is as long as the other.
+foreach {a b} {pa pb ra rb la lb da db} {
+    lassign [dict get $tracks [list $a [ty $a]]] a1 a2
+    lassign [dict get $tracks [list $b [ty $b]]] b1 b2
+    foreach net [list $a $b] {
+        reach $net [ty $net] [expr {min($a1, $b1)}]
+        reach $net [ty $net] [expr {max($a2, $b2)}]
+    }
+}
 dict for {key span} $tracks {
     lassign $key net y
     lassign $span x1 x2
@@ -553,6 +593,12 @@ foreach net $ports {
     } else {
         label_at $net [expr {$x1 + 0.2}] [ty $net] 1
     }
+}
+# Inner nets keep their schematic names in the extraction.
+foreach net $band_nets {
+    if {$net in $ports || $net in [concat tree1 tree2 $shields]} { continue }
+    lassign [dict get $tracks [list $net [ty $net]]] x1 x2
+    label_at $net $x1 [ty $net] 0
 }
 foreach entry $labels { draw_label {*}$entry }
 
