@@ -1390,3 +1390,171 @@ amp_slew holds at the locked corners. Low resistors raise the trim unit
 current, which the tail supplies, so less is left for CC and the wiring.
 The crossing stands in signoff/pending until the layout step above, or a
 unit current that leaves the slewing current alone, is made.
+
+13. Comparator layout
+=====================
+
+layout/comparator.tcl draws the shared comparator in one row of 59 kit
+devices standing on a common baseline, with a band of metal4 tracks below
+it, one track a net, and the vdda, vss and vddl rails on metal2 above it.
+Every source, drain and gate pin drops on its own metal3 riser to its
+net's track, and each bulk tap rises on metal1 to its rail. Lanes at both
+ends of the row join each rail to its supply track. The cell is 381.7 um
+by 80.6 um (30,772 um2, the LEF size). The row holds, from left to right,
+the input mux, the bias and enable devices, the first preamp stage with
+R_a and R_b, the second stage with R_c and R_d, the reset switches with
+C_a and C_b, the StrongARM with its inverters, and the set-reset latch
+with the output stage.
+
+The matching of each part is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Drawing
+   * - Input mux
+     - Four equal transmission gates at a 10.06 um pitch, each channel input
+       on the outer columns and inp on the inner ones. in0 to in3 are
+       metal3 pins at the top edge, each straight above its own gate, so
+       the four paths from pin to switch are the same shape. The four
+       switch outputs join inp through a tree on the first two tracks:
+       gates 0 and 1 meet at the middle of their span, 2 and 3 likewise,
+       and the two middles at the middle of theirs.
+   * - Preamp pairs
+     - Each stage is one device of ten 10 um fingers in its own well on
+       its source, in the order dummy, A A, B B B B, A A, dummy. Every drain
+       column lies between two source columns, so both sides have two drain
+       columns, and the end dummies are shorted to the source.
+   * - Tail sources
+     - MP_tail1, MP_tail3, MP_diode, MP_tail4, MP_tail2, symmetric about
+       the diode.
+   * - Load resistors
+     - Four-segment snakes of res_high_po_0p35 (segment L 28.44 um,
+       extracted L 109.99 um), drawn alike and side by side in pairs.
+   * - Offset storage
+     - C_a and C_b (12 by 12 um) face the same way, so their bottom-plate
+       straps match.
+   * - StrongARM
+     - The left half is drawn once and mirrored about MN_clk with each net
+       exchanged for its partner. The input pair is split into 1 um units
+       as A B, clock, B A, so its two halves keep their own nets, and it
+       stands 4 um from its neighbours.
+   * - Band
+     - Partners (pa and pb, ra and rb, la and lb, qn and qp, da and db) lie
+       on adjacent tracks between vss shields and span the same length.
+       The upper partner's risers run on to its partner's track.
+
+The schematic's preamp devices were changed to W = 10 um with mult = 4 and
+the StrongARM input devices to W = 1 um with mult = 2, the drawn units.
+The schematic residual moved by 1.1 uV at ss_3v0_m40c and 0.2 uV at
+ff_3v6_105c. It was not run at tt_3v3_27c before the change.
+
+The extraction (make layout) holds 53 transistors, the schematic's 51 and
+the two shorted dummy fingers, with the equal units merged, 4 resistors,
+2 MIM capacitors and 309 non-zero capacitors on 46 nodes. The figures
+below come from that extraction at commit 841c357.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted capacitance
+   * - inp (mux outputs, auto-zero switch, preamp gates)
+     - 37.47 fF
+   * - bus
+     - 29.53 fF
+   * - in0, in1, in2, in3
+     - 5.39, 5.29, 5.29, 5.29 fF
+   * - qn, qp
+     - 62.69, 62.42 fF
+   * - la, lb
+     - 69.06, 67.64 fF
+   * - da, db
+     - 46.32, 46.31 fF
+
+in0 carries 0.1 fF more than the other inputs because its riser passes
+the vdda lane at the left end.
+
+The residual offset after auto-zero comes from benches/comparator_offset.sp
+through `signoff sim signoff/comparator.toml comparator_offset`, one corner
+at a time, without mismatch unless stated. It is read to one 25 uV ramp
+step. A run takes 27 to 33 CPU seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Residual (mV)
+     - tt_3v3_27c
+     - ss_3v0_m40c
+     - ff_3v6_105c
+   * - Schematic, commit 841c357
+     - 0.0006
+     - 0.0264
+     - -0.0007
+   * - Extracted, first band order, commit 2becf3f
+     - -0.0252
+     - -0.0004
+     - -0.1753
+   * - Extracted, commit 0156736 (the layout of 841c357)
+     - -0.0002
+     - -0.0002
+     - -0.0252
+   * - Extracted, four mismatch samples, commit 0156736
+     - -0.075 to 0.100
+     - -0.050 to 0.100
+     - -0.150 to 0.100
+
+The merged extraction writes each group of equal units as one instance
+with m, and the kit's models size their mismatch from w, l and mult. So
+each merged preamp device draws the mismatch of one 10 um finger, twice
+the sigma of the 40 um device, and each StrongARM input device that of
+one 1 um unit. The mismatch samples of the extraction are pessimistic by
+that much.
+
+13.1 Wires drawn from their upper or right end
+----------------------------------------------
+
+common.tcl's hwire and vwire add half the width beyond each end on the
+assumption that the first end is the lower one. The gate stubs, drawn
+from the contact down to the gate line, stopped 0.085 um short of the
+contact's metal1 (639 met1.2 errors in Magic's rules), and the rail ends
+beyond the right of the row came out as slivers (met2.2). The script
+draws its own wires through hspan and vspan, which order the ends first.
+
+13.2 Resistor ends on li only
+-----------------------------
+
+The snake's end contacts of res_high_po_0p35 stop on li, and the via1 pad
+put on them reached nothing. LVS found pa, pb, ra and rb open at the
+resistors. Each end now takes a column of mcon cuts under a metal1 pad.
+
+13.3 Supply labels past the rails
+---------------------------------
+
+The vdda, vss and vddl labels stood at the left edge of the cell, beyond
+the ends of the rails, on patches of their own. LVS found the wells and
+the substrate unnamed. The labels now sit on the rails.
+
+13.4 StrongARM input pair mirrored with its partner's nets
+----------------------------------------------------------
+
+The right half of the StrongARM took every net of the left half exchanged
+for its partner, which gave the right-hand A unit db and the B unit da.
+LVS found la driving both sides. The split input pair now keeps its own
+nets in both halves.
+
+13.5 Latch nodes loaded unequally by the band
+---------------------------------------------
+
+The first band ran the StrongARM's nets in the order clk, sat, da, db,
+qn, qp, sa, sb. Every qp riser ran 5.4 um further down than its qn
+partner, qp lay beside sa, and the la track was crossed by every da and db
+riser while the lb track below them was not. qn carried 52.3 fF and qp
+57.0 fF, and the extracted comparator's residual was -0.175 mV at
+ff_3v6_105c (-0.001 mV on the schematic), where the preamp's gain is
+lowest and the latch's own offset shows most. Partners now lie on adjacent
+tracks between vss shields with equal spans, the upper partner's risers
+run on to its partner's track, and the latch's input pair stands 4 um from
+its neighbours. qn and qp now carry 62.69 fF and 62.42 fF, and the
+residual is -0.025 mV at ff_3v6_105c.

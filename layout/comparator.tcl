@@ -27,8 +27,9 @@ proc vspan {layer net x y1 y2 width} {
 }
 
 # ================================================================ row
-# Each entry: name, generator, parameters, nets (drain gate source bulk),
-# and the column and finger nets where they are not the default.
+# Devices are placed left to right, each one gap after the previous one.
+# Wells need 2.1 um beside a PMOS. Nets are given as drain, gate, source
+# and bulk, with the column and finger nets where they are not the default.
 set row_x 0.0
 set row_last ""
 proc gap_after {name next} {
