@@ -1473,8 +1473,9 @@ below come from that extraction at commit 841c357.
    * - da, db
      - 46.32, 46.31 fF
 
-in0 carries 0.1 fF more than the other inputs because its riser passes
-the vdda lane at the left end.
+Each channel input couples 0.822 to 0.828 fF onto inp. in0 carries
+0.1 fF more in all than the other inputs, because its pin riser runs
+beside the vdda lane at the left end (1.44 fF to vdda against 0.50 fF).
 
 The residual offset after auto-zero comes from benches/comparator_offset.sp
 through `signoff sim signoff/comparator.toml comparator_offset`, one corner
@@ -1500,10 +1501,20 @@ step. A run takes 27 to 33 CPU seconds.
      - -0.0002
      - -0.0002
      - -0.0252
-   * - Extracted, four mismatch samples, commit 0156736
-     - -0.075 to 0.100
-     - -0.050 to 0.100
-     - -0.150 to 0.100
+   * - Extracted, magnitude over four mismatch samples, commit 493091f
+     - 0.025 to 0.100
+     - 0.000 to 0.100
+     - 0.075 to 0.150
+
+The row comparator_residual of signoff/comparator.toml holds the magnitude
+to 0.2 mV over four mismatch samples at each corner. `signoff run
+signoff/comparator.toml -j 2` at commit 493091f ended in SIGNOFF PASS, with
+zero DRC errors, an LVS match, a passing LEF check and a worst residual of
+0.150 mV at ff_3v6_105c. Its twelve samples took 5.4 CPU minutes. For
+comparison, the schematic's residual over the 16 mismatch samples of the row
+comparator_residual_sigma (`signoff sim sweeps/mc.toml comparator_offset`
+at tt_3v3_27c, commit 7d48ec2, before the schematic took the drawn units)
+lay between -0.050 and 0.100 mV with a sigma of 0.047 mV.
 
 The merged extraction writes each group of equal units as one instance
 with m, and the kit's models size their mismatch from w, l and mult. So
