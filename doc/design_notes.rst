@@ -1453,8 +1453,8 @@ them on the metal below.
      - metal4
      - right end of the tracks at the bottom
 
-The table gives the figures of commit f17159b. The capacitances are wiring
-only, from the merged extraction of make layout, and the settling figures
+The table gives the figures of the layout of commit COMMIT. The
+capacitances are wiring only, from the merged extraction of make layout, and the settling figures
 come from `signoff run signoff/rdac.toml` on the extracted DAC, with the
 interpolating buffer, its bias and the level shifters as schematics. The
 last row is a scratch run of the same deck with the schematic of
@@ -1486,14 +1486,14 @@ and vl) in place of the extraction.
      -
    * - vh, vl wiring
      - extraction
-     - 60.4 fF, 43.0 fF
+     - 51.2 fF, 37.0 fF
      -
      -
    * - Settling error 150 ns after code 0 or 255 to 128, worst of vh and vl (mV)
      - rdac_settling, extracted
-     - 0.0372
-     - 0.0758
-     - 0.0257
+     - 0.0377
+     - 0.0698
+     - 0.0247
    * - The same, schematic with estimated wire loads (mV)
      - rdac_settling, scratch
      - 0.0205
@@ -1502,22 +1502,32 @@ and vl) in place of the extraction.
 
 The extraction holds the 176 transistors of the schematic and 80 resistors
 (the 64 units and 16 dummies, which LVS drops) on the schematic's 110 nets,
-with 1,660 capacitors (126 of them of zero value) against the 11 estimated
+with 1,629 capacitors (127 of them of zero value) against the 11 estimated
 wire loads of the schematic. A fifth to a third of each line's wiring
 (none of line 4's) is coupling to the other lines, which move with it on a
 code change, so the drawn DAC settles faster at ss_3v0_m40c than the
-schematic with all of its estimate to vss. In that run the bus is still
-0.16 mV from its final value when vh and vl are read, and vl carries the
-same 0.06 mV as tap 32 behind it, so what is left is the string recovering
-from the buffer's input pairs while the bus settles, not the muxes. Each
-corner of the bench took 41 to 52 CPU seconds (27 s at
-tt_3v3_27c with the schematic), mostly in the matrix load and factor of the
-extracted capacitors.
+schematic with all of its estimate to vss. In a scratch run of the bench
+at ss_3v0_m40c on the layout of commit f17159b, whose vh and vl tracks
+still ran to the left edge, the bus was 0.16 mV from its final value when
+vh and vl were read, and vl carried the same 0.06 mV as tap 32 behind it.
+What is left at 150 ns is therefore the string recovering from the
+buffer's input pairs while the bus settles, not the muxes.
+
+Each corner of the bench took 42 to 46 CPU seconds, against 27 s at
+tt_3v3_27c with the schematic and its estimates. With `.options klu`, as
+the slice bench runs, the extracted DAC took 33 s at tt_3v3_27c, and
+leaving out the 932 capacitors below 0.1 fF saved no time that could be
+told from the machine's load, so the extraction keeps every capacitor, as
+the channel's does. One slice bench at ss_3v0_m40c without mismatch, from
+a scratch copy of signoff/slice.toml that lists rdac with its extraction
+in place of rstring and mux8, took 20.9 CPU minutes against 19.3 minutes
+for the unchanged configuration, both at commit 4dd1311 and run side by
+side on the shared machine (function_typ 0.945 mV against 0.943 mV).
 
 The planted string fault now patches the layout script, and draws R31
 (taps 31 to 32) 11.4 um long. make layout then extracts it with l = 11.4,
 and the LVS of signoff/rdac.toml reports the length against the
-schematic's 5.7 um.
+schematic's 5.7 um, which the fault entry of that configuration requires.
 
 11.1 Dummy heads left open by a via1
 ------------------------------------

@@ -401,13 +401,14 @@ dict for {key span} $track_span {
 
 # ---------------------------------------------------------------- buses
 # Supplies and stage-1 selects come up the left edge on metal3 from the
-# bottom, where they are labelled, and the stage-2 tracks run across.
+# bottom, where they are labelled. The stage-2 selects run to the left
+# edge, and vh and vl end at the last gate that they take.
 set bus_bottom [expr {[ty lb7] - 1.0}]
 dict for {net x} $bus_x {
     vwire metal3 $net $x $bus_bottom [dict get $bus_top $net] [expr {$net in {vss vdda} ? 0.6 : 0.4}]
 }
 dict for {net order} $track_y {
-    reach $net [ty $net] 0.3
+    if {$net ni {vh vl}} { reach $net [ty $net] 0.3 }
 }
 dict for {key span} $tracks {
     lassign $key net y
