@@ -1453,7 +1453,7 @@ them on the metal below.
      - metal4
      - right end of the tracks at the bottom
 
-The table gives the figures of the layout of commit COMMIT. The
+The table gives the figures of the layout of commit 0a31d2f. The
 capacitances are wiring only, from the merged extraction of make layout, and the settling figures
 come from `signoff run signoff/rdac.toml` on the extracted DAC, with the
 interpolating buffer, its bias and the level shifters as schematics. The
