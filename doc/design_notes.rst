@@ -1454,12 +1454,13 @@ them on the metal below.
      - right end of the tracks at the bottom
 
 The table gives the figures of the layout of commit 0a31d2f. The
-capacitances are wiring only, from the merged extraction of make layout, and the settling figures
-come from `signoff run signoff/rdac.toml` on the extracted DAC, with the
-interpolating buffer, its bias and the level shifters as schematics. The
-last row is a scratch run of the same deck with the schematic of
-spice/rdac.spice and its estimated wire loads (60 fF a line, 30 fF on vh
-and vl) in place of the extraction.
+capacitances are wiring only, from the merged extraction of make layout,
+and the settling figures come from `signoff run signoff/rdac.toml` on the
+extracted DAC, with the interpolating buffer, its bias and the level
+shifters as schematics. The last row comes from scratch runs of the same
+deck at two corners, with the schematic of spice/rdac.spice and its
+estimated wire loads (60 fF a line, 30 fF on vh and vl) in place of the
+extraction.
 
 .. list-table::
    :header-rows: 1
