@@ -330,9 +330,9 @@ for {set r 0} {$r < $rows} {incr r} {
 
 # ---------------------------------------------------------------- stage 2
 # Both strips take their lines from the columns' left tracks. Outputs and
-# gates drop on metal3 to the tracks below the low strip; the high strip's
-# gate risers step out by 0.9 um, and its output takes the column's
-# middle, so that they pass the low strip's own risers.
+# gates drop on metal3 to the tracks below the low strip. The high strip's
+# gate risers step out by 0.9 um and its output takes the column's middle,
+# so that they pass the low strip's own risers.
 set track_y [dict create vl 0 vh 1]
 set order 2
 foreach bit {0 1 2 3 4 5 6 7} {
