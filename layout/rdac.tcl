@@ -330,9 +330,9 @@ for {set r 0} {$r < $rows} {incr r} {
 
 # ---------------------------------------------------------------- stage 2
 # Both strips take their lines from the columns' left tracks. Outputs and
-# gates drop on metal3 to the tracks below the low strip; the high strip's
-# gate risers step out by 0.9 um, and its output takes the column's
-# middle, so that they pass the low strip's own risers.
+# gates drop on metal3 to the tracks below the low strip. The high strip's
+# gate risers step out by 0.9 um and its output takes the column's middle,
+# so that they pass the low strip's own risers.
 set track_y [dict create vl 0 vh 1]
 set order 2
 foreach bit {0 1 2 3 4 5 6 7} {
@@ -401,13 +401,14 @@ dict for {key span} $track_span {
 
 # ---------------------------------------------------------------- buses
 # Supplies and stage-1 selects come up the left edge on metal3 from the
-# bottom, where they are labelled, and the stage-2 tracks run across.
+# bottom, where they are labelled. The stage-2 selects run to the left
+# edge, and vh and vl end at the last gate that they take.
 set bus_bottom [expr {[ty lb7] - 1.0}]
 dict for {net x} $bus_x {
     vwire metal3 $net $x $bus_bottom [dict get $bus_top $net] [expr {$net in {vss vdda} ? 0.6 : 0.4}]
 }
 dict for {net order} $track_y {
-    reach $net [ty $net] 0.3
+    if {$net ni {vh vl}} { reach $net [ty $net] 0.3 }
 }
 dict for {key span} $tracks {
     lassign $key net y
