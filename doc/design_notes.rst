@@ -1498,6 +1498,17 @@ the two dummy pairs), two MIM units, three resistors and 242 capacitors,
 92.2 fF of the latter lie between drv and zn beside the MIM device, about
 0.09 fF/um2 of capacitor area, as the channel's CC shows.
 
+The slice configuration does not list the drawn buffer yet. With its
+extraction listed in a copy of signoff/slice.toml, the sampling bench at
+commit 1eaa755 gave a sampling error of 0.442, 0.401 and 0.574 mV and a bus
+settling error of 0.021, 0.048 and 0.020 mV at tt_3v3_27c, ss_3v0_m40c and
+ff_3v6_105c. One slice run at ss_3v0_m40c without mismatch took
+19.1 CPU minutes with the extracted buffer (layout of commit 5b2c710, before
+the tails became one device) and 19.1 CPU minutes with the schematic buffer
+(commit 1eaa755), with a far-end output error of 1.277 mV and 1.117 mV and
+a deviation of 0.322 mV and 0.287 mV. The other slice benches were not run
+on the extraction.
+
 12.1 Miller capacitor beyond the kit's MIM size
 -----------------------------------------------
 
