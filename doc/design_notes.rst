@@ -1523,6 +1523,15 @@ the sigma of the 40 um device, and each StrongARM input device that of
 one 1 um unit. The mismatch samples of the extraction are pessimistic by
 that much.
 
+The slice bench was run once at ss_3v0_m40c without mismatch, with the
+channel extracted and every other block a schematic, at commit 6ac9a8f
+(`signoff sim`, one thread each): once with the comparator's schematic and
+once with its extraction, listed in a scratch copy of signoff/slice.toml.
+Both calibrations ended with every trim at 30 after 18.10 us. The
+deviation was 0.287 mV in both, and the output error 0.942 mV against
+0.932 mV with the extraction. The run took 18.24 CPU minutes with the
+schematic and 18.59 with the extraction.
+
 13.1 Wires drawn from their upper or right end
 ----------------------------------------------
 
