@@ -1514,7 +1514,8 @@ zero DRC errors, an LVS match, a passing LEF check and a worst residual of
 comparison, the schematic's residual over the 16 mismatch samples of the row
 comparator_residual_sigma (`signoff sim sweeps/mc.toml comparator_offset`
 at tt_3v3_27c, commit 7d48ec2, before the schematic took the drawn units)
-lay between -0.050 and 0.100 mV with a sigma of 0.047 mV.
+lay between -0.050 and 0.100 mV with a sigma of 0.047 mV, and the same
+run at commit 7ea6a93 gave the same range and a sigma of 0.047 mV.
 
 The merged extraction writes each group of equal units as one instance
 with m, and the kit's models size their mismatch from w, l and mult. So
