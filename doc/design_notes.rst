@@ -1864,7 +1864,8 @@ zero DRC errors, an LVS match, a passing LEF check and a worst residual of
 comparison, the schematic's residual over the 16 mismatch samples of the row
 comparator_residual_sigma (`signoff sim sweeps/mc.toml comparator_offset`
 at tt_3v3_27c, commit 7d48ec2, before the schematic took the drawn units)
-lay between -0.050 and 0.100 mV with a sigma of 0.047 mV.
+lay between -0.050 and 0.100 mV with a sigma of 0.047 mV, and the same
+run at commit 7ea6a93 gave the same range and a sigma of 0.047 mV.
 
 The merged extraction writes each group of equal units as one instance
 with m, and the kit's models size their mismatch from w, l and mult. So
@@ -1872,6 +1873,15 @@ each merged preamp device draws the mismatch of one 10 um finger, twice
 the sigma of the 40 um device, and each StrongARM input device that of
 one 1 um unit. The mismatch samples of the extraction are pessimistic by
 that much.
+
+The slice bench was run once at ss_3v0_m40c without mismatch, with the
+channel extracted and every other block a schematic, at commit 6ac9a8f
+(`signoff sim`, one thread each): once with the comparator's schematic and
+once with its extraction, listed in a scratch copy of signoff/slice.toml.
+Both calibrations ended with every trim at 30 after 18.10 us. The
+deviation was 0.287 mV in both, and the output error 0.942 mV against
+0.932 mV with the extraction. The run took 18.24 CPU minutes with the
+schematic and 18.59 with the extraction.
 
 13.1 Wires drawn from their upper or right end
 ----------------------------------------------
