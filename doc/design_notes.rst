@@ -841,6 +841,28 @@ orders, about 0.01 LSB of INL and 20 uV of pedestal, remains part of the
 numerical error of these figures. A fixed order makes a figure repeatable,
 not more accurate.
 
+6.9 Merged devices with the mismatch of one unit
+-------------------------------------------------
+
+The extraction merges equal parallel units into one instance with M, so
+the channel's input devices came out as w=15 M=2 and its trim sinks as
+w=2 l=8 M=32. The kit's models scale a device's mismatch by
+1/sqrt(l w mult) and read mult, not the instance's M, while the schematic
+gives both. Every merged device of an extraction therefore drew the
+mismatch of a single unit: sqrt(2) too much on the input pair and sqrt(32)
+too much on the largest trim bit. A scratch deck at tt with 30 copies gave
+0.70 mV of offset sigma for a W=32 device and 1.01 mV for W=16 M=2. In the
+model bench's mismatch sample 70001 at tt_3v3_27c (commit 234bd23), the
+transistors' output at trims 0 and 63 departed from the model's straight
+trim by 5.85 mV, and the calibration found trim 23.
+
+The extraction rule now gives each merged instance mult equal to its M,
+and stops if one is left without. Runs without mismatch are unchanged,
+since mult enters only the mismatch terms. The same sample then gave
+1.21 mV at trims 0 and 63 and trim 26 (commit 3402e0b). Every mismatch
+figure of an extracted block recorded before this change, in doc/mc.rst
+among others, carries the excess.
+
 
 7. Model
 ========

@@ -341,15 +341,13 @@ and the four samples.
 7. Planted fault
 ================
 
-tests/faults/string_unit_length.patch draws string unit R31, between taps 31
-and 32, at 11.4 um instead of 5.7 um. The [[fault]] entry of
-signoff/slice.toml expects it to fail the row inl, which the model bench
-moves through the taps that it extracts. Applied to a copy of commit
-55fbac5 and run with ``signoff sim`` at one corner, it gave inl_lsb =
-1.666 LSB at ss_3v0_m40c (0.197 LSB without it), while agreement_mv and
-trim_agreement_mv stayed at 0.089 and 0.074 mV, so the model follows the
-circuit that it is given. An earlier run of the same patch at tt_3v3_27c
-gave 1.666 LSB. ``signoff run`` was not run with the fault.
+tests/faults/string_unit_length.patch makes layout/rdac.tcl draw string
+unit R31, between taps 31 and 32, at 11.4 um instead of 5.7 um. The
+extracted DAC then holds that unit at twice the resistance of the others,
+and the [[fault]] entry of signoff/slice.toml (build ``make layout``)
+expects it to fail the row inl, which the model bench reads through the
+taps of the extracted DAC. signoff's LVS compares the resistor's length, so
+signoff/rdac.toml also expects the patch to fail lvs.
 
 8. Limits of the model
 ======================
