@@ -267,6 +267,27 @@ proc sd_pin {name net} {
     return [list $y $x1 $x2]
 }
 
+# Source and drain pins at one fraction of the column's height, inside a
+# margin at each end: every column of the net gets a via1 pad there, joined
+# on metal2.
+proc column_pin {name net fraction {margin 0.3}} {
+    global pad
+    lassign [column_nets $name] columns column_nets
+    set xs {}
+    foreach column $columns column_net $column_nets {
+        if {$column_net ne $net} { continue }
+        lassign $column x1 y1 x2 y2
+        set y [expr {$y1 + $margin + $fraction * ($y2 - $y1 - 2 * $margin)}]
+        set x [expr {($x1 + $x2) / 2.0}]
+        via1_at $net $x $y
+        lappend xs $x
+    }
+    set x1 [tcl::mathfunc::min {*}$xs]
+    set x2 [tcl::mathfunc::max {*}$xs]
+    hwire metal2 $net $y $x1 $x2 $pad
+    return [list $y $x1 $x2]
+}
+
 # Gate contacts of one net are joined on metal1 and brought out at y_out,
 # above or below the device, at the first contact.
 proc gate_pin {name net y_out} {

@@ -248,7 +248,7 @@ proc check_risers {} {
 }
 
 # ================================================================ pins
-# Columns of one net take via1 pads at one height, joined on metal2.
+# Columns of a device and their nets, and the x of one column
 proc columns {name} {
     lassign [column_nets $name] columns nets
     return [list $columns $nets]
@@ -256,23 +256,6 @@ proc columns {name} {
 proc column_x {name index} {
     lassign [columns $name] columns
     return [lindex [middle [lindex $columns $index]] 0]
-}
-proc column_pin {name net fraction} {
-    global pad
-    lassign [columns $name] columns nets
-    set xs {}
-    foreach column $columns column_net $nets {
-        if {$column_net ne $net} { continue }
-        lassign $column x1 y1 x2 y2
-        set y [expr {$y1 + 0.2 + $fraction * ($y2 - $y1 - 0.4)}]
-        set x [expr {($x1 + $x2) / 2.0}]
-        via1_at $net $x $y
-        lappend xs $x
-    }
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    hspan metal2 $net $y $x1 $x2 $pad
-    return [list $y $x1 $x2]
 }
 
 # Gate contacts of one net drop on metal1 to y and join on metal2 there.
@@ -339,7 +322,7 @@ proc single {name {side left}} {
     lassign $nets drain gate source bulk
     lassign [columns $name] columns column_nets
     foreach net [lsort -unique $column_nets] {
-        set pin [column_pin $name $net 0.5]
+        set pin [column_pin $name $net 0.5 0.2]
         set index [lsearch $column_nets $net]
         land $net $pin [column_x $name $index]
     }
@@ -430,9 +413,9 @@ foreach {name tail a b gate_a gate_b} {
     MP_pre1 tail  pa pb inp bus
     MP_pre2 tail2 ra rb pb  pa
 } {
-    set tail_pin [column_pin $name $tail 1.0]
-    set a_pin [column_pin $name $a 0.0]
-    set b_pin [column_pin $name $b 0.5]
+    set tail_pin [column_pin $name $tail 1.0 0.2]
+    set a_pin [column_pin $name $a 0.0 0.2]
+    set b_pin [column_pin $name $b 0.5 0.2]
     set x_tail [column_x $name 0]
     land $tail $tail_pin $x_tail
     land $a $a_pin [column_x $name 8]

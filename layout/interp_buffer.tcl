@@ -195,26 +195,6 @@ refresh
 
 # ================================================================ wiring
 # ---------------------------------------------------------------- pins
-# Source and drain pins: every column of the net gets a via1 pad at one
-# fraction of the column's height, joined on metal2.
-proc column_pin {name net fraction} {
-    global pad
-    lassign [column_nets $name] columns column_nets
-    set xs {}
-    foreach column $columns column_net $column_nets {
-        if {$column_net ne $net} { continue }
-        lassign $column x1 y1 x2 y2
-        set y [expr {$y1 + 0.3 + $fraction * ($y2 - $y1 - 0.6)}]
-        set x [expr {($x1 + $x2) / 2.0}]
-        via1_at $net $x $y
-        lappend xs $x
-    }
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    hwire metal2 $net $y $x1 $x2 $pad
-    return [list $y $x1 $x2]
-}
-
 proc pin_top {name} { return [expr {[lindex [extent $name] 3] + 0.4}] }
 proc pin_bottom {name} { return [expr {[lindex [extent $name] 1] - 0.4}] }
 
