@@ -139,7 +139,7 @@ $(FLOW_GDS):
 # lists what stands in signoff/pending.
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py
+SWEEP_TESTS     := tests/sweeps/test_sweep.py tests/sweeps/test_drift.py tests/sweeps/test_model_split.py
 SCRIPT_TESTS    := $(SWEEP_TESTS) tests/model/test_model_measure.py tests/model/test_model_params.py \
                    tests/datasheet/test_datasheet.py tests/layout/test_sort_netlist.py
 FLOW_TESTS      := tests/flow/test_reports.py
@@ -239,14 +239,16 @@ model: build
 	@grep -E '^(inl_lsb|dnl_lsb|agreement_mv|trim_agreement_mv) = ' $(MODEL_RUN)/command.log
 	cp $(MODEL_RUN)/model_params.txt model/params/tt_3v3_27c.txt
 
-# make model-mc SEED=7 N=4 runs the model bench on N mismatch samples of
+# make model-mc SEED=7 N=8 runs the model bench on N mismatch samples of
 # SEED at tt_3v3_27c, one sample at a time, since each runs two ngspice
-# processes. It stays outside CI, and its result is recorded in
+# processes, and then the model's INL of each sample with one block's
+# mismatch at a time. It stays outside CI, and its result is recorded in
 # doc/model.rst.
 model-mc: build
 	@echo "$(SEED)" | grep -qx '[1-9][0-9]*' || { echo "make model-mc: SEED must be a whole number from 1, not '$(SEED)'"; exit 1; }
 	@echo "$(N)" | grep -qx '[1-9][0-9]*' || { echo "make model-mc: N must be a whole number from 1, not '$(N)'"; exit 1; }
 	signoff sim sweeps/model_mc.toml model --corner tt_3v3_27c --samples $(N) --seed $(SEED) -j 1 --out build/model_mc
+	python3 sweeps/model_split.py build/model_mc/spec/model
 
 # ---------------------------------------------------------------- datasheet
 # make datasheet writes doc/datasheet.md and its plots from the last signoff

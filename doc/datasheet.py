@@ -255,7 +255,7 @@ def plots(run, out, commit, mc_samples, mc_runs, plt):
     axis.set_ylim(0, 1.6)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
-    axis.set_title(f"Extracted channel, rdac and buffer schematics, signoff run at {commit}", fontsize=9)
+    axis.set_title(f"Extracted rdac, buffer and channel, signoff run at {commit}", fontsize=9)
     fig.tight_layout()
     fig.savefig(os.path.join(out, "sampling_error.png"), dpi=100)
     plt.close(fig)
@@ -337,10 +337,11 @@ fixed mismatch seeds where a row has samples.
 
 The table is signoff's own table of the run (spec/table.md), whose verdict
 was {verdict}. It comes from `signoff run signoff/slice.toml` at commit
-{commit}. In every slice bench the channel (sampler, 2:1 mux and output
-amplifier) is the extracted layout, capacitance only, and every other
-analog block is its schematic with estimated wire loads; signoff's Status
-column calls all of these "on the schematic". The INL and model agreement
+{commit}. In every slice bench the blocks of the signal path (rdac,
+interp_buffer, the channel and the comparator) are extracted layouts,
+capacitance only, and the level shifters, the bias block and clock_delay
+are schematics with estimated wire loads; signoff's Status column calls all
+of these "on the schematic". The INL and model agreement
 rows come from the real-number model, and the logic and flow rows from the
 RTL and its routed netlist.
 
@@ -371,9 +372,9 @@ same run). The dashed line is the 1.5 mV band.
 ## 6. Sampling error
 
 Figure 3 shows the magnitude of the sampling error at codes 0, 64, 128,
-192 and 255 at the three corners (sampling bench of the same run: rdac and
-interpolating buffer schematics, extracted channel, previous line at the far
-end of the range). The dashed line is the 1.5 mV limit.
+192 and 255 at the three corners (sampling bench of the same run: extracted
+rdac, interpolating buffer and channel, previous line at the far end of the
+range). The dashed line is the 1.5 mV limit.
 
 ![Sampling error against code](sampling_error.png)
 
@@ -381,19 +382,35 @@ end of the range). The dashed line is the 1.5 mV limit.
 
 Figure 4 shows each channel's offset before trim and the channel-to-channel
 deviation after trim for the mismatch samples of `make mc SEED=7 N=8`
-({mc_runs}), on the whole slice with the extracted channel. It is drawn
-from the committed table doc/mc_table.rst, not from the signoff run. The
-dashed line is the 5 mV deviation limit.
+({mc_runs}), on the whole slice with the extracted channel and the other
+blocks as schematics. It is drawn from the committed table
+doc/mc_table.rst, not from the signoff run, and those samples were run
+before the extraction gave merged devices their mult, so the channel's
+mismatch in them is overstated (design note 6.9). The dashed line is the
+5 mV deviation limit.
 
 ![Offsets before and deviation after trim](offsets.png)
 
 ## 8. Layout
 
-Figure 5 is the drawn channel (make layout-png): the two hold capacitors in
-common centroid with their dummy units, and the amplifier's input pair as
-ABBA islands.
+Figures 5 to 8 are the four drawn blocks of the signal path (make
+layout-png). The channel holds its two hold capacitors in common centroid
+with their dummy units, and the amplifier's input pair as ABBA islands
+(60 um by 332.9 um). The DAC's string is a serpentine of 64 units with
+dummies at both ends of every row, each row above the stage-1 gates that its
+taps feed (130.8 um by 153.2 um). The buffer's four input pairs are one
+common-centroid row of islands (274.6 um by 77.6 um), and the comparator's
+preamp and latch input pairs are in common centroid, with its 4:1 mux on
+equal paths (381.7 um by 80.6 um). Each block has a LEF abstract that
+`make layout` writes beside its GDS.
 
 ![Channel layout](channel_layout.png)
+
+![DAC layout](rdac_layout.png)
+
+![Interpolating buffer layout](interp_buffer_layout.png)
+
+![Comparator layout](comparator_layout.png)
 
 ## 9. Open items
 

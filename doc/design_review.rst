@@ -167,12 +167,12 @@ test or run that will cover it and its state.
      - The clean-clone CI run took 165.6 CPU minutes, about 136 of them in the seven slice runs. Slice runs grown to 25 minutes give 7 x 25 + 30 = 205 minutes, and a standby bench that calibrates the slice at three corners adds about 24, against 180. Seven slice runs and three standby runs on 8 cores need two waves, 35 to 40 minutes of wall time.
      - high
      - One slice run at ss_3v0_m40c stays within 20 CPU minutes with the new extractions and is timed once before they are listed. Every new bench stays within 4 CPU minutes a corner, and the standby bench starts from trim_load instead of a calibration.
-     - A timed slice run at ss_3v0_m40c, and the clean-clone CI run's wall and CPU time in the README, after each step. With the class-AB amplifier and the channel drawn at a 60 um pitch (commit 82d5e25, extracted channel, no mismatch), one slice run at ss_3v0_m40c took 14.7 CPU minutes (signoff sim, other runs sharing the machine), within 20. The slice bench drives the level shifters through the logic buffer's output resistance instead of 60 kit buffers (design note 4.6). The clean-clone CI run of the same design is recorded in the README.
+     - A timed slice run at ss_3v0_m40c, and the clean-clone CI run's wall and CPU time in the README, after each step. With the class-AB amplifier and the channel drawn at a 60 um pitch (commit 82d5e25, extracted channel, no mismatch), one slice run at ss_3v0_m40c took 14.7 CPU minutes (signoff sim, other runs sharing the machine), within 20. The slice bench drives the level shifters through the logic buffer's output resistance instead of 60 kit buffers (design note 4.6). With the DAC, the buffer, the channel and the comparator all extracted, one slice run at ss_3v0_m40c without mismatch took 19.3 CPU minutes (user 1151 s, system 5 s, /usr/bin/time of signoff sim at commit 9157df2, before it went into CI), against 19.1 to 19.3 minutes for the same run with only the channel extracted on the same day, so the machine had slowed and the three extractions added about 3 %. The clean-clone CI run of each step is recorded in the README.
    * - E2
      - Once rdac and interp_buffer are simulated from their extractions, the planted faults buffer_sense_point (xschem/interp_buffer.sch) and string_unit_length (xschem/rstring.sch) reach no bench. The phase margin stays at 61.8 degrees and the INL at 0.273 LSB, and the faults check fails. LVS does not compare resistor bodies, so it cannot catch the string fault either.
      - high
      - The string fault moves into the rdac layout script (a unit drawn at twice its length, read by the model's INL through the extracted taps). The buffer fault moves into a block that stays a schematic, or into both the buffer's schematic and its layout script.
-     - The faults check of each configuration that lists a drawn block, in the same landing as that block. This belongs to the step that draws the DAC, the buffer and the comparator, which has not started. Both faults still patch simulated schematics and were caught in the clean-clone run at commit a437f47.
+     - The faults check of each configuration that lists a drawn block, in the same landing as that block. tests/faults/string_unit_length.patch now draws unit R31 of layout/rdac.tcl at 11.4 um (build ``make layout``) and is expected to fail inl in signoff/slice.toml, which reads the taps of the extracted DAC, and lvs in signoff/rdac.toml, since signoff's LVS compares the resistor's length after all. tests/faults/buffer_sense_point.patch makes the same slip in xschem/interp_buffer.sch and layout/interp_buffer.tcl (build ``make netlists layout``), so LVS still matches, and is expected to fail buffer_phase_margin in signoff/slice.toml and buffer_margin_drawn in signoff/interp_buffer.toml (41.6, 50.0 and 32.0 degrees on the extracted buffer at the three corners, design note 12).
    * - E3
      - recal seen at the stb of blanking line B1 runs from clock 0 to clock 88 (clock 13 of B4). The first active line A1 is driven from codes converted in B4's slots, which belong to the search, and A1's bytes, written in B3, are dropped, so every column shows code 128 in A1 of every frame that recalibrates.
      - high

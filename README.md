@@ -173,11 +173,11 @@ results in doc/, failures included.
 make corners                # every bench at the locked and crossed corners (outside CI)
 make mc SEED=7 N=8          # mismatch samples of the slice and sampling benches (outside CI)
 make drift SEED=7           # trims found at -40 C, deviation read at 105 C (outside CI)
-make layout                 # draw and extract the channel and the abutted pair with Magic
-make drc lvs pex            # those checks of signoff/channel.toml and channel_pair.toml alone
-make layout-png             # redraw doc/channel_layout.png
+make layout                 # draw, extract and abstract the four drawn blocks and the channel pair with Magic
+make drc lvs pex            # those checks of each drawn block's own configuration alone
+make layout-png             # redraw the layout pictures doc/*_layout.png
 make model                  # the model bench at tt_3v3_27c, against the transistors
-make model-mc SEED=7 N=4    # the model's INL with mismatch (outside CI)
+make model-mc SEED=7 N=8    # the model bench on mismatch samples (outside CI)
 make logic                  # the logic bench and the reset test
 make flow                   # slice_ctrl through the OpenROAD flow
 make flow-png               # redraw doc/slice_ctrl_layout.png
@@ -222,12 +222,12 @@ needs Python's venv and matplotlib from PyPI.
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each |
 | spice/ | rdac, channel, channel pair and slice subcircuits above the leaves, and the column ladder |
-| layout/ | the Magic script that draws the channel and the abutted pair, their extraction script, the script that puts each extracted netlist in a fixed order, and the KLayout script that draws doc/channel_layout.png |
+| layout/ | one Magic script a drawn block (channel and abutted pair, rdac, interp_buffer, comparator) and the procedures they share, the extraction and LEF scripts, the script that puts each extracted netlist in a fixed order, and the KLayout script that draws the layout pictures |
 | rtl/ | slice_ctrl, the control and calibration logic |
 | model/ | the real-number SystemVerilog model, one module a block, and its parameters at tt_3v3_27c |
 | flow/ | the OpenROAD flow script for slice_ctrl, its settings, constraints and report readers |
 | benches/ | ngspice decks that signoff runs, the model bench and its decks, and the SystemVerilog logic benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the slice's sign-off configuration, one configuration for each drawn block and for the channel pair, the locked limits and the pending list |
 | sweeps/ | corner, crossed-corner, mismatch and cold-to-hot configurations that CI does not run, and the scripts that run and tabulate them |
 | tests/faults/ | planted faults, each a patch that signoff applies to a copy |
 | tests/flow/, tests/cases/flow/ | tests of the flow report readers and the reports they read |
