@@ -37,14 +37,15 @@ proc pad_at {layer net x y size} {
     shape $layer $net [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
+# A wire covers both of its end points, given in either order.
 proc hwire {layer net y x1 x2 width} {
     set half [expr {$width / 2.0}]
-    shape $layer $net [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+    shape $layer $net [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
 }
 
 proc vwire {layer net x y1 y2 width} {
     set half [expr {$width / 2.0}]
-    shape $layer $net [expr {$x - $half}] [expr {$y1 - $half}] [expr {$x + $half}] [expr {$y2 + $half}]
+    shape $layer $net [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
 }
 
 proc via1_at {net x y} {

@@ -18,14 +18,6 @@ snap internal
 set riser_w 0.44
 set via_pad 0.44
 
-# Wires given from either end
-proc hspan {layer net y x1 x2 width} {
-    hwire $layer $net $y [expr {min($x1, $x2)}] [expr {max($x1, $x2)}] $width
-}
-proc vspan {layer net x y1 y2 width} {
-    vwire $layer $net $x [expr {min($y1, $y2)}] [expr {max($y1, $y2)}] $width
-}
-
 # ================================================================ row
 # Devices are placed left to right, each one gap after the previous one.
 # Wells need 2.1 um beside a PMOS. Nets are given as drain, gate, source
@@ -228,7 +220,7 @@ proc drop {net x y_pin} {
     set bottom [ty $net]
     if {[dict exists $pairs $net]} {
         set bottom [expr {min($bottom, [ty [dict get $pairs $net]])}]
-        vspan metal3 $net $x [ty $net] $bottom $riser_w
+        vwire metal3 $net $x [ty $net] $bottom $riser_w
     }
     lappend risers [list $net $x $bottom $y_pin]
 }
@@ -276,11 +268,11 @@ proc gate_line {name net y} {
         lassign $contact gx1 gy1 gx2 gy2
         set gx [expr {($gx1 + $gx2) / 2.0}]
         shape metal1 $net [expr {$gx1 - 0.06}] [expr {$gy1 - 0.03}] [expr {$gx2 + 0.06}] [expr {$gy2 + 0.03}]
-        vspan metal1 $net $gx $gy1 $y 0.23
+        vwire metal1 $net $gx $gy1 $y 0.23
         via1_at $net $gx $y
         lappend xs $gx
     }
-    hspan metal2 $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $pad
+    hwire metal2 $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $pad
     return [list $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
 }
 
@@ -289,7 +281,7 @@ proc land {net pin x} {
     global pad
     lassign $pin y x1 x2
     if {$x < $x1 || $x > $x2} {
-        hspan metal2 $net $y [expr {min($x, $x1)}] [expr {max($x, $x2)}] $pad
+        hwire metal2 $net $y [expr {min($x, $x1)}] [expr {max($x, $x2)}] $pad
     }
     drop $net $x $y
 }
@@ -301,7 +293,7 @@ proc to_rail {name net} {
     set y [dict get $rail_y $net]
     lassign [tap_pin $name $net rail] tap_y x
     lassign [extent $name] x1 y1 x2 y2
-    vspan metal1 $net $x [expr {$y2 - 0.6}] $y 0.3
+    vwire metal1 $net $x [expr {$y2 - 0.6}] $y 0.3
     via1_at $net $x $y
     return $x
 }
@@ -354,20 +346,20 @@ foreach entry $gates {
     set xp0 [column_x $mp 0]
     set xp1 [column_x $mp 1]
     foreach x [list $xn1 $xp0] { via1_at inp $x $y_inner }
-    hspan metal2 inp $y_inner $xn1 $xp0 $pad
+    hwire metal2 inp $y_inner $xn1 $xp0 $pad
     foreach x [list $xn0 $xp1] { via1_at $outer $x $y_outer }
-    hspan metal2 $outer $y_outer $xn0 $xp1 $pad
+    hwire metal2 $outer $y_outer $xn0 $xp1 $pad
     set x_inner [expr {($xn1 + $xp0) / 2.0}]
     if {$outer eq "bus"} {
         drop inp $x_inner $y_inner
         drop bus $xn0 $y_outer
     } else {
         via2_at $outer $xn0 $y_outer
-        vspan metal3 $outer $xn0 $y_outer $top_edge $riser_w
+        vwire metal3 $outer $xn0 $y_outer $top_edge $riser_w
         lappend in_pins $outer $xn0
         lappend tree_x $x_inner
         via2_at inp $x_inner $y_inner
-        vspan metal3 inp $x_inner $y_inner [ty tree1] $riser_w
+        vwire metal3 inp $x_inner $y_inner [ty tree1] $riser_w
         via3_at inp $x_inner [ty tree1]
         lappend risers [list inp $x_inner [ty tree1] $y_inner]
     }
@@ -385,17 +377,17 @@ lassign $tree_x x0 x1 x2 x3
 set m01 [expr {($x0 + $x1) / 2.0}]
 set m23 [expr {($x2 + $x3) / 2.0}]
 set root [expr {($m01 + $m23) / 2.0}]
-hspan metal4 inp [ty tree1] $x0 $x1 $track_w
-hspan metal4 inp [ty tree1] $x2 $x3 $track_w
+hwire metal4 inp [ty tree1] $x0 $x1 $track_w
+hwire metal4 inp [ty tree1] $x2 $x3 $track_w
 foreach x [list $m01 $m23] {
     via3_at inp $x [ty tree1]
-    vspan metal3 inp $x [ty tree1] [ty tree2] $riser_w
+    vwire metal3 inp $x [ty tree1] [ty tree2] $riser_w
     via3_at inp $x [ty tree2]
     lappend risers [list inp $x [ty tree2] [ty tree1]]
 }
-hspan metal4 inp [ty tree2] $m01 $m23 $track_w
+hwire metal4 inp [ty tree2] $m01 $m23 $track_w
 via3_at inp $root [ty tree2]
-vspan metal3 inp $root [ty tree2] [ty inp] $riser_w
+vwire metal3 inp $root [ty tree2] [ty inp] $riser_w
 via3_at inp $root [ty inp]
 reach inp [ty inp] $root
 lappend risers [list inp $root [ty inp] [ty tree2]]
@@ -426,13 +418,13 @@ foreach {name tail a b gate_a gate_b} {
     set pin [gate_line $name $gate_b [expr {$bottom - 1.0}]]
     land $gate_b $pin [contact_x $name $gate_b 0]
     lassign [gate_line $name $tail [expr {$bottom - 1.6}]] y gx1 gx2
-    hspan metal2 $tail $y $x_tail $gx1 $pad
+    hwire metal2 $tail $y $x_tail $gx1 $pad
     via2_at $tail $x_tail $y
 
     # Well tie: the ring's metal1 side meets the source line
     lassign [tap_pin $name $tail rail] tap_y x_tap
     via1_at $tail $x_tap [lindex $tail_pin 0]
-    hspan metal2 $tail [lindex $tail_pin 0] $x_tap $x_tail $pad
+    hwire metal2 $tail [lindex $tail_pin 0] $x_tap $x_tail $pad
 }
 
 # ---------------------------------------------------------------- resistor wiring
@@ -471,7 +463,7 @@ foreach name {C_a C_b} {
     set x_top [expr {$x1 + 6.2}]
     set y_via -1.0
     foreach net [list $top $bottom] x [list $x_top $x_bottom] {
-        vspan metal4 $net $x $y_via [expr {$y1 + 2.0}] 0.44
+        vwire metal4 $net $x $y_via [expr {$y1 + 2.0}] 0.44
         via3_at $net $x $y_via
         drop $net $x $y_via
     }
@@ -500,16 +492,16 @@ check_risers
 # track in the band.
 foreach {net offset} $rails {
     set y [dict get $rail_y $net]
-    hspan metal2 $net $y 0.0 $width 0.5
+    hwire metal2 $net $y 0.0 $width 0.5
 }
 set lane_x {vdda 0.3 vss 1.2 vddl 2.1}
 foreach {net x} $lane_x {
     foreach side {left right} {
         set lx [expr {$side eq "left" ? -$x : $width + $x}]
         set y [dict get $rail_y $net]
-        hspan metal2 $net $y $lx [expr {$side eq "left" ? 0.0 : $width}] 0.5
+        hwire metal2 $net $y $lx [expr {$side eq "left" ? 0.0 : $width}] 0.5
         via2_at $net $lx $y
-        vspan metal3 $net $lx $y [ty $net] $riser_w
+        vwire metal3 $net $lx $y [ty $net] $riser_w
         via3_at $net $lx [ty $net]
         reach $net [ty $net] $lx
     }
@@ -522,10 +514,10 @@ set right_edge [expr {$width + 3.0}]
 set lx [expr {$width + [dict get $lane_x vss]}]
 set shield_left [expr {[lindex [extent MP_pre1] 0] - 1.0}]
 foreach name $shields {
-    hspan metal4 vss [ty $name] $shield_left $lx $track_w
+    hwire metal4 vss [ty $name] $shield_left $lx $track_w
     via3_at vss $lx [ty $name]
 }
-vspan metal3 vss $lx [ty vss] [ty [lindex $shields end]] $riser_w
+vwire metal3 vss $lx [ty vss] [ty [lindex $shields end]] $riser_w
 
 # ================================================================ tracks
 # Port tracks reach the left edge, cmp the right one.
@@ -551,7 +543,7 @@ foreach {a b} {pa pb ra rb la lb da db} {
 dict for {key span} $tracks {
     lassign $key net y
     lassign $span x1 x2
-    hspan metal4 $net $y $x1 $x2 $track_w
+    hwire metal4 $net $y $x1 $x2 $track_w
 }
 
 # ---------------------------------------------------------------- paint
