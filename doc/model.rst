@@ -294,18 +294,21 @@ that the transistor slice bench gives without mismatch (doc/mc.rst).
 6. Mismatch record
 ==================
 
-``make model-mc SEED=7 N=4`` runs the model bench on four mismatch samples
-at tt_3v3_27c (sweeps/model_mc.toml). In each sample the string, the
-buffer's pairs and the channel take the sample's mismatch in the static run,
-so the model's taps, weights and offsets carry it. Each ngspice process draws
-its own devices, so the comparison run of a sample does not meet the same
-mismatch as its static run, and the agreement figures of a mismatch sample
-compare two different draws. Only the INL of these runs is recorded.
+``make model-mc SEED=7 N=8`` runs the model bench on eight mismatch samples
+at tt_3v3_27c (sweeps/model_mc.toml). In each sample the static, dynamic
+and comparison phases run in one ngspice process on one circuit, so the
+model's taps, weights, offsets and pedestals come from the same draw of the
+DAC, the buffer and the channel that the comparison then meets. The
+comparator's run is a process of its own, and its offset enters only the
+model's calibration. The row agreement_mismatch of sweeps/model_mc.toml
+holds the agreement of every sample to the 2 mV of the locked row.
 
-The table gives the INL of each sample from ``make model-mc SEED=7 N=4`` at
-commit 55fbac5 (model with the parameters of each sample's block runs,
-extracted channel). All four samples meet 1 LSB, and the trim codes show
-how far each sample's channel offset moved.
+The table gives the figures of each sample from ``make model-mc SEED=7
+N=8`` at commit 54bc49f (extracted rdac, interp_buffer, channel and
+comparator, merged devices with their mult, design note 6.9). The model
+gives all four channels the parameters of the one simulated channel, so
+the four trims after calibration are equal. Every sample meets 1 LSB of
+INL and 2 mV of agreement.
 
 .. list-table::
    :header-rows: 1
@@ -313,30 +316,148 @@ how far each sample's channel offset moved.
    * - Sample
      - inl_lsb
      - dnl_lsb
-     - Trim code after calibration
+     - agreement_mv
+     - trim_agreement_mv
+     - Trim after calibration
    * - none (tt_3v3_27c)
-     - 0.234
-     - 0.234
-     - 31
+     - 0.118
+     - 0.111
+     - 0.028
+     - 0.027
+     - 29
    * - 70001
-     - 0.279
-     - 0.258
-     - 15
+     - 0.247
+     - 0.108
+     - 0.037
+     - 0.531
+     - 40
    * - 70002
-     - 0.261
-     - 0.248
-     - 23
+     - 0.169
+     - 0.108
+     - 0.034
+     - 0.885
+     - 37
    * - 70003
-     - 0.229
-     - 0.229
-     - 28
+     - 0.163
+     - 0.106
+     - 0.031
+     - 0.299
+     - 32
    * - 70004
-     - 0.259
-     - 0.234
+     - 0.241
+     - 0.094
+     - 0.025
+     - 0.547
+     - 24
+   * - 70005
+     - 0.166
+     - 0.102
+     - 0.033
+     - 0.254
+     - 34
+   * - 70006
+     - 0.227
+     - 0.116
+     - 0.029
+     - 0.390
      - 31
+   * - 70007
+     - 0.154
+     - 0.106
+     - 0.037
+     - 0.719
+     - 33
+   * - 70008
+     - 0.184
+     - 0.103
+     - 0.042
+     - 0.505
+     - 28
 
-The run took 546 s of CPU time (540 s user, 6 s system) for the nominal run
-and the four samples.
+With one draw, the model meets the transistors within 42 uV at the eight
+codes of every sample. Before, the block runs and the comparison were
+separate ngspice processes, each with its own draw, so the agreement of a
+mismatch sample compared two different circuits and was not recorded. trim_agreement_mv rises to 0.885 mV
+under mismatch, against 0.027 mV without, because the model's trim is one
+step (trim_step_v, from trims 24 and 40) while the six trim bits of the
+transistors carry their own mismatch, so the ends of the trim range depart
+from the straight line. The row model_trim_agreement holds it to 1 mV
+without mismatch only.
+
+The last step of ``make model-mc`` (sweeps/model_split.py) runs the model's
+line bench of each sample again with the nominal parameters and one block's
+parameters taken from the sample. The table gives the INL of each such run
+(worst channel, LSB), from the folders of the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - string
+     - buffer
+     - channel
+     - comparator
+     - all blocks
+   * - 70001
+     - 0.243
+     - 0.117
+     - 0.119
+     - 0.118
+     - 0.247
+   * - 70002
+     - 0.168
+     - 0.117
+     - 0.119
+     - 0.118
+     - 0.169
+   * - 70003
+     - 0.170
+     - 0.117
+     - 0.119
+     - 0.118
+     - 0.163
+   * - 70004
+     - 0.240
+     - 0.116
+     - 0.118
+     - 0.118
+     - 0.241
+   * - 70005
+     - 0.163
+     - 0.117
+     - 0.119
+     - 0.118
+     - 0.166
+   * - 70006
+     - 0.221
+     - 0.116
+     - 0.119
+     - 0.118
+     - 0.227
+   * - 70007
+     - 0.152
+     - 0.121
+     - 0.118
+     - 0.118
+     - 0.154
+   * - 70008
+     - 0.173
+     - 0.117
+     - 0.119
+     - 0.118
+     - 0.184
+
+The string's mismatch bends the transfer. With the string of the sample
+alone the INL is within 0.011 LSB of the sample's, while the buffer, the
+channel and the comparator of the sample each leave it within 0.004 LSB of
+the nominal 0.118 LSB. The 64 res_high_po_2p85 units of 5.7 um each carry
+their own draw, and their sum walks along the string. A longer or wider
+unit would narrow that walk, at the cost of the string's area or its
+current.
+
+The run took about 25 CPU minutes for the nominal run and the eight
+samples, with the corner sweep of doc/corners.rst sharing the machine, and
+the split about 6 CPU minutes.
 
 7. Planted fault
 ================
@@ -366,6 +487,9 @@ serves or outside them.
   differs by Cp/Cs, about 6e-4 of the pedestal.
 - The comparator's timing, hysteresis and offset before auto-zero.
 - Noise, and the droop's level dependence.
+- The mismatch of the six trim bits: the trim is one step, trim_step_v, so
+  under mismatch the ends of the trim range depart from the transistors'
+  by up to 0.9 mV (section 6).
 - Mismatch between the four channels, which take the parameters of the one
   drawn channel. A testbench seeds channel offsets through
   channel_offset_v.
