@@ -171,18 +171,17 @@ of signoff/slice.toml judge them. The bench integrates with the Gear method
 4.1 Summary
 -----------
 
-The sweep was run at commits 8537ef4 (the sampling bench and the slice)
-and 6e10a18 (every other bench), which differ only in the README and the
-datasheet, so every run has the circuit of the clean-clone CI run at
-8537ef4 (class-AB output amplifier, channel drawn at a 60 um pitch). Every bench simulates the extracted channel (capacitance
-only) and the schematic of every other block, without mismatch. The
-sampling bench and the slice at ss_3v6_m40c ran first, from ``make
-corners JOBS=2``. The other benches then ran from ``python3
-sweeps/sweep.py corners sweeps/corners.toml --jobs 3`` with BENCHES set to
-amp_current, output_amp_loop, settling, trim_sweep, droop, buffer_loop,
-level_shifter and model, because the logic and flow benches have no
-corners and run once in CI. The mismatch runs of doc/mc.rst shared the
-eight cores throughout.
+The sweep was run at commit 54bc49f, on which every bench of the signal
+path simulates the extracted rdac, interp_buffer, channel and comparator
+(capacitance only, merged devices with their mult) and the schematics of the
+level shifters, the bias block and clock_delay, without mismatch. It ran
+from ``make corners JOBS=3`` with BENCHES set to sampling, droop, settling,
+buffer_loop, output_amp_loop, level_shifter, trim_sweep, amp_current, model
+and slice, because the logic and flow benches have no corners and run once
+in CI. The model bench's mismatch runs of doc/model.rst shared the eight
+cores. The drawn blocks' own rows (rdac_settling, buffer_margin_drawn and
+comparator_residual) are judged at the three locked corners by their
+configurations and were not run at the crossings.
 
 One row was missed: amp_slew at the crossing ss_3v0_m40c_rclow, where the
 rising slew of the output amplifier is 2.72 V/us against at least 3 V/us
@@ -197,7 +196,7 @@ The slice at ss_3v6_m40c gave the figures of Table 4. Only function_typ is
 judged in a run without mismatch, and the other figures are printed for
 comparison. Every trim code came out at 29.
 
-.. list-table:: Table 4. Slice at ss_3v6_m40c, extracted channel, commit 8537ef4
+.. list-table:: Table 4. Slice at ss_3v6_m40c, drawn blocks extracted, commit 54bc49f
    :header-rows: 1
    :widths: 30 20 20 30
 
@@ -206,7 +205,7 @@ comparison. Every trim code came out at 29.
      - Limit
      - Row
    * - Worst far-end output error
-     - 1.53 mV
+     - 1.24 mV
      - at most 3.125 mV
      - function_typ, met
    * - Calibration time
@@ -218,11 +217,11 @@ comparison. Every trim code came out at 29.
      - at most 5 mV
      - deviation, not judged
    * - Largest offset before trim
-     - 2.16 mV
+     - 2.17 mV
      - none
      - offset_before_trim, not judged
    * - Supply current
-     - 0.273 mA
+     - 0.275 mA
      - at most 0.35 mA at every locked corner
      - supply_current_low, not judged at a crossing
 
@@ -231,9 +230,11 @@ comparison. Every trim code came out at 29.
 
 Table 5 gives the figures of the output amplifier over the seven corners.
 The phase margin is the worst of the column ladder, its near end alone and
-no ladder, at 0.5 V and 1.3 V.
+no ladder, at 0.5 V and 1.3 V. The amplifier, its bias and the drawn channel
+did not change since the sweep at commit 6e10a18, and every figure of the
+table came out the same.
 
-.. list-table:: Table 5. Output amplifier and trim over the corners, extracted channel, commit 6e10a18
+.. list-table:: Table 5. Output amplifier and trim over the corners, extracted channel, commit 54bc49f
    :header-rows: 1
    :widths: 22 13 13 13 13 13 13
 
@@ -304,7 +305,7 @@ at tt_3v3_27c only, and stays under 27 uA at all seven corners.
 
 The crossings move some figures toward their limits, as Table 6 shows.
 
-.. list-table:: Table 6. Figures that the crossings moved most, commit 6e10a18
+.. list-table:: Table 6. Figures that the crossings moved most, commit 54bc49f
    :header-rows: 1
    :widths: 25 20 20 35
 
@@ -317,21 +318,21 @@ The crossings move some figures toward their limits, as Table 6 shows.
      - 2.72 V/us at ss_3v0_m40c_rclow
      - Project row amp_slew, at least 3 V/us, judged at the locked corners. Missed at the crossing (section 4.1).
    * - sampling error
-     - 0.586 mV at ff_3v6_105c
-     - 0.513 mV at ff_3v6_105c_rchigh
+     - 0.585 mV at ff_3v6_105c
+     - 0.521 mV at ss_3v6_m40c and ff_3v6_105c_rchigh
      - Limit 1.5 mV.
    * - bus as the sample switch opens
-     - 0.037 mV at ss_3v0_m40c
-     - 0.057 mV at ff_3v6_105c_rchigh
+     - 0.044 mV at ss_3v0_m40c
+     - 0.068 mV at ff_3v6_105c_rchigh
      - Project row bus_settling, at most 0.2 mV.
    * - INL, model
-     - 0.130 LSB at ff_3v6_105c
-     - 0.172 LSB at ss_3v6_m40c
+     - 0.131 LSB at ff_3v6_105c
+     - 0.144 LSB at ff_3v0_105c
      - Limit 1 LSB.
    * - model against transistors at eight codes
-     - 0.112 mV at ss_3v0_m40c
-     - 0.237 mV at ss_3v6_m40c
-     - Limit 2 mV. On the trim (model_trim_agreement) at most 0.101 mV at any corner.
+     - 0.053 mV at ss_3v0_m40c
+     - 0.086 mV at ff_3v6_105c_rchigh
+     - Limit 2 mV. On the trim (model_trim_agreement) at most 0.072 mV at any corner.
    * - level-shifter drive margin
      - 3.09 at ss_3v0_m40c
      - 2.20 at ss_3v6_m40c
@@ -345,8 +346,8 @@ The crossings move some figures toward their limits, as Table 6 shows.
      - 2.93 MHz at ff_3v6_105c_rchigh
      - No row. Under the 4.5 MHz of the first cut, while settling takes at most 0.78 us.
    * - buffer phase margin
-     - 61.8 deg at ff_3v6_105c
-     - 60.7 deg at ff_3v0_105c
+     - 59.6 deg at ff_3v6_105c
+     - 58.5 deg at ff_3v0_105c
      - Limit 45 deg.
 
 4.4 Every run
@@ -357,8 +358,9 @@ one, with the figures of Table 6. Its runs are command benches, whose
 folders the table script cannot read, so they are left out of the table
 below (their logs were kept apart in build/corners_model).
 
-The table below is generated. Figures come from the extracted channel and
-the schematic of every other block, although signoff's result lines say
+The table below is generated. Figures come from the extracted rdac,
+interp_buffer, channel and comparator and the schematics of the other
+blocks, although signoff's result lines say
 "on the schematic" for every row. A run that failed keeps its row with the
 error.
 
