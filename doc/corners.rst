@@ -122,8 +122,9 @@ that the configuration does not hold stops the target before anything runs.
 
 benches/level_shifter.sp drives two level shifters from vddl through a
 sky130_fd_sc_hd__buf_1 with 1 ns edges. One drives an msb select of the rdac,
-which closes one transmission gate in each of the nine stage-1 muxes (nine
-mux8 cells with their line loads and 50 fF of estimated wire on each output).
+which closes one transmission gate in each of the nine stage-1 muxes (the
+whole DAC, extracted with its select wiring, and 50 fF of estimated wire
+from the shifter to the DAC on each output).
 The other drives a sample control, which is the most unequal load: the 6 um
 sample switch on out and its 3.5 um dummy on outb (one sampler cell and 20 fF
 of wire on each output). The bench prints, for each copy, the figures of
