@@ -207,10 +207,6 @@ same offset at every corner, so the corners are not independent draws.
      - 0.94 mV, 0.29 mV, 30
      - 1.11 mV, 0.31 mV, 28
 
-tt_3v3_27c worst err (3.703, '70007') worst dev (1.9303, '70005') n 8
-ss_3v0_m40c worst err (4.069, '70005') worst dev (3.0416, '70005') n 8
-ff_3v6_105c worst err (3.896, '70007') worst dev (1.15, '70005') n 8
-
 One sample stands out. Sample 70005 at ss_3v0_m40c gives 3.04 mV of
 deviation, above the 3 mV stretch though within the 5 mV row, and the
 worst output error of the record (4.07 mV). Channel 1 of that sample sits
@@ -221,6 +217,13 @@ tt_3v3_27c and 1.15 mV at ff_3v6_105c. The record at da85963, with the
 class-A amplifier, stayed within 1.28 mV in all 24 samples, so the class-AB
 amplifier has made the search or the hand-over more sensitive to
 mismatch. The cause was not found in this record.
+
+Every sample of this record was run before the extraction gave its merged
+devices their mult (design note 6.9). The channel's merged devices then
+carried the mismatch of a single unit: sqrt(2) too much on the input pair
+and up to sqrt(32) too much on the trim bits, whose weights a 6-bit search
+relies on. The record was not run again after that change, so it is not
+known whether this explains sample 70005.
 
 4.3 Sampling error
 ------------------
