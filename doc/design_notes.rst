@@ -1413,6 +1413,7 @@ current, which the tail supplies, so less is left for CC and the wiring.
 The crossing stands in signoff/pending until the layout step above, or a
 unit current that leaves the slewing current alone, is made.
 
+
 11. String DAC layout
 =====================
 
@@ -1912,8 +1913,10 @@ common.tcl's hwire and vwire add half the width beyond each end on the
 assumption that the first end is the lower one. The gate stubs, drawn
 from the contact down to the gate line, stopped 0.085 um short of the
 contact's metal1 (639 met1.2 errors in Magic's rules), and the rail ends
-beyond the right of the row came out as slivers (met2.2). The script
-draws its own wires through hspan and vspan, which order the ends first.
+beyond the right of the row came out as slivers (met2.2). hwire and vwire
+now order the ends themselves, which left the extraction of every drawn
+block unchanged, since the channel's only reversed wires were risers
+already covered by their via pads.
 
 13.2 Resistor ends on li only
 -----------------------------
