@@ -1914,9 +1914,9 @@ assumption that the first end is the lower one. The gate stubs, drawn
 from the contact down to the gate line, stopped 0.085 um short of the
 contact's metal1 (639 met1.2 errors in Magic's rules), and the rail ends
 beyond the right of the row came out as slivers (met2.2). hwire and vwire
-now order the ends themselves, which left the extraction of every drawn
-block unchanged, since the channel's only reversed wires were risers
-already covered by their via pads.
+now order the ends themselves. ``make layout`` before and after that
+change gave byte-identical extractions of every drawn block, and the
+comparator's own wrappers were dropped.
 
 13.2 Resistor ends on li only
 -----------------------------
