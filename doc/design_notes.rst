@@ -1548,10 +1548,9 @@ in place of rstring and mux8, took 20.9 CPU minutes against 19.3 minutes
 for the unchanged configuration, both at commit 4dd1311 and run side by
 side on the shared machine (function_typ 0.945 mV against 0.943 mV).
 
-The planted string fault now patches the layout script, and draws R31
-(taps 31 to 32) 11.4 um long. make layout then extracts it with l = 11.4,
-and the LVS of signoff/rdac.toml reports the length against the
-schematic's 5.7 um, which the fault entry of that configuration requires.
+The planted string fault now draws R31 (taps 31 to 32) 11.4 um long in
+the layout script and in the schematic alike, and make layout extracts it
+with l = 11.4.
 
 11.1 Dummy heads left open by a via1
 ------------------------------------
@@ -1588,6 +1587,18 @@ The first configuration listed the interpolating buffer, its bias and the
 level shifters as cells, and sign-off refused the row because those cells
 have no layout. As in the channel's configuration, the bench now includes
 their schematics itself and only rdac is listed.
+
+11.5 String fault that reached no simulation
+--------------------------------------------
+
+The first move of the string fault patched only the layout script. LVS
+compares resistor lengths, so signoff refused to simulate an extraction
+that no longer matched its schematic, and the clean-clone CI run at commit
+aa4f4d5 ended with "no item of spec:inl went from pass to fail (3 of 3 runs
+gave no value)". The patch now changes xschem/rstring.sch too, as the
+buffer's fault does, so LVS matches and the model bench reads the long
+unit through the extracted taps.
+
 
 12. Drawn interpolating buffer
 ==============================

@@ -172,7 +172,7 @@ test or run that will cover it and its state.
      - Once rdac and interp_buffer are simulated from their extractions, the planted faults buffer_sense_point (xschem/interp_buffer.sch) and string_unit_length (xschem/rstring.sch) reach no bench. The phase margin stays at 61.8 degrees and the INL at 0.273 LSB, and the faults check fails. LVS does not compare resistor bodies, so it cannot catch the string fault either.
      - high
      - The string fault moves into the rdac layout script (a unit drawn at twice its length, read by the model's INL through the extracted taps). The buffer fault moves into a block that stays a schematic, or into both the buffer's schematic and its layout script.
-     - The faults check of each configuration that lists a drawn block, in the same landing as that block. tests/faults/string_unit_length.patch now draws unit R31 of layout/rdac.tcl at 11.4 um (build ``make layout``) and is expected to fail inl in signoff/slice.toml, which reads the taps of the extracted DAC, and lvs in signoff/rdac.toml, since signoff's LVS compares the resistor's length after all. tests/faults/buffer_sense_point.patch makes the same slip in xschem/interp_buffer.sch and layout/interp_buffer.tcl (build ``make netlists layout``), so LVS still matches, and is expected to fail buffer_phase_margin in signoff/slice.toml and buffer_margin_drawn in signoff/interp_buffer.toml (41.6, 50.0 and 32.0 degrees on the extracted buffer at the three corners, design note 12).
+     - The faults check of each configuration that lists a drawn block, in the same landing as that block. tests/faults/string_unit_length.patch now draws unit R31 at 11.4 um in layout/rdac.tcl and in xschem/rstring.sch alike (build ``make netlists layout``) and is expected to fail inl in signoff/slice.toml, which reads the taps of the extracted DAC. signoff's LVS compares resistor lengths after all, and refuses to simulate an extraction that does not match, so a patch of the layout alone reached no simulation (design note 11.5). tests/faults/buffer_sense_point.patch makes the same slip in xschem/interp_buffer.sch and layout/interp_buffer.tcl (build ``make netlists layout``), so LVS still matches, and is expected to fail buffer_phase_margin in signoff/slice.toml and buffer_margin_drawn in signoff/interp_buffer.toml (41.6, 50.0 and 32.0 degrees on the extracted buffer at the three corners, design note 12).
    * - E3
      - recal seen at the stb of blanking line B1 runs from clock 0 to clock 88 (clock 13 of B4). The first active line A1 is driven from codes converted in B4's slots, which belong to the search, and A1's bytes, written in B3, are dropped, so every column shows code 128 in A1 of every frame that recalibrates.
      - high

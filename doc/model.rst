@@ -462,13 +462,13 @@ the split about 6 CPU minutes.
 7. Planted fault
 ================
 
-tests/faults/string_unit_length.patch makes layout/rdac.tcl draw string
-unit R31, between taps 31 and 32, at 11.4 um instead of 5.7 um. The
-extracted DAC then holds that unit at twice the resistance of the others,
-and the [[fault]] entry of signoff/slice.toml (build ``make layout``)
-expects it to fail the row inl, which the model bench reads through the
-taps of the extracted DAC. signoff's LVS compares the resistor's length, so
-signoff/rdac.toml also expects the patch to fail lvs.
+tests/faults/string_unit_length.patch makes string unit R31, between taps
+31 and 32, 11.4 um long instead of 5.7 um, in layout/rdac.tcl and in
+xschem/rstring.sch alike, so that LVS still matches. The extracted DAC then
+holds that unit at twice the resistance of the others, and the [[fault]]
+entry of signoff/slice.toml (build ``make netlists layout``) expects it to
+fail the row inl, which the model bench reads through the taps of the
+extracted DAC.
 
 8. Limits of the model
 ======================
