@@ -18,8 +18,9 @@ all: netlists
 
 # ---------------------------------------------------------------- netlists
 # xschem comments out the top cell's .subckt and .ends, so they are restored
-# here and the result can be included by plain ngspice decks too.
-netlists: $(NETLISTS)
+# here and the result can be included by plain ngspice decks too. The
+# netlists of the drawn levels above the leaves are built with them.
+netlists: $(NETLISTS) build/netlist/channel.spice build/netlist/channel_pair.spice build/netlist/rdac.spice
 
 # The drawn channel is compared with its two leaves and the level above them.
 # Its estimated gate-wire capacitors are dropped, since the extracted layout
@@ -144,7 +145,7 @@ SCRIPT_TESTS    := $(SWEEP_TESTS) tests/model/test_model_measure.py tests/model/
                    tests/datasheet/test_datasheet.py tests/layout/test_sort_netlist.py
 FLOW_TESTS      := tests/flow/test_reports.py
 
-build: netlists build/netlist/channel.spice build/netlist/channel_pair.spice build/netlist/rdac.spice build/slice_ctrl.vvp layout
+build: netlists build/slice_ctrl.vvp layout
 
 test: build
 	@status=0; \

@@ -1597,7 +1597,11 @@ that no longer matched its schematic, and the clean-clone CI run at commit
 aa4f4d5 ended with "no item of spec:inl went from pass to fail (3 of 3 runs
 gave no value)". The patch now changes xschem/rstring.sch too, as the
 buffer's fault does, so LVS matches and the model bench reads the long
-unit through the extracted taps.
+unit through the extracted taps. The next clean-clone run, at commit
+d35af13, failed the same way, because ``make netlists`` rebuilt the string's
+netlist but not the DAC's level above it (build/netlist/rdac.spice), which
+LVS compares. ``make netlists`` now builds the netlists of the drawn levels
+(channel, channel pair and DAC) as well.
 
 
 12. Drawn interpolating buffer
