@@ -223,13 +223,11 @@ difference of out minus bus at code 128 and trims 0, 32 and 63, held to
 ==========
 
 The table gives the figures of the model bench at the three corners, from
-``signoff sim signoff/slice.toml model --corner C`` at commit 55fbac5
-(``make model`` at tt_3v3_27c). The INL comes from the model with this
-corner's parameters. The agreement figures compare the model with the
-extracted channel and the schematic string, muxes and buffer. The CPU time
-is that of the whole ``signoff sim`` from /usr/bin/time, user and system,
-and the ngspice share of it is what the bench prints for its four ngspice
-processes, two of which run at once.
+the clean-clone CI run at commit 65fbb22 (``signoff run
+signoff/slice.toml``). The INL comes from the model with this corner's
+parameters, and the agreement figures compare the model with the extracted
+rdac, interp_buffer and channel. The ngspice time is what the bench prints
+for its two processes, which run at once, on the fully loaded machine.
 
 .. list-table::
    :header-rows: 1
@@ -241,55 +239,53 @@ processes, two of which run at once.
      - ff_3v6_105c
    * - inl_lsb
      - at most 1 LSB
-     - 0.234
-     - 0.197
-     - 0.268
+     - 0.118
+     - 0.112
+     - 0.131
    * - dnl_lsb
      - reported
-     - 0.234
-     - 0.197
-     - 0.268
+     - 0.111
+     - 0.106
+     - 0.127
    * - agreement_mv
      - at most 2 mV
-     - 0.032
-     - 0.113
-     - 0.036
+     - 0.028
+     - 0.053
+     - 0.031
    * - trim_agreement_mv
      - at most 1 mV
-     - 0.016
-     - 0.073
-     - 0.028
+     - 0.027
+     - 0.022
+     - 0.019
    * - far-end difference 0.5 us after the hand-over
      - reported
-     - 17.7 mV
-     - 14.3 mV
-     - 21.5 mV
+     - 27.7 mV
+     - 26.1 mV
+     - 30.1 mV
    * - far-end difference 1 us after the hand-over
      - reported
-     - 0.20 mV
-     - 0.21 mV
-     - 0.26 mV
-   * - CPU time of signoff sim
-     - at most 4 min at ss_3v0_m40c (ngspice)
-     - 108 s
-     - 104 s
-     - 91 s
-   * - of which ngspice
-     -
-     - 86 s
-     - 87 s
-     - 73 s
+     - 0.49 mV
+     - 0.55 mV
+     - 0.49 mV
+   * - trims after the model's calibration
+     - reported
+     - 29
+     - 30
+     - 28
+   * - ngspice time, both processes
+     - reported
+     - 115 s
+     - 112 s
+     - 107 s
 
-The INL of every corner is set by CX and CY. Consecutive lines of a channel
-alternate between the two capacitors, and at tt_3v3_27c the drawn CY
-samples 0.45 mV lower than CX at mid-scale (cx_pedestal_v_2 = +0.23 mV,
-cy_pedestal_v_2 = -0.22 mV), of which the hand-over of CX takes back
-0.14 mV. Odd codes, which CY drives in the INL run, therefore lie 0.26 to
-0.36 mV below the even ones from code 0 to code 255, and the line through
-code 0 (CX) and code 255 (CY) tilts between the two. The calibration hands
-over to CX, so the trim cancels the pedestals of CX and not those of CY. The model trims every channel to code
-31 at tt_3v3_27c and ss_3v0_m40c and to code 32 at ff_3v6_105c, the codes
-that the transistor slice bench gives without mismatch (doc/mc.rst).
+The INL of every corner is set by code 0. At tt_3v3_27c its far end sits
+about 0.35 mV above the line through the other low codes, so the line
+through codes 0 and 255 tilts, and codes 1 to 8 read 0.11 to 0.12 LSB
+below it. CX and CY of the drawn channel now sample within 0.01 mV of each
+other at mid-scale (cx_pedestal_v_2 = +0.025 mV, cy_pedestal_v_2 =
++0.034 mV), so odd and even codes no longer part. The model trims every
+channel to code 29 at tt_3v3_27c, as the transistor slice does in the same
+run without mismatch.
 
 6. Mismatch record
 ==================
@@ -495,6 +491,6 @@ serves or outside them.
   channel_offset_v.
 
 The near end approaches its target as one time constant with a slew limit,
-so the model's far end runs up to 22 mV from the transistors' 0.5 us after a
-hand-over and within 0.3 mV after 1 us (section 5). A read is settled in both
+so the model's far end runs up to 30 mV from the transistors' 0.5 us after a
+hand-over and within 0.55 mV after 1 us (section 5). A read is settled in both
 well before the end of a 5 us line.

@@ -35,37 +35,43 @@ control is biased from two replica stacks on the bias block, and draws
 24.5 uA from vdda at tt_3v3_27c with its bias diode (102 uA before). The
 channel is drawn to a column pitch of 60 um in 19,974 um2 (95,730 um2
 before), with CX and CY in a two-column common-centroid array and the trim
-sinks beneath it (design notes 9 and 10).
+sinks beneath it (design notes 9 and 10). The DAC, the interpolating
+buffer and the comparator are drawn as well (design notes 11 to 13), so
+every block of the signal path is simulated from its extracted layout, and
+each drawn block has a LEF abstract for a chip team to place.
 
 Table 1 gives the figures of one run of `.ci/run` (`make test`) on a clean
-clone of commit 8537ef4, with ../shared beside it: `signoff run` of
-signoff/slice.toml, signoff/channel.toml and signoff/channel_pair.toml
-each ended in SIGNOFF PASS, and signoff/pending was empty. Each figure is
+clone of commit 65fbb22, with ../shared beside it: `signoff run` of each of
+the six configurations in signoff/ ended in SIGNOFF PASS, and
+signoff/pending held two rows of the project's own: the crossing below,
+and the CPU time of an earlier clean-clone run, which this run's time then
+took out (Simulation time). Each figure is
 the worst over the corners tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c, and
 over two fixed mismatch seeds where the row has samples. In every
-transistor bench the channel (sampler, 2:1 mux and output amplifier) is the
-extracted layout, capacitance only, and every other block (string, muxes,
-interpolating buffer, comparator, level shifters, bias and clock delay) is
-the schematic with estimated wire loads. The INL comes from the real-number
-model with each corner's block parameters, the logic rows from the RTL in
-Icarus, and the flow rows from the routed slice_ctrl. doc/datasheet.md and
-its plots are drawn from the same run (make datasheet).
+transistor bench the blocks of the signal path (rdac, interp_buffer, the
+channel and the comparator) are their extracted layouts, capacitance only,
+and the level shifters, the bias block and clock_delay are schematics with
+estimated wire loads. The INL comes from the real-number model with each
+corner's block parameters, taken from the extracted blocks, the logic rows
+from the RTL in Icarus, and the flow rows from the routed slice_ctrl.
+doc/datasheet.md and its plots are drawn from the same run (make
+datasheet).
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
-| Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 0.96 mV | tt_3v3_27c |
-| Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 2.80 mV | ss_3v0_m40c, seed 1 |
-| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.22 mV | ss_3v0_m40c, seed 2 |
-| Offset before trim (reported) | none | 15.8 mV | largest of the six samples |
+| Output error at the far end, tt, no mismatch (function_typ) | at most 3.125 mV | 0.92 mV | tt_3v3_27c |
+| Output error at the far end, every corner, mismatch (function) | at most 6.25 mV | 2.74 mV | ss_3v0_m40c, seed 1 |
+| Channel deviation after trim, codes 0, 128, 255 | at most 5 mV (stretch 3 mV) | 1.12 mV | ff_3v6_105c, seed 2 |
+| Offset before trim (reported) | none | 13.4 mV | largest of the six samples |
 | Calibration time from reset release | at most 25 us | 18.1 us | every corner |
 | Analog supply current while driving lines | at most 0.7 mA | 0.270 mA | tt_3v3_27c, seed 2 |
-| Sampling error at codes 0, 64, 128, 192 and 255, previous line at the far end, and with the other capacitor moving | at most 1.5 mV | 0.59 mV | ff_3v6_105c |
+| Sampling error at codes 0, 64, 128, 192 and 255, previous line at the far end, and with the other capacitor moving | at most 1.5 mV | 0.585 mV | ff_3v6_105c |
 | Hold droop over 10 us | at most 1.5 mV | 0.11 mV | ff_3v6_105c |
 | Far-end settling, full-scale step | at most 2.5 us (stretch 2.0 us) | 0.74 us | ss_3v0_m40c |
-| Interpolating buffer phase margin | at least 45 deg | 61.8 deg | ff_3v6_105c |
+| Interpolating buffer phase margin | at least 45 deg | 59.6 deg | ff_3v6_105c |
 | Output amplifier phase margin, with the column ladder, its near end alone (5 pF) and no ladder | at least 45 deg | 55.6 deg | ff_3v6_105c, near end alone |
-| INL over all 256 codes, model | at most 1 LSB | 0.130 LSB | ff_3v6_105c |
-| Model against transistors, settled far end at eight codes | at most 2 mV | 0.112 mV | ss_3v0_m40c |
+| INL over all 256 codes, model | at most 1 LSB | 0.131 LSB | ff_3v6_105c |
+| Model against transistors, settled far end at eight codes | at most 2 mV | 0.053 mV | ss_3v0_m40c |
 | Logic bench failures | 0 | 0 | RTL |
 | Unknown outputs after reset release (reset test) | 0 | 0 | RTL |
 | Setup slack, slow and fast Liberty corners, 5 % derate | at least 0 ns | 0.15 ns | routed slice_ctrl |
@@ -83,9 +89,9 @@ The project holds some figures of its own in the same run (Table 2).
 | Amplifier slew on the column ladder, up and down (amp_slew) | at least 3 V/us | 3.10 V/us | ss_3v0_m40c, rising |
 | Trim range, code 32 to 0 and to 63 (trim_range_low, trim_range_high) | at least 25 mV | 27.7 mV | ff_3v6_105c |
 | Largest single trim step (trim_step) | at most 1 mV | 0.89 mV | tt_3v3_27c |
-| Bus against its settled value as the sample switch opens (bus_settling) | at most 0.2 mV | 0.037 mV | ss_3v0_m40c |
+| Bus against its settled value as the sample switch opens (bus_settling) | at most 0.2 mV | 0.044 mV | ss_3v0_m40c |
 | Level-shifter pull-down over pull-up current (level_shifter_drive) | at least 2 | 3.09 | ss_3v0_m40c |
-| Model against transistors on out minus bus at trims 0, 32 and 63 (model_trim_agreement) | at most 1 mV | 0.080 mV | ss_3v0_m40c |
+| Model against transistors on out minus bus at trims 0, 32 and 63 (model_trim_agreement) | at most 1 mV | 0.027 mV | tt_3v3_27c |
 
 The near end of the column overshoots a full-scale rising step by 2.4 mV at
 ss_3v0_m40c (180 mV with the class-A amplifier) and by 4.8 mV at
@@ -93,17 +99,19 @@ ff_3v6_105c, from the amp_current bench of the same run. Two of the
 margins are thin: the rising slew is 3 % above its row at ss_3v0_m40c, and
 55.6 degrees with the ladder's near end alone at ff_3v6_105c lie below the
 60 degrees that the amplifier was designed for (design note 10.7). In
-that run the final trim codes lie between 16 and 50, so no channel reached
+that run the final trim codes lie between 19 and 47, so no channel reached
 the end of the trim range. The string of 64 res_high_po units draws
 14.3 uA from the references at ss_3v0_m40c (outside the supply row), and
 each end of the range loses about 0.7 mV across the benches' 50 Ohm
 reference sources, which sets the output error at codes 0 and 255 (design
 note 1.7). The four planted faults were caught: the interpolating buffer
-sensing the bus behind its isolation resistor (buffer_phase_margin), the
-missing vss track between the cx and cy straps of the drawn channel (the
-channel's sampling_error), one string unit drawn at twice its length (the
-model's INL, read through the taps that the model bench extracts), and
-sample pulses that end on clk_late (the logic bench).
+sensing the bus behind its isolation resistor, in its schematic and layout
+alike (buffer_phase_margin, and buffer_margin_drawn of its own
+configuration), the missing vss track between the cx and cy straps of the
+drawn channel (the channel's sampling_error), one string unit drawn at
+twice its length in the DAC's schematic and layout (the model's INL, read
+through the taps of the extracted DAC), and sample pulses that end on
+clk_late (the logic bench).
 
 The drawn channel passes on its own in signoff/channel.toml, and two
 abutted channels drawn by the same script pass in
@@ -128,33 +136,60 @@ The layout is in doc/channel_layout.png.
 | CX to CY coupling | | 0.46 fF | extracted |
 | Held CY of one channel to the neighbour's CX | | 0.11 fF | extracted pair |
 
+The DAC, the interpolating buffer and the comparator pass on their own in
+signoff/rdac.toml, signoff/interp_buffer.toml and signoff/comparator.toml
+(Table 4, same run): zero DRC errors, LVS matches, a LEF abstract whose
+size, pins and cover signoff checks, and one row on the extracted block
+alone at every locked corner. The comparator's row runs four mismatch
+samples at each corner. The layouts are in doc/rdac_layout.png,
+doc/interp_buffer_layout.png and doc/comparator_layout.png.
+
+| Figure | Limit | Value | Where |
+|---|---|---|---|
+| vh and vl settled 150 ns after code 0 to 128 and 255 to 128, buffer inputs as load (rdac_settling) | at most 0.1 mV | 0.076 mV | ss_3v0_m40c |
+| Buffer phase margin, extracted, bare bus and settle-phase load (buffer_margin_drawn) | at least 45 deg | 59.6 deg | ff_3v6_105c, settle-phase load |
+| Comparator residual offset after auto-zero, extracted, four samples a corner (comparator_residual) | at most 0.2 mV | 0.100 mV | ff_3v6_105c, sample 3 |
+| DAC size and LVS | | 130.8 um by 153.2 um (20,073 um2), 240 devices and 38 ports | |
+| Interpolating buffer size and LVS | | 274.6 um by 77.6 um (21,314 um2), 45 devices and 12 ports | |
+| Comparator size and LVS | | 381.7 um by 80.6 um (30,772 um2), 59 devices and 24 ports | |
+
 What is not met or not built is listed in `signoff/pending`, which
-`make test` prints. Since the CI run it holds one row from the corner
-sweep: the amplifier's rising slew is 2.72 V/us at the crossing of ss
-transistors, -40 C and low resistors, below the 3 V/us that amp_slew holds
-at the locked corners (doc/corners.rst, design note 10.7). In `make mc
-SEED=7 N=8` at the same circuit every row held in all 24 slice samples,
-and one sample at ss_3v0_m40c gave 3.04 mV of deviation, above the 3 mV
-stretch (doc/mc.rst). The sampling error with mismatch was at most
-0.633 mV there. The corner sweeps, the crossings, the mismatch runs and
-the cold-to-hot trim run are recorded in doc/corners.rst, doc/mc.rst and
-doc/drift.rst, the model in doc/model.rst, the logic bench in doc/logic.rst
-and the flow in doc/flow.rst.
+`make test` prints. It holds one row of the project's own. The
+amplifier's rising slew is 2.72 V/us at the crossing of ss transistors,
+-40 C and low resistors, below the 3 V/us that amp_slew holds at the
+locked corners (make corners at commit 54bc49f, doc/corners.rst, design
+note 10.7). In `make mc
+SEED=7 N=8` at commit 6e10a18 every row held in all 24 slice samples, and
+one sample at ss_3v0_m40c gave 3.04 mV of deviation, above the 3 mV
+stretch (doc/mc.rst). That record precedes the drawn DAC, buffer and
+comparator and the mult of merged devices (design note 6.9), and was not
+run again. `make model-mc SEED=7 N=8` on the drawn blocks gave at most
+0.247 LSB of INL and 0.042 mV of agreement, and the string's mismatch sets
+the INL (doc/model.rst). The corner sweeps, the crossings, the mismatch
+runs and the cold-to-hot trim run are recorded in doc/corners.rst,
+doc/mc.rst and doc/drift.rst, the model in doc/model.rst, the logic bench in
+doc/logic.rst and the flow in doc/flow.rst.
 
 ### Simulation time
 
-The clean-clone run of `.ci/run` at commit 8537ef4 took 25 min 21 s of
-wall time and 163 min 15 s of CPU time (user 161 min 47 s, system 1 min
-28 s, from bash's `time`) on eight cores, with seven slice runs in parallel
-and one ngspice thread each. One slice run at ss_3v0_m40c without mismatch
-took 14.7 CPU minutes (commit 82d5e25, the same circuit before the last
-change of the channel's wiring, signoff sim with other runs sharing the
-machine), within the 20 minutes allowed. The slice bench runs with
+The clean-clone run of `.ci/run` at commit 65fbb22 took 28 min 32 s of
+wall time and 162 min 40 s of CPU time (user 161 min 18 s, system 1 min
+23 s, from bash's `time`) on eight cores, with seven slice runs in parallel
+and one ngspice thread each, within the 30 minutes and 180 CPU minutes of
+the budget. The margin is not wide, and the machine's speed moved from one
+run to the next: the two clean-clone runs before it, of the same circuits
+with the string fault not yet reaching its bench, took 193 CPU minutes and
+31 min 52 s (commit aa4f4d5) and 184 CPU minutes and 29 min 29 s (commit
+d35af13), their slice runs about 10 % longer each. One slice run at
+ss_3v0_m40c without mismatch, with the DAC, buffer, channel and comparator
+extracted, took 19.3 CPU minutes alone (commit 9157df2, /usr/bin/time of
+signoff sim), within the 20 minutes allowed, against 19.1 to 19.3 minutes
+with the channel alone extracted on the same day. The slice bench runs with
 `.options klu xtrtol=7 chgtol=3e-15` (design notes 4.3 and 4.5), and its
 level shifters are driven from the logic bridges through the output
-resistance of a kit buffer rather than by 60 kit buffers, which took about
-a sixth off a run (design note 4.6). The model bench takes about one CPU
-minute at each corner, and the flow about six.
+resistance of a kit buffer rather than by 60 kit buffers (design note 4.6).
+The model bench takes two to three CPU minutes at each corner, and the flow
+about six.
 
 ## Set-up and use
 
