@@ -222,8 +222,17 @@ Every sample of this record was run before the extraction gave its merged
 devices their mult (design note 6.9). The channel's merged devices then
 carried the mismatch of a single unit: sqrt(2) too much on the input pair
 and up to sqrt(32) too much on the trim bits, whose weights a 6-bit search
-relies on. The record was not run again after that change, so it is not
-known whether this explains sample 70005.
+relies on. The record was not run again in whole after that change.
+
+The slice bench alone ran again on samples 70001 to 70005 at ss_3v0_m40c
+(``signoff sim sweeps/mc.toml slice --corner ss_3v0_m40c --samples 5
+--seed 7`` at commit a1adce7, with the DAC, buffer, channel and comparator
+extracted and merged devices given their mult). The deviation after trim
+was 0.37 to 1.16 mV, sample 70005 gave 1.12 mV and 3.30 mV of output error,
+and the trim codes lay between 20 and 45. The circuit's devices are not the
+ones of the record above, since three more blocks are now extracted, so a
+sample number does not draw the same devices in both, and the run shows
+that the outlier is absent now, not which change removed it.
 
 4.3 Sampling error
 ------------------
