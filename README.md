@@ -162,8 +162,10 @@ note 10.7). In `make mc
 SEED=7 N=8` at commit 6e10a18 every row held in all 24 slice samples, and
 one sample at ss_3v0_m40c gave 3.04 mV of deviation, above the 3 mV
 stretch (doc/mc.rst). That record precedes the drawn DAC, buffer and
-comparator and the mult of merged devices (design note 6.9), and was not
-run again. `make model-mc SEED=7 N=8` on the drawn blocks gave at most
+comparator and the mult of merged devices (design note 6.9). Five slice
+samples at ss_3v0_m40c run again on the drawn blocks gave 0.37 to 1.16 mV
+of deviation (1.12 mV for sample 70005), and the whole record was not run
+again. `make model-mc SEED=7 N=8` on the drawn blocks gave at most
 0.247 LSB of INL and 0.042 mV of agreement, and the string's mismatch sets
 the INL (doc/model.rst). The corner sweeps, the crossings, the mismatch
 runs and the cold-to-hot trim run are recorded in doc/corners.rst,
