@@ -689,11 +689,7 @@ foreach {net name track} $inner {
     }
 }
 if {!$pair} {
-    foreach entry $labels { draw_label {*}$entry }
-    select top cell
-    writeall force
-    gds write ../channel.gds
-    puts "channel: [dict size $devices] devices, [llength $shapes] shapes"
+    write_cell channel
     quit -noprompt
 }
 

@@ -74,13 +74,18 @@ proc via3_at {net x y} {
 # on it widens it, and a port or a through net gives its own extent.
 set tracks [dict create]
 proc reach {net y x} {
-    global tracks
-    set key [list $net $y]
-    if {[dict exists $tracks $key]} {
-        lassign [dict get $tracks $key] a b
-        dict set tracks $key [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    widen tracks [list $net $y] $x
+}
+
+# The span {low high} kept under key in the dict named by span_dict grows
+# to hold value.
+proc widen {span_dict key value} {
+    upvar #0 $span_dict spans
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] a b
+        dict set spans $key [list [expr {min($a, $value)}] [expr {max($b, $value)}]]
     } else {
-        dict set tracks $key [list $x $x]
+        dict set spans $key [list $value $value]
     }
 }
 
@@ -243,29 +248,18 @@ proc column_nets {name} {
     return [list $columns $column_nets $gates $finger_nets]
 }
 
+# Source and drain pins mid-height with two columns; with more, the first
+# net's pads sit near the top and the other's near the bottom.
 proc sd_pin {name net} {
-    global pad
     lassign [column_nets $name] columns column_nets
-    set first [lindex $column_nets 0]
-    set xs {}
-    foreach column $columns column_net $column_nets {
-        if {$column_net ne $net} { continue }
-        lassign $column x1 y1 x2 y2
-        if {[llength $columns] == 2} {
-            set y [expr {($y1 + $y2) / 2.0}]
-        } elseif {$net eq $first} {
-            set y [expr {$y2 - 0.3}]
-        } else {
-            set y [expr {$y1 + 0.3}]
-        }
-        set x [expr {($x1 + $x2) / 2.0}]
-        via1_at $net $x $y
-        lappend xs $x
+    if {[llength $columns] == 2} {
+        set fraction 0.5
+    } elseif {$net eq [lindex $column_nets 0]} {
+        set fraction 1.0
+    } else {
+        set fraction 0.0
     }
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    hwire metal2 $net $y $x1 $x2 $pad
-    return [list $y $x1 $x2]
+    return [column_pin $name $net $fraction]
 }
 
 # Source and drain pins at one fraction of the column's height, inside a
@@ -362,4 +356,16 @@ proc draw_label {name x y port layer} {
     paint $layer
     label $name c $layer
     if {$port} { port make }
+}
+
+# ---------------------------------------------------------------- output
+# Labels drawn, every cell written, and the top cell's GDS beside the
+# block's folder, with the line that the Makefile looks for.
+proc write_cell {name {size ""}} {
+    global labels devices shapes
+    foreach entry $labels { draw_label {*}$entry }
+    select top cell
+    writeall force
+    gds write ../$name.gds
+    puts "$name: [dict size $devices] devices, [llength $shapes] shapes$size"
 }

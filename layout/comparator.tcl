@@ -576,10 +576,5 @@ foreach net $band_nets {
     lassign [dict get $tracks [list $net [ty $net]]] x1 x2
     label_at $net $x1 [ty $net] 0
 }
-foreach entry $labels { draw_label {*}$entry }
-
-select top cell
-writeall force
-gds write ../comparator.gds
-puts "comparator: [dict size $devices] devices, [llength $shapes] shapes, [format %.1f [expr {$right_edge - $left_edge}]] um by [format %.1f [expr {$top_edge - $band_bottom}]] um"
+write_cell comparator ", [format %.1f [expr {$right_edge - $left_edge}]] um by [format %.1f [expr {$top_edge - $band_bottom}]] um"
 quit -noprompt

@@ -372,9 +372,5 @@ foreach net {fb drv xn xd xp nr nb1 nb2 pb1 pb2 tail0 tail1 tail2 tail3 g1 g2 g3
 }
 label_at zn $zn_x $zn_y 0
 
-foreach entry $labels { draw_label {*}$entry }
-select top cell
-writeall force
-gds write ../interp_buffer.gds
-puts "interp_buffer: [dict size $devices] devices, [llength $shapes] shapes"
+write_cell interp_buffer
 quit -noprompt

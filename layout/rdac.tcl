@@ -287,14 +287,7 @@ proc strip_bottom {y} {
 set rail_end [expr {[column_x 8] + 10.4}]
 set track_span [dict create]
 proc on_track {column side y} {
-    global track_span
-    set key [list $column $side]
-    if {[dict exists $track_span $key]} {
-        lassign [dict get $track_span $key] a b
-        dict set track_span $key [list [expr {min($a, $y)}] [expr {max($b, $y)}]]
-    } else {
-        dict set track_span $key [list $y $y]
-    }
+    widen track_span [list $column $side] $y
 }
 proc track_x {column side} {
     return [expr {[column_x $column] + ($side eq "left" ? -1.0 : 1.0)}]
@@ -454,9 +447,5 @@ for {set k 0} {$k <= 8} {incr k} {
     label_at line$k [track_x $k left] [expr {[row_y 0] - 1.0}] 0 metal3
 }
 
-foreach entry $labels { draw_label {*}$entry }
-select top cell
-writeall force
-gds write ../rdac.gds
-puts "rdac: [dict size $devices] devices, [llength $shapes] shapes"
+write_cell rdac
 quit -noprompt
