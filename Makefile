@@ -106,10 +106,8 @@ doc/%_layout.png: build/layout/%.gds layout/render.py
 	klayout -zz -r layout/render.py -rd gds=$< -rd lyp=$(KLAYOUT_LYP) -rd png=$@ -rd width=$(PNG_WIDTH_$*)
 
 # The drawn blocks' own configurations, one group of checks at a time
-BLOCK_CONFIGS := $(LAYOUTS)
-
 drc lvs pex: layout $(foreach cell,$(LAYOUTS),build/netlist/$(cell).spice)
-	for config in $(BLOCK_CONFIGS); do signoff run signoff/$$config.toml --only $@ || exit 1; done
+	for config in $(LAYOUTS); do signoff run signoff/$$config.toml --only $@ || exit 1; done
 
 # ---------------------------------------------------------------- logic
 build/slice_ctrl.vvp: rtl/slice_ctrl.sv

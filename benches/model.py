@@ -188,10 +188,11 @@ def dynamic_sequence():
 
 
 def dynamic_parameters(columns, origin):
-    times = columns["time"]
+    # Times of the dynamic sequence, which starts at origin in the run
+    times = [time - origin for time in columns["time"]]
     bus, gate, out = columns["v(bus)"], columns[f"v({NODES['gate']})"], columns["v(out)"]
     caps = [columns[f"v({NODES['cx']})"], columns[f"v({NODES['cy']})"]]
-    at = lambda values, time: measure.value_at(times, values, origin + time)
+    at = lambda values, time: measure.value_at(times, values, time)
     found = {}
 
     # Pedestal as each sample switch opens, against the bus before it opened,
@@ -212,7 +213,7 @@ def dynamic_parameters(columns, origin):
     taus = []
     for phase, name in ((0, "buffer_rise_v_per_s"), (1, "buffer_fall_v_per_s")):
         start = phase_start(phase) + PERIOD_S + LATE_S
-        found[name], tau = measure.step_response(times, bus, origin + start, origin + phase_start(phase) + 2 * PERIOD_S - 2e-9)
+        found[name], tau = measure.step_response(times, bus, start, phase_start(phase) + 2 * PERIOD_S - 2e-9)
         taus.append(tau)
     found["buffer_tau_s"] = sum(taus) / len(taus)
 
@@ -224,8 +225,8 @@ def dynamic_parameters(columns, origin):
         start = phase_start(phase) + PERIOD_S + LATE_S
         stop = phase_start(phase) + 2 * PERIOD_S - 2e-9
         cap = caps[phase % 2]
-        bus_done = measure.last_outside(times, bus, at(bus, stop), 1e-3, origin + start, origin + stop)
-        cap_done = measure.last_outside(times, cap, at(cap, stop), 1e-3, origin + start, origin + stop)
+        bus_done = measure.last_outside(times, bus, at(bus, stop), 1e-3, start, stop)
+        cap_done = measure.last_outside(times, cap, at(cap, stop), 1e-3, start, stop)
         delays.append(cap_done - bus_done)
     found["sample_tau_s"] = max(sum(delays) / len(delays), 0.5e-9)
 
@@ -233,7 +234,7 @@ def dynamic_parameters(columns, origin):
     taus = []
     for phase, name in ((0, "amp_rise_v_per_s"), (1, "amp_fall_v_per_s")):
         start = phase_start(phase) + HANDOVER_S
-        found[name], tau = measure.step_response(times, out, origin + start, origin + phase_start(phase + 1) - 10e-9)
+        found[name], tau = measure.step_response(times, out, start, phase_start(phase + 1) - 10e-9)
         taus.append(tau)
     found["amp_tau_s"] = sum(taus) / len(taus)
 

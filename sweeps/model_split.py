@@ -8,12 +8,12 @@
 
 import argparse
 import pathlib
-import subprocess
 import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import model
 import model_measure as measure
 from model_measure import MeasureError
 
@@ -59,10 +59,7 @@ def write_params(values, path):
 def model_inl(image, params, folder):
     """Worst INL of the four channels from the model's line bench."""
     csv = folder / "lines.csv"
-    done = subprocess.run(["vvp", "-n", str(image), f"+model_params={params}", f"+csv={csv}"],
-                          cwd=folder, capture_output=True, text=True)
-    if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
-        raise MeasureError(f"model run failed: {(done.stdout + done.stderr).strip()[-300:]}")
+    model.run_model(folder, str(image), [f"+model_params={params}", f"+csv={csv}"], "model_lines")
     channels = measure.read_lines_csv(csv.read_text())
     return max(measure.linearity(outputs)[0] for outputs in channels)
 
