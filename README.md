@@ -41,11 +41,9 @@ every block of the signal path is simulated from its extracted layout, and
 each drawn block has a LEF abstract for a chip team to place.
 
 Table 1 gives the figures of one run of `.ci/run` (`make test`) on a clean
-clone of commit 65fbb22, with ../shared beside it: `signoff run` of each of
+clone of commit 4e61b0f, with ../shared beside it: `signoff run` of each of
 the six configurations in signoff/ ended in SIGNOFF PASS, and
-signoff/pending held two rows of the project's own: the crossing below,
-and the CPU time of an earlier clean-clone run, which this run's time then
-took out (Simulation time). Each figure is
+signoff/pending held one row of the project's own, the crossing below. Each figure is
 the worst over the corners tt_3v3_27c, ss_3v0_m40c and ff_3v6_105c, and
 over two fixed mismatch seeds where the row has samples. In every
 transistor bench the blocks of the signal path (rdac, interp_buffer, the
@@ -174,15 +172,16 @@ doc/logic.rst and the flow in doc/flow.rst.
 
 ### Simulation time
 
-The clean-clone run of `.ci/run` at commit 65fbb22 took 28 min 32 s of
-wall time and 162 min 40 s of CPU time (user 161 min 18 s, system 1 min
-23 s, from bash's `time`) on eight cores, with seven slice runs in parallel
+The clean-clone run of `.ci/run` at commit 4e61b0f took 27 min 2 s of
+wall time and 160 min 24 s of CPU time (user 159 min 8 s, system 1 min
+16 s, from bash's `time`) on eight cores, with seven slice runs in parallel
 and one ngspice thread each, within the 30 minutes and 180 CPU minutes of
-the budget. The margin is not wide, and the machine's speed moved from one
-run to the next: the two clean-clone runs before it, of the same circuits
-with the string fault not yet reaching its bench, took 193 CPU minutes and
-31 min 52 s (commit aa4f4d5) and 184 CPU minutes and 29 min 29 s (commit
-d35af13), their slice runs about 10 % longer each. One slice run at
+the budget (at 65fbb22, with the same circuits, 28 min 32 s and 162 min
+40 s). The margin is not wide, and the machine's speed moved from one run
+to the next: two earlier clean-clone runs of the same circuits, with the
+string fault not yet reaching its bench, took 193 CPU minutes and 31 min
+52 s (commit aa4f4d5) and 184 CPU minutes and 29 min 29 s (commit d35af13),
+their slice runs about 10 % longer each. One slice run at
 ss_3v0_m40c without mismatch, with the DAC, buffer, channel and comparator
 extracted, took 19.3 CPU minutes alone (commit 9157df2, /usr/bin/time of
 signoff sim), within the 20 minutes allowed, against 19.1 to 19.3 minutes
